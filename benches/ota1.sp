@@ -2,10 +2,10 @@ Hutch-Loop ota1: loop gain of OTA1 in integrator 1
 * ----------------------------------------------------------------------------
 * ota1.sp  OTA1 loop gain and operating point in integrator 1
 * ----------------------------------------------------------------------------
-* Both loops are broken at the OTA outputs by Tian probes: the 0 V sources
-* vbkp and vbkn between the second stage (a side, xota.dp) and the pins (b
-* side, where the CM sense and the loads sit) take the voltage injection, and
-* ipp, ipn inject current into the a side. hutchloop/loopgain.py combines the
+* Both loops are broken by Tian probes at the pins between the OTA (a side)
+* and its integrator's own cell (b side, which holds the CM sense, the banks
+* and the reset switches): the 0 V sources vbkp and vbkn take the voltage
+* injection, and ipp, ipn inject current into the a side. hutchloop/loopgain.py combines the
 * four AC runs.
 
 vdd   vdd   0     {vdd}
@@ -28,23 +28,20 @@ vdac  sdac  0     0.75
 rdp   sdac  dacp  10
 rdn   sdac  dacn  10
 
-* Rin, Rdac 40 kOhm: 162.3 Ohm/um at w = 2 plus a 161 Ohm head
-xrina inp   vga   0 sky130_fd_pr__res_high_po w=2 l=245.2
-xrinb inn   vgb   0 sky130_fd_pr__res_high_po w=2 l=245.2
-xrdna dacn  vga   0 sky130_fd_pr__res_high_po w=2 l=245.2
-xrdpb dacp  vgb   0 sky130_fd_pr__res_high_po w=2 l=245.2
-
-* C1 19.53 pF a side from each virtual ground to the opposite output
-xc1a  vga   bp    sky130_fd_pr__cap_mim_m3_1 w=98.7 l=98.7
-xc1b  vgb   bn    sky130_fd_pr__cap_mim_m3_1 w=98.7 l=98.7
+* code 01011, converting: input and DAC paths on, reset off
+vd1   dhi   0     {vdd}
+vd0   dlo   0     0
+xrc   inp inn dacp dacn vga vgb bp bn cms dhi dhi dlo dhi dlo dlo dhi dlo vdd 0 integ1_rc
 rdca  vga   bp    1e12 noisy=0
 rdcb  vgb   bn    1e12 noisy=0
 
-xota  vgb vga bp bn vcm ib1 vdda 0 ota1
+xota  vgb vga ap an cms vcm ib1 vdda 0 ota1
+vbkp  bp    ap    0
+vbkn  bn    an    0
 
 * -- loop probes --------------------------------------------------------------
-ipp   0     xota.dp dc 0 ac 0
-ipn   0     xota.dn dc 0 ac 0
+ipp   0     ap    dc 0 ac 0
+ipn   0     an    dc 0 ac 0
 
 * -- next stage ---------------------------------------------------------------
 * R2 to integrator 2's virtual ground; Rs1 to the summing node, whose Rs2
@@ -70,39 +67,39 @@ set wr_singlescale
 set wr_vecnames
 
 * differential loop: voltage, then current injection
-alter @v.xota.vbkp[acmag] = 0.5
-alter @v.xota.vbkn[acmag] = 0.5
-alter @v.xota.vbkn[acphase] = 180
+alter @vbkp[acmag] = 0.5
+alter @vbkn[acmag] = 0.5
+alter @vbkn[acphase] = 180
 ac dec 20 1 1g
-let va  = v(xota.dp) - v(xota.dn)
+let va  = v(ap) - v(an)
 let vb  = v(bp) - v(bn)
 wrdata loop_dm_v.dat va vb
-alter @v.xota.vbkp[acmag] = 0
-alter @v.xota.vbkn[acmag] = 0
+alter @vbkp[acmag] = 0
+alter @vbkn[acmag] = 0
 alter @ipp[acmag] = 1
 alter @ipn[acmag] = 1
 alter @ipn[acphase] = 180
 ac dec 20 1 1g
-let ix  = (i(v.xota.vbkn) - i(v.xota.vbkp)) / 2
+let ix  = (i(vbkn) - i(vbkp)) / 2
 wrdata loop_dm_i.dat ix
 
 * common-mode loop: voltage, then current injection
 alter @ipp[acmag] = 0
 alter @ipn[acmag] = 0
-alter @v.xota.vbkp[acmag] = 1
-alter @v.xota.vbkn[acmag] = 1
-alter @v.xota.vbkn[acphase] = 0
+alter @vbkp[acmag] = 1
+alter @vbkn[acmag] = 1
+alter @vbkn[acphase] = 0
 ac dec 20 1 1g
-let va  = (v(xota.dp) + v(xota.dn)) / 2
+let va  = (v(ap) + v(an)) / 2
 let vb  = (v(bp) + v(bn)) / 2
 wrdata loop_cm_v.dat va vb
-alter @v.xota.vbkp[acmag] = 0
-alter @v.xota.vbkn[acmag] = 0
+alter @vbkp[acmag] = 0
+alter @vbkn[acmag] = 0
 alter @ipp[acmag] = 1
 alter @ipn[acmag] = 1
 alter @ipn[acphase] = 0
 ac dec 20 1 1g
-let ix = -(i(v.xota.vbkp) + i(v.xota.vbkn)) / 2
+let ix = -(i(vbkp) + i(vbkn)) / 2
 wrdata loop_cm_i.dat ix
 
 * gain at the OTA's own pins, driven from the input sources

@@ -2,9 +2,9 @@ Hutch-Loop ota1_startup: OTA1 leaves the vdd latch in reset
 * ----------------------------------------------------------------------------
 * ota1_startup.sp  OTA1 start-up from vdd in integrator reset
 * ----------------------------------------------------------------------------
-* Integrator 1 in reset: a transmission gate ties each OTA input to the
-* output that its bank returns to, the input switches are open, and every
-* node starts at vdd. Without the start-up devices the pair sits off and the
+* Integrator 1 in reset, as its own cell holds it: the reset gate ties each
+* OTA input to the output that its bank returns to, the input and DAC
+* switches are open, and every node starts at vdd. Without the start-up devices the pair sits off and the
 * outputs stay at vdd.
 
 vdd   vdd   0     {vdd}
@@ -17,15 +17,12 @@ rbias vdd   ibias 10meg
 xbias ibias vdd 0 ib1 ib2 bias
 
 * -- integrator 1 in reset ----------------------------------------------------
-xota  vgb vga outp outn vcm ib1 vdd 0 ota1
-xc1a  vga   outp  sky130_fd_pr__cap_mim_m3_1 w=98.7 l=98.7
-xc1b  vgb   outn  sky130_fd_pr__cap_mim_m3_1 w=98.7 l=98.7
-
-* reset gates as in the integrator's reset switch, held on
-xnra  vga   vdd   outp  0   sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpra  vga   0     outp  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnrb  vgb   vdd   outn  0   sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xprb  vgb   0     outn  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vinh  sin   0     0.75
+vdach sdac  0     0.75
+vd1   dhi   0     {vdd}
+vd0   dlo   0     0
+xota  vgb vga outp outn cms vcm ib1 vdd 0 ota1
+xrc   sin sin sdac sdac vga vgb outp outn cms dhi dhi dlo dhi dlo dhi dlo dhi vdd 0 integ1_rc
 
 * -- next stage ---------------------------------------------------------------
 vg2   svg2  0     0.75
@@ -45,9 +42,9 @@ bcm   cmerr 0     v = (v(outp) + v(outn)) / 2 - v(vcm)
 * -- every node at vdd ---------------------------------------------------------
 .ic v(outp)={vdd} v(outn)={vdd} v(vga)={vdd} v(vgb)={vdd} v(sp)={vdd} v(sn)={vdd}
 .ic v(ibias)={vdd} v(ib1)={vdd} v(ib2)={vdd}
-.ic v(xota.xa)={vdd} v(xota.xb)={vdd} v(xota.cs)={vdd} v(xota.dp)={vdd} v(xota.dn)={vdd}
+.ic v(xota.xa)={vdd} v(xota.xb)={vdd} v(xota.cs)={vdd}
 .ic v(xota.za)={vdd} v(xota.zb)={vdd} v(xota.la)={vdd} v(xota.lb)={vdd}
-.ic v(xota.vcms)={vdd} v(xota.sc1)={vdd} v(xota.sc2)={vdd} v(xota.ct)={vdd}
+.ic v(cms)={vdd} v(xota.sc1)={vdd} v(xota.sc2)={vdd} v(xota.ct)={vdd}
 .ic v(xota.dc1)={vdd} v(xota.dc2)={vdd} v(xota.vbn)={vdd} v(xota.vbl)={vdd}
 .ic v(xota.di)={vdd} v(xota.s1)={vdd} v(xota.s2)={vdd} v(xota.si)={vdd}
 

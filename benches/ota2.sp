@@ -2,10 +2,10 @@ Hutch-Loop ota2: loop gain of OTA2 in integrator 2
 * ----------------------------------------------------------------------------
 * ota2.sp  OTA2 loop gain and operating point in integrator 2
 * ----------------------------------------------------------------------------
-* Both loops are broken at the OTA outputs by Tian probes: the 0 V sources
-* vbkp and vbkn between the second stage (a side, xota.dp) and the pins (b
-* side, where the CM sense and the loads sit) take the voltage injection, and
-* ipp, ipn inject current into the a side. hutchloop/loopgain.py combines the
+* Both loops are broken by Tian probes at the pins between the OTA (a side)
+* and its integrator's own cell (b side, which holds the CM sense, the banks
+* and the reset switches): the 0 V sources vbkp and vbkn take the voltage
+* injection, and ipp, ipn inject current into the a side. hutchloop/loopgain.py combines the
 * four AC runs.
 
 vdd   vdd   0     {vdd}
@@ -22,21 +22,22 @@ xbias ibias vdd 0 ib1 ib2 bias
 * R2 200 kOhm a side from integrator 1's outputs, held at vcm here
 vinp  sinp  0     0.75 ac 0
 vinn  sinn  0     0.75 ac 0
-xr2a  sinp  vga   0 sky130_fd_pr__res_high_po w=2 l=1231.3
-xr2b  sinn  vgb   0 sky130_fd_pr__res_high_po w=2 l=1231.3
 
-* C2 5.859 pF a side; integrator 2 is straight, so each bank returns to the
-* output of its own sign
-xc2a  vga   bn    sky130_fd_pr__cap_mim_m3_1 w=53.98 l=53.98
-xc2b  vgb   bp    sky130_fd_pr__cap_mim_m3_1 w=53.98 l=53.98
+* code 01011, reset off; integrator 2 is straight, so each bank returns
+* to the output of its own sign
+vd1   dhi   0     {vdd}
+vd0   dlo   0     0
+xrc   sinp sinn vga vgb bn bp cms dhi dhi dlo dhi dlo dlo vdd 0 integ2_rc
 rdca  vga   bn    1e12 noisy=0
 rdcb  vgb   bp    1e12 noisy=0
 
-xota  vga vgb bp bn vcm ib2 vdda 0 ota2
+xota  vga vgb ap an cms vcm ib2 vdda 0 ota2
+vbkp  bp    ap    0
+vbkn  bn    an    0
 
 * -- loop probes --------------------------------------------------------------
-ipp   0     xota.dp dc 0 ac 0
-ipn   0     xota.dn dc 0 ac 0
+ipp   0     ap    dc 0 ac 0
+ipn   0     an    dc 0 ac 0
 
 * -- next stage ---------------------------------------------------------------
 * Rs2 to the summing node, whose Rs1 returns to integrator 1's output, a vcm
@@ -60,39 +61,39 @@ set wr_singlescale
 set wr_vecnames
 
 * differential loop: voltage, then current injection
-alter @v.xota.vbkp[acmag] = 0.5
-alter @v.xota.vbkn[acmag] = 0.5
-alter @v.xota.vbkn[acphase] = 180
+alter @vbkp[acmag] = 0.5
+alter @vbkn[acmag] = 0.5
+alter @vbkn[acphase] = 180
 ac dec 20 1 1g
-let va  = v(xota.dp) - v(xota.dn)
+let va  = v(ap) - v(an)
 let vb  = v(bp) - v(bn)
 wrdata loop_dm_v.dat va vb
-alter @v.xota.vbkp[acmag] = 0
-alter @v.xota.vbkn[acmag] = 0
+alter @vbkp[acmag] = 0
+alter @vbkn[acmag] = 0
 alter @ipp[acmag] = 1
 alter @ipn[acmag] = 1
 alter @ipn[acphase] = 180
 ac dec 20 1 1g
-let ix  = (i(v.xota.vbkn) - i(v.xota.vbkp)) / 2
+let ix  = (i(vbkn) - i(vbkp)) / 2
 wrdata loop_dm_i.dat ix
 
 * common-mode loop: voltage, then current injection
 alter @ipp[acmag] = 0
 alter @ipn[acmag] = 0
-alter @v.xota.vbkp[acmag] = 1
-alter @v.xota.vbkn[acmag] = 1
-alter @v.xota.vbkn[acphase] = 0
+alter @vbkp[acmag] = 1
+alter @vbkn[acmag] = 1
+alter @vbkn[acphase] = 0
 ac dec 20 1 1g
-let va  = (v(xota.dp) + v(xota.dn)) / 2
+let va  = (v(ap) + v(an)) / 2
 let vb  = (v(bp) + v(bn)) / 2
 wrdata loop_cm_v.dat va vb
-alter @v.xota.vbkp[acmag] = 0
-alter @v.xota.vbkn[acmag] = 0
+alter @vbkp[acmag] = 0
+alter @vbkn[acmag] = 0
 alter @ipp[acmag] = 1
 alter @ipn[acmag] = 1
 alter @ipn[acphase] = 0
 ac dec 20 1 1g
-let ix = -(i(v.xota.vbkp) + i(v.xota.vbkn)) / 2
+let ix = -(i(vbkp) + i(vbkn)) / 2
 wrdata loop_cm_i.dat ix
 
 * gain at the OTA's own pins, driven from the input sources

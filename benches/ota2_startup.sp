@@ -2,7 +2,7 @@ Hutch-Loop ota2_startup: OTA2 leaves the vdd latch in reset
 * ----------------------------------------------------------------------------
 * ota2_startup.sp  OTA2 start-up from vdd in integrator reset
 * ----------------------------------------------------------------------------
-* Integrator 2 in reset: a transmission gate ties each OTA input to the
+* Integrator 2 in reset, as its own cell holds it: the reset gate ties each OTA input to the
 * output that its bank returns to, R2 is held at vcm, and every
 * node starts at vdd. Without the start-up devices the pair sits off and the
 * outputs stay at vdd.
@@ -18,17 +18,10 @@ xbias ibias vdd 0 ib1 ib2 bias
 
 * -- integrator 2 in reset ----------------------------------------------------
 vx1   svx1  0     0.75
-xr2a  svx1  vga   0 sky130_fd_pr__res_high_po w=2 l=1231.3
-xr2b  svx1  vgb   0 sky130_fd_pr__res_high_po w=2 l=1231.3
-xota  vga vgb outp outn vcm ib2 vdd 0 ota2
-xc2a  vga   outn  sky130_fd_pr__cap_mim_m3_1 w=53.98 l=53.98
-xc2b  vgb   outp  sky130_fd_pr__cap_mim_m3_1 w=53.98 l=53.98
-
-* reset gates as in the integrator's reset switch, held on
-xnra  vga   vdd   outn  0   sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpra  vga   0     outn  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnrb  vgb   vdd   outp  0   sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xprb  vgb   0     outp  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vd1   dhi   0     {vdd}
+vd0   dlo   0     0
+xota  vga vgb outp outn cms vcm ib2 vdd 0 ota2
+xrc   svx1 svx1 vga vgb outn outp cms dhi dhi dlo dhi dlo dhi vdd 0 integ2_rc
 
 * -- next stage ---------------------------------------------------------------
 xs2p  outp  sp    0 sky130_fd_pr__res_high_po w=2 l=183.8
@@ -45,8 +38,8 @@ bcm   cmerr 0     v = (v(outp) + v(outn)) / 2 - v(vcm)
 * -- every node at vdd ---------------------------------------------------------
 .ic v(outp)={vdd} v(outn)={vdd} v(vga)={vdd} v(vgb)={vdd} v(sp)={vdd} v(sn)={vdd}
 .ic v(ibias)={vdd} v(ib1)={vdd} v(ib2)={vdd}
-.ic v(xota.xa)={vdd} v(xota.xb)={vdd} v(xota.cs)={vdd} v(xota.dp)={vdd} v(xota.dn)={vdd}
-.ic v(xota.za)={vdd} v(xota.zb)={vdd} v(xota.vcms)={vdd} v(xota.vcmfb)={vdd}
+.ic v(xota.xa)={vdd} v(xota.xb)={vdd} v(xota.cs)={vdd}
+.ic v(xota.za)={vdd} v(xota.zb)={vdd} v(cms)={vdd} v(xota.vcmfb)={vdd}
 .ic v(xota.dc1)={vdd} v(xota.dc2)={vdd} v(xota.ct)={vdd} v(xota.vbn)={vdd}
 
 .control

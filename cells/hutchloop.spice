@@ -5,7 +5,7 @@
 .subckt hutchloop inp inn vrefp vrefn ibias clkin rst_n q done vdd vss
 
 * -- references and bias ------------------------------------------------------
-xref  vrefp vrefn vcm tap vss refdiv
+xref  vrefp vrefn vcm tapp tapn vss refdiv
 xbias ibias vdd vss ib1 ib2 bias
 
 * -- loop filter --------------------------------------------------------------
@@ -14,8 +14,8 @@ xint2 x1p x1n x2p x2n vcm ib2 code0 code1 code2 code3 code4 rst2 vdd vss integ2
 xsum  x1p x1n x2p x2n sp sn vss sumnet
 
 * -- quantiser and feedback ---------------------------------------------------
-xmux  sp sn x1p tap sel cinp cinn vdd vss cmux
-xcmp  cinp cinn clk q qb vdd vss cmp
+xmux  sp sn x1p x1n vcm tapp tapn sel ap an bp bn vdd vss cmux
+xcmp  ap an bp bn clk q qb vdd vss cmp
 xdac  q qb force vrefp vrefn dacp dacn vdd vss dac
 xclk  clkin clk clkb vdd vss clkbuf
 

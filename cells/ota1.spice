@@ -6,7 +6,7 @@
 * holds the output common mode within a few mV of vcm. The loads can then be
 * large and slow without their gate pole in the fast CM loop.
 
-.subckt ota1 inp inn outp outn vcm ib vdd vss
+.subckt ota1 inp inn outp outn cms vcm ib vdd vss
 
 * -- bias ---------------------------------------------------------------------
 * PMOS unit W/L = 14/2 at 2.5 uA, gm/ID about 14
@@ -31,35 +31,29 @@ xrla  la   vss  vss  sky130_fd_pr__res_high_po w=1 l=30
 xrlb  lb   vss  vss  sky130_fd_pr__res_high_po w=1 l=30
 
 * -- second stage -------------------------------------------------------------
-* 40 uA a side; short for a small xa capacitance, which sets the phase
-* margin at ff_hot
-xm5   dp   xa   vss  vss  sky130_fd_pr__nfet_01v8 w=16  l=0.5 nf=4 ad=2.32  as=3.48  pd=17.16  ps=25.74
-xm6   dn   xb   vss  vss  sky130_fd_pr__nfet_01v8 w=16  l=0.5 nf=4 ad=2.32  as=3.48  pd=17.16  ps=25.74
-xm7   dp   ib   vdd  vdd  sky130_fd_pr__pfet_01v8 w=224 l=2 nf=16 ad=32.48 as=36.54 pd=228.64 ps=257.22
-xm8   dn   ib   vdd  vdd  sky130_fd_pr__pfet_01v8 w=224 l=2 nf=16 ad=32.48 as=36.54 pd=228.64 ps=257.22
-
-* loop break: both loops pass these 0 V sources, where the benches inject;
-* the Miller loop stays whole on the drain side
-vbkp  outp dp   0
-vbkn  outn dn   0
+* 50 uA a side; short for a small xa capacitance. The phase margin at
+* ff_hot is set here and by Cc: 40 uA and 2 pF left 59 degrees, too little
+* for the drawn core's wiring.
+xm5   outp xa   vss  vss  sky130_fd_pr__nfet_01v8 w=16  l=0.5 nf=4 ad=2.32  as=3.48  pd=17.16  ps=25.74
+xm6   outn xb   vss  vss  sky130_fd_pr__nfet_01v8 w=16  l=0.5 nf=4 ad=2.32  as=3.48  pd=17.16  ps=25.74
+xm7   outp ib   vdd  vdd  sky130_fd_pr__pfet_01v8 w=280 l=2 nf=20 ad=40.6 as=44.66 pd=285.8 ps=314.38
+xm8   outn ib   vdd  vdd  sky130_fd_pr__pfet_01v8 w=280 l=2 nf=20 ad=40.6 as=44.66 pd=285.8 ps=314.38
 
 * -- compensation -------------------------------------------------------------
-* Cc 2 pF; Rz 6 kOhm, above 1/gm2, puts the zero in the left half plane
+* Cc 2.25 pF; Rz 6 kOhm, above 1/gm2, puts the zero in the left half plane.
+* A larger Rz pulls the zero into the crossover and raises it past the
+* output pole: 8 kOhm left 54 degrees at ss_cold.
 xrza  xa   za   vss  sky130_fd_pr__res_high_po w=1.41 l=26
 xrzb  xb   zb   vss  sky130_fd_pr__res_high_po w=1.41 l=26
-xcca  za   dp   sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xccb  zb   dn   sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcca  za   outp sky130_fd_pr__cap_mim_m3_1 w=33.4 l=33.4
+xccb  zb   outn sky130_fd_pr__cap_mim_m3_1 w=33.4 l=33.4
 
 * -- common-mode feedback -----------------------------------------------------
-* 500 kOhm sensing, bypassed so the sense node keeps no low pole
-xrsa  outp vcms vss  sky130_fd_pr__res_high_po w=0.35 l=498
-xrsb  outn vcms vss  sky130_fd_pr__res_high_po w=0.35 l=498
-xcsa  outp vcms sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-xcsb  outn vcms sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-
+* The sense network sits in integ1_rc and returns the outputs' average on
+* cms, so both loops cross the pins.
 * fast error pair: low-Vt in weak inversion for headroom; small, for a
 * light sense node; 18 kOhm degeneration sets the CM crossing
-xmc1  dc1  vcms sc1  vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=2.9   as=5.8   pd=20.58  ps=41.16
+xmc1  dc1  cms  sc1  vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=2.9   as=5.8   pd=20.58  ps=41.16
 xmc2  dc2  vcm  sc2  vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=2.9   as=5.8   pd=20.58  ps=41.16
 xrd1  sc1  ct   vss  sky130_fd_pr__res_high_po w=0.35 l=18
 xrd2  sc2  ct   vss  sky130_fd_pr__res_high_po w=0.35 l=18
@@ -71,7 +65,7 @@ xmc4  dc2  dc2  vdd  vdd  sky130_fd_pr__pfet_01v8 w=9   l=0.5 nf=2 ad=1.305 as=2
 * gates integrate its current; its own offset sets the output common mode.
 * 2 uA for the slew from vdd at start-up; 100 kOhm degeneration keeps its
 * zero well under the CM crossing
-xmi1  vbl  vcms s1   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=2 ad=2.9   as=5.8   pd=20.58  ps=41.16
+xmi1  vbl  cms  s1   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=2 ad=2.9   as=5.8   pd=20.58  ps=41.16
 xmi2  di   vcm  s2   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=2 ad=2.9   as=5.8   pd=20.58  ps=41.16
 xri1  s1   si   vss  sky130_fd_pr__res_high_po w=0.35 l=100
 xri2  s2   si   vss  sky130_fd_pr__res_high_po w=0.35 l=100

@@ -4,7 +4,7 @@
 * Same topology as ota1 at a fifth of its current: integrator 2's errors are
 * shaped by the first integrator's gain, so offset and noise set no sizes.
 
-.subckt ota2 inp inn outp outn vcm ib vdd vss
+.subckt ota2 inp inn outp outn cms vcm ib vdd vss
 
 * -- bias ---------------------------------------------------------------------
 * PMOS unit W/L = 6/2 at 1 uA, gm/ID about 14
@@ -24,38 +24,29 @@ xm4   xb   vcmfb vss vss  sky130_fd_pr__nfet_01v8 w=4   l=4 nf=4  ad=0.58  as=0.
 
 * -- second stage -------------------------------------------------------------
 * 7 uA a side into Rs2 = 30 kOhm plus Rs1 to the summing node
-xm5   dp   xa   vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=1 nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
-xm6   dn   xb   vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=1 nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
-xm7   dp   ib   vdd  vdd  sky130_fd_pr__pfet_01v8 w=42  l=2 nf=7  ad=6.96  as=6.96  pd=50.32  ps=50.32
-xm8   dn   ib   vdd  vdd  sky130_fd_pr__pfet_01v8 w=42  l=2 nf=7  ad=6.96  as=6.96  pd=50.32  ps=50.32
-
-* loop break: both loops pass these 0 V sources, where the benches inject;
-* the Miller loop stays whole on the drain side
-vbkp  outp dp   0
-vbkn  outn dn   0
+xm5   outp   xa   vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=1 nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm6   outn   xb   vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=1 nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm7   outp   ib   vdd  vdd  sky130_fd_pr__pfet_01v8 w=42  l=2 nf=7  ad=6.96  as=6.96  pd=50.32  ps=50.32
+xm8   outn   ib   vdd  vdd  sky130_fd_pr__pfet_01v8 w=42  l=2 nf=7  ad=6.96  as=6.96  pd=50.32  ps=50.32
 
 * -- compensation -------------------------------------------------------------
 * Cc 1.5 pF; Rz 9 kOhm, above 1/gm2, puts the zero in the left half plane
 xrza  xa   za   vss  sky130_fd_pr__res_high_po w=1.41 l=40
 xrzb  xb   zb   vss  sky130_fd_pr__res_high_po w=1.41 l=40
-xcca  za   dp   sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-xccb  zb   dn   sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcca  za   outp   sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xccb  zb   outn   sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * -- common-mode feedback -----------------------------------------------------
-* 1 MOhm sensing, bypassed so the sense node keeps no low pole
-xrsa  outp vcms vss  sky130_fd_pr__res_high_po w=0.35 l=996
-xrsb  outn vcms vss  sky130_fd_pr__res_high_po w=0.35 l=996
-xcsa  outp vcms sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcsb  outn vcms sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-
+* The sense network sits in integ2_rc and returns the outputs' average on
+* cms, so both loops cross the pins.
 * low-Vt NMOS pair in weak inversion for headroom over the tail; 40 kOhm
 * degeneration halves the CM loop's transconductance, for its phase
-xmc1  dc1  vcms sc1  vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=5 nf=1 ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmc1  dc1  cms sc1  vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=5 nf=1 ad=2.32  as=2.32  pd=16.58  ps=16.58
 xmc2  dc2  vcm  sc2  vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=5 nf=1 ad=2.32  as=2.32  pd=16.58  ps=16.58
 xrd1  sc1  ct   vss  sky130_fd_pr__res_high_po w=0.35 l=40
 xrd2  sc2  ct   vss  sky130_fd_pr__res_high_po w=0.35 l=40
 xmct  ct   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=4 nf=2  ad=1.16  as=2.32  pd=8.58   ps=17.16
-* vcms-side diode three times wider, so the pair can steer all its tail
+* cms-side diode three times wider, so the pair can steer all its tail
 * there at ss_cold and turn the loads off during start-up
 xmc3  dc1  dc1  vdd  vdd  sky130_fd_pr__pfet_01v8 w=7.5 l=2 nf=1  ad=2.175 as=2.175 pd=15.58  ps=15.58
 xmc4  dc2  dc2  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.5 l=2 nf=1  ad=0.725 as=0.725 pd=5.58   ps=5.58
