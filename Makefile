@@ -8,9 +8,9 @@ VVP      := vvp -n
 FSM_RTL   := rtl/cal_fsm.sv
 FSM_BENCH := tests/fsm/tb_cal_fsm.sv
 
-.PHONY: all fsm fsm-bench tables test demo signoff clean
+.PHONY: all fsm fsm-bench layout layout-plot tables test demo signoff crossings clean
 
-all: fsm
+all: fsm layout
 
 # ----------------------------------------------------------------------------
 # Calibration FSM
@@ -34,6 +34,15 @@ fsm-bench:
 	&& grep -Eq '^unknown = [0-9]+$$' build/tb_cal_fsm.log
 
 # ----------------------------------------------------------------------------
+# Drawn core: the kit's Magic generators draw the devices, gdstk the cells
+# ----------------------------------------------------------------------------
+layout:
+	python3 -m layout.integ1
+
+layout-plot: layout
+	python3 -m layout.plot build/gds/integ1.gds doc/integ1_layout.png
+
+# ----------------------------------------------------------------------------
 # Sizing tables, tests and sign-off
 # ----------------------------------------------------------------------------
 tables:
@@ -51,6 +60,11 @@ demo: all
 
 signoff: all
 	signoff run signoff/hutchloop.toml
+	signoff run signoff/integ1.toml
+
+# shortest benches at the crossings of the ranges, outside CI
+crossings: all
+	python3 -m hutchloop.crossings
 
 clean:
-	rm -f build/cal_fsm.vvp build/tb_cal_fsm.vvp build/tb_cal_fsm.log
+	rm -rf build/cal_fsm.vvp build/tb_cal_fsm.vvp build/tb_cal_fsm.log build/gds

@@ -9,7 +9,7 @@ Hutch-Loop dc: calibrate, then convert a DC input
 + v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(vdd) v(vrefp) v(vrefn)
 
 .control
-tran 1n 86u 0 4n
+tran 1n 86u 0 1n
 
 * -- power while converting ---------------------------------------------------
 let half = v(vdd)[0]/2

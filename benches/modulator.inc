@@ -29,8 +29,10 @@ ibias vdd   ibias 10u
 rbias vdd   ibias 10meg
 
 * -- clock and reset ----------------------------------------------------------
-* 2.56 MHz, 1 ns edges from 50 Ohm; rst_n rises mid-period
-vclk  sclk  0     pulse(0 {vdd} 0 1n 1n 194.3125n 390.625n)
+* 2.56 MHz from 50 Ohm, 1 ns edges and 50% duty unless a row sets them;
+* rst_n rises mid-period
+.param clk_edge=1n clk_duty=0.5
+vclk  sclk  0     pulse(0 {vdd} 0 {clk_edge} {clk_edge} {clk_duty*390.625n - clk_edge} 390.625n)
 rclk  sclk  clkin 50
 vrst  srst  0     pwl(0 0 1.1u 0 1.101u {vdd})
 rrst  srst  rst_n 50

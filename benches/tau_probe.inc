@@ -8,7 +8,7 @@
 + v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4)
 
 .control
-tran 0.5n 20u 0 2n
+tran 0.5n 20u 0 1n
 
 let clk  = v(xdut.clk)
 let dsw  = v(xdut.dsw)

@@ -11,11 +11,25 @@
 .subckt integ1_rc inp inn dacp dacn vga vgb outp outn cms d0 d1 d2 d3 d4 rst dsw hold vdd vss
 
 * -- input and DAC resistors --------------------------------------------------
-* 40 kOhm: 162.3 Ohm/um at w = 2 plus a 161 Ohm head; w = 2 for matching
-xrina  inp  ria vss sky130_fd_pr__res_high_po w=2 l=245.2
-xrinb  inn  rib vss sky130_fd_pr__res_high_po w=2 l=245.2
-xrdaca dacn rda vss sky130_fd_pr__res_high_po w=2 l=245.2
-xrdacb dacp rdb vss sky130_fd_pr__res_high_po w=2 l=245.2
+* 40 kOhm: 162.3 Ohm/um at w = 2 plus a 161 Ohm head; w = 2 for matching.
+* Four equal segments each, drawn interleaved (A B C D D C B A twice); the
+* three extra heads take 3.7 um off the body, so the total stays 40.0 kOhm.
+xrina1  inp  ria1 vss sky130_fd_pr__res_high_po w=2 l=60.37
+xrina2  ria1 ria2 vss sky130_fd_pr__res_high_po w=2 l=60.37
+xrina3  ria2 ria3 vss sky130_fd_pr__res_high_po w=2 l=60.37
+xrina4  ria3 ria  vss sky130_fd_pr__res_high_po w=2 l=60.37
+xrinb1  inn  rib1 vss sky130_fd_pr__res_high_po w=2 l=60.37
+xrinb2  rib1 rib2 vss sky130_fd_pr__res_high_po w=2 l=60.37
+xrinb3  rib2 rib3 vss sky130_fd_pr__res_high_po w=2 l=60.37
+xrinb4  rib3 rib  vss sky130_fd_pr__res_high_po w=2 l=60.37
+xrdaca1 dacn rda1 vss sky130_fd_pr__res_high_po w=2 l=60.37
+xrdaca2 rda1 rda2 vss sky130_fd_pr__res_high_po w=2 l=60.37
+xrdaca3 rda2 rda3 vss sky130_fd_pr__res_high_po w=2 l=60.37
+xrdaca4 rda3 rda  vss sky130_fd_pr__res_high_po w=2 l=60.37
+xrdacb1 dacp rdb1 vss sky130_fd_pr__res_high_po w=2 l=60.37
+xrdacb2 rdb1 rdb2 vss sky130_fd_pr__res_high_po w=2 l=60.37
+xrdacb3 rdb2 rdb3 vss sky130_fd_pr__res_high_po w=2 l=60.37
+xrdacb4 rdb3 rdb  vss sky130_fd_pr__res_high_po w=2 l=60.37
 
 * -- hold and dsw switches ----------------------------------------------------
 * One transmission gate for both paths, so Rin and Rdac see equal Ron and
@@ -48,8 +62,24 @@ xipr rstb  rst  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 
 * -- common-mode sense --------------------------------------------------------
 * 500 kOhm a side, bypassed so the sense node keeps no low pole
-xrsa  outp cms vss sky130_fd_pr__res_high_po w=0.35 l=498
-xrsb  outn cms vss sky130_fd_pr__res_high_po w=0.35 l=498
+* Eight equal segments a side, drawn interleaved (A B B A four times); the
+* seven extra heads take 5 um off the body.
+xrsa1  outp csa1 vss sky130_fd_pr__res_high_po w=0.35 l=61.4
+xrsa2  csa1 csa2 vss sky130_fd_pr__res_high_po w=0.35 l=61.4
+xrsa3  csa2 csa3 vss sky130_fd_pr__res_high_po w=0.35 l=61.4
+xrsa4  csa3 csa4 vss sky130_fd_pr__res_high_po w=0.35 l=61.4
+xrsa5  csa4 csa5 vss sky130_fd_pr__res_high_po w=0.35 l=61.4
+xrsa6  csa5 csa6 vss sky130_fd_pr__res_high_po w=0.35 l=61.4
+xrsa7  csa6 csa7 vss sky130_fd_pr__res_high_po w=0.35 l=61.4
+xrsa8  csa7 cms  vss sky130_fd_pr__res_high_po w=0.35 l=61.4
+xrsb1  outn csb1 vss sky130_fd_pr__res_high_po w=0.35 l=61.4
+xrsb2  csb1 csb2 vss sky130_fd_pr__res_high_po w=0.35 l=61.4
+xrsb3  csb2 csb3 vss sky130_fd_pr__res_high_po w=0.35 l=61.4
+xrsb4  csb3 csb4 vss sky130_fd_pr__res_high_po w=0.35 l=61.4
+xrsb5  csb4 csb5 vss sky130_fd_pr__res_high_po w=0.35 l=61.4
+xrsb6  csb5 csb6 vss sky130_fd_pr__res_high_po w=0.35 l=61.4
+xrsb7  csb6 csb7 vss sky130_fd_pr__res_high_po w=0.35 l=61.4
+xrsb8  csb7 cms  vss sky130_fd_pr__res_high_po w=0.35 l=61.4
 xcsa  outp cms sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xcsb  outn cms sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
@@ -240,12 +270,5 @@ xin3 d3b d3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 xip3 d3b d3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xin4 d4b d4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xip4 d4b d4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-
-* -- wire loads (estimates) ---------------------------------------------------
-* schematic estimates of routing to the banks; they go once the cell is drawn
-cwva vga  vss 30f
-cwvb vgb  vss 30f
-cwop outp vss 60f
-cwon outn vss 60f
 
 .ends integ1_rc

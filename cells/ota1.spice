@@ -19,14 +19,15 @@ xmbn  vbn  vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=10  l=4 nf=1  ad=2.9   as=2.
 * keeps the gate node's pole far above the CM crossing
 xmtc  cs   dc1  vdd  vdd  sky130_fd_pr__pfet_01v8     w=72  l=0.5 nf=16 ad=10.44 as=11.745 pd=76.64 ps=86.22
 * input pair sized by area: lvt Avt is 13.9 mV um, so 1280 um2 a side for
-* offset and flicker; gm/ID about 13
-xm1   xa   inp  cs   cs   sky130_fd_pr__pfet_01v8_lvt w=320 l=4 nf=8  ad=46.4  as=58.0  pd=322.32 ps=402.9
-xm2   xb   inn  cs   cs   sky130_fd_pr__pfet_01v8_lvt w=320 l=4 nf=8  ad=46.4  as=58.0  pd=322.32 ps=402.9
+* offset and flicker; gm/ID about 13. Fingers of 20 um: no diffusion may
+* lie over 15 um from a well tap (latch-up rule)
+xm1   xa   inp  cs   cs   sky130_fd_pr__pfet_01v8_lvt w=320 l=4 nf=16 ad=46.4  as=52.2  pd=324.64 ps=365.22
+xm2   xb   inn  cs   cs   sky130_fd_pr__pfet_01v8_lvt w=320 l=4 nf=16 ad=46.4  as=52.2  pd=324.64 ps=365.22
 
 * loads, half the tail each: 576 um2 and 10 kOhm degeneration (0.2 V) cut
 * their input-referred flicker about 70 times against a plain 16/4
-xm3   xa   vbl  la   vss  sky130_fd_pr__nfet_01v8 w=48  l=12 nf=8  ad=6.96  as=8.7   pd=50.32  ps=62.9
-xm4   xb   vbl  lb   vss  sky130_fd_pr__nfet_01v8 w=48  l=12 nf=8  ad=6.96  as=8.7   pd=50.32  ps=62.9
+xm3   xa   vbl  la   vss  sky130_fd_pr__nfet_01v8 w=48  l=12 nf=4  ad=6.96  as=10.44 pd=49.16  ps=73.74
+xm4   xb   vbl  lb   vss  sky130_fd_pr__nfet_01v8 w=48  l=12 nf=4  ad=6.96  as=10.44 pd=49.16  ps=73.74
 xrla  la   vss  vss  sky130_fd_pr__res_high_po w=1 l=30
 xrlb  lb   vss  vss  sky130_fd_pr__res_high_po w=1 l=30
 

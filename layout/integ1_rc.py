@@ -1,0 +1,685 @@
+# ----------------------------------------------------------------------------
+# integ1_rc.py  layout of integ1_rc, passives and switches of integrator 1
+# ----------------------------------------------------------------------------
+"""Draw build/gds/integ1_rc.gds from the kit's generated devices.
+
+Run from the project's root: python3 -m layout.integ1_rc
+
+Floor plan (origin at the lower left; the right edge, x = 321, faces ota1):
+  array     y 121..343  C1 units, 14 x 14 with a ring of dummies; columns of
+                        one side each (a b b a repeated), top plates strapped
+                        up each column on met4, bottom plates by met2 lines
+                        beside each column down to the buses
+  buses     y 100..120  met3, one per bottom-plate net
+  row       y 88..99    switches, complements and drivers between the vdd
+                        rail (above) and the vss rail (below)
+  channel   y 77..88    gate lines on met1; pins at the left edge
+  bottom    y 0..76     Rin and Rdac (left), sense network (right)
+  trunks    x 297..319  vss outp vga vgb outn cms vdd, each turning right to
+                        its pin stub; a lower pin's trunk lies further left
+Metal use: met1 in the devices and the gate lines, met2 risers and column
+lines, met3 buses and trunks, met4 top plates, met5 the output buses.
+"""
+
+import os
+import subprocess
+import sys
+
+import gdstk
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DEVICES = os.path.join(ROOT, "build", "gds", "devices", "integ1_rc")
+TCL = os.path.join(ROOT, "layout", "integ1_rc_devices.tcl")
+OUT = os.path.join(ROOT, "build", "gds", "integ1_rc.gds")
+
+# -- layers -------------------------------------------------------------------
+M1    = (68, 20)
+VIA1  = (68, 44)
+M2    = (69, 20)
+VIA2  = (69, 44)
+M3    = (70, 20)
+VIA3  = (70, 44)
+M4    = (71, 20)
+VIA4  = (71, 44)
+M5    = (72, 20)
+DIFF  = (65, 20)
+TEXT  = {1: (68, 5), 2: (69, 5), 3: (70, 5), 4: (71, 5), 5: (72, 5)}
+
+# -- array (um) ---------------------------------------------------------------
+PX, PY   = 21.0, 16.0     # unit pitch: capm.11 keeps other met3 1.34 off a plate
+NCOL     = 14             # with the ring of dummies
+XA       = 12.0           # centre of column 0
+YA       = 128.0          # centre of row 0
+TOPX     = -7.505         # top-plate strap (the unit's met4) centre, unit frame
+TOPW     = 0.33
+BOTX1    = 8.045          # east edge of the unit's met4 bottom-plate strip
+LINE_X   = {2: [8.45, 11.5], 3: [8.45, 10.0, 11.5]}   # met2 lines beside a column
+                                               # (unit frame), spread apart
+LINE_W   = 0.30
+SIDE_A   = [0, 3, 4, 7, 8, 11]         # active columns (0..11) of side a
+SIDE_B   = [1, 2, 5, 6, 9, 10]
+
+# -- rows and rails (um) --------------------------------------------------------
+YD       = 93.5           # device row centre
+VSS_RAIL = (88.5, 89.3)
+VDD_RAIL = (97.5, 98.3)
+Y_HOP    = 99.5           # met3 risers step down to met2 below the buses
+BUS0     = 101.0          # lowest bus centre
+BUS_W    = 0.50
+BUS_P    = 1.50
+CH0      = 77.0           # lowest gate line centre
+CH_P     = 0.70
+CH_W     = 0.30
+
+# -- Rin, Rdac and the sense network ------------------------------------------
+XR, YR   = 24.0, 37.3     # Rin and Rdac array centre
+RIN_P    = 2.48           # segment pitch
+XS, YS   = 213.0, 39.0    # sense-resistor array centre
+RS_P     = 0.83
+
+# -- trunks (x, um) -------------------------------------------------------------
+XT0 = XA + 13 * PX + 12.0
+TR = {"vss": (XT0, XT0 + 1.0), "outp": (XT0 + 2.5, XT0 + 5.5),
+      "vga": (XT0 + 7.5, XT0 + 8.5), "vgb": (XT0 + 10.0, XT0 + 11.0),
+      "outn": (XT0 + 12.5, XT0 + 15.5), "cms": (XT0 + 17.5, XT0 + 18.5),
+      "vdd": (XT0 + 20.0, XT0 + 22.0)}
+W_CELL = XT0 + 24.0
+PIN_Y = {"vss": 5, "outp": 15, "vga": 25, "vgb": 35, "outn": 45, "cms": 55, "vdd": 65}
+
+
+class Layout:
+    """The top cell and the placed device cells."""
+
+    def __init__(self, library):
+        self.lib = library
+        self.top = gdstk.Cell("integ1_rc")
+        library.add(self.top)
+        self.cells = {}
+
+    # -- shapes ------------------------------------------------------------------
+    def rect(self, layer, x0, y0, x1, y1):
+        self.top.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                                     layer=layer[0], datatype=layer[1]))
+
+    def box(self, layer, x, y, w, h):
+        self.rect(layer, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+
+    def hwire(self, layer, x0, x1, y, w):
+        self.rect(layer, x0, y - w / 2, x1, y + w / 2)
+
+    def vwire(self, layer, x, y0, y1, w):
+        self.rect(layer, x - w / 2, y0, x + w / 2, y1)
+
+    def via1(self, x, y):
+        self.box(VIA1, x, y, 0.15, 0.15)
+        self.box(M1, x, y, 0.32, 0.32)
+        self.box(M2, x, y, 0.32, 0.32)
+
+    def via2(self, x, y):
+        self.box(VIA2, x, y, 0.20, 0.20)
+        self.box(M2, x, y, 0.40, 0.40)
+        self.box(M3, x, y, 0.50, 0.50)
+
+    def via3(self, x, y):
+        self.box(VIA3, x, y, 0.20, 0.20)
+        self.box(M3, x, y, 0.50, 0.50)
+        self.box(M4, x, y, 0.50, 0.50)
+
+    def via4(self, x, y):
+        self.box(VIA4, x, y, 0.80, 0.80)
+        self.box(M4, x, y, 1.20, 1.20)
+        self.box(M5, x, y, 1.60, 1.60)
+
+    def stack(self, x, y, lo, hi):
+        """Vias from metal lo up to metal hi at one point."""
+        for k in range(lo, hi):
+            (self.via1, self.via2, self.via3, self.via4)[k - 1](x, y)
+
+    def label(self, text, metal, x, y):
+        layer = TEXT[metal]
+        self.top.add(gdstk.Label(text, (x, y), layer=layer[0], texttype=layer[1]))
+
+    # -- devices -----------------------------------------------------------------
+    def cell(self, name):
+        if name not in self.cells:
+            src = gdstk.read_gds(os.path.join(DEVICES, name + ".gds"))
+            cell = [c for c in src.cells if c.name == name][0]
+            # the generator's outline marker is no drawn layer; drop it
+            cell.filter([(235, 4)], remove=True)
+            self.lib.add(cell)
+            self.cells[name] = cell
+        return self.cells[name]
+
+    def place(self, name, x, y):
+        cell = self.cell(name)
+        self.top.add(gdstk.Reference(cell, (x, y)))
+        return Mos(cell, x, y) if name[3] in "np" else cell
+
+
+class Mos:
+    """A generated transistor's terminals, in the top cell's frame."""
+
+    def __init__(self, cell, x, y):
+        self.x, self.y = x, y
+        rects = [(p.layer, p.datatype, p.bounding_box()) for p in cell.polygons]
+        diff = [b for l, d, b in rects if (l, d) == DIFF][0]
+        (dx0, dy0), (dx1, dy1) = diff
+        m1 = [b for l, d, b in rects if (l, d) == M1]
+        self.strips = sorted(((b[0][0] + b[1][0]) / 2 + x for b in m1
+                              if b[0][1] <= dy0 + 0.01 and b[1][1] >= dy1 - 0.01))
+        pads = [b for b in m1 if b[1][0] - b[0][0] < 0.5 and (b[0][1] > dy1 or b[1][1] < dy0)]
+        self.top_pads = sorted((b[0][0] + x, b[0][1] + y, b[1][0] + x, b[1][1] + y)
+                               for b in pads if b[0][1] > dy1)
+        self.bot_pads = sorted((b[0][0] + x, b[0][1] + y, b[1][0] + x, b[1][1] + y)
+                               for b in pads if b[1][1] < dy0)
+        guard = [b for b in m1 if b[1][0] - b[0][0] >= 0.5 and (b[0][1] > dy1 or b[1][1] < dy0)]
+        self.guard = [(b[0][0] + x, b[0][1] + y, b[1][0] + x, b[1][1] + y) for b in guard]
+        self.dy0, self.dy1 = dy0 + y, dy1 + y
+        (bx0, by0), (bx1, by1) = cell.bounding_box()
+        self.bx0, self.by0, self.bx1, self.by1 = bx0 + x, by0 + y, bx1 + x, by1 + y
+
+
+# -- the C1 array -------------------------------------------------------------
+def unit_plan():
+    """{(column jj of a side, row r): net}, the same for both sides: each bit
+    point-symmetric about the array's centre (bit 0 against a spare), five
+    spares (shorted, on the output) and the fixed units in the rest."""
+    plan = {}
+    for jj in range(6):
+        for r in range(12):
+            net = "f"
+            if jj == 0:
+                net = {5: "n2", 6: "n2", 4: "n1", 0: "s", 11: "s"}.get(r, "f")
+            elif jj == 5:
+                net = {5: "n2", 6: "n2", 7: "n1", 0: "s", 11: "s"}.get(r, "f")
+            elif jj in (1, 4):
+                net = "n4" if 2 <= r <= 9 else "f"
+            elif jj == 2:
+                net = {3: "n3", 4: "n3", 7: "n3", 8: "n3", 6: "n0"}.get(r, "f")
+            else:
+                net = {3: "n3", 4: "n3", 7: "n3", 8: "n3", 5: "s"}.get(r, "f")
+            plan[jj, r] = net
+    return plan
+
+
+def bus_order():
+    """Bus centres, top to bottom; vga lies below vgb so that its trunk ends
+    under the vgb bus."""
+    nets = ["n4b", "n3b", "n2b", "n1b", "n0b", "vgb", None, "vga", "n0a", "n1a", "n2a", "n3a", "n4a"]
+    return {n: BUS0 + (len(nets) - 1 - k) * BUS_P for k, n in enumerate(nets) if n}
+
+
+def draw_array(L, taken, users):
+    """Units, dummies, straps and column lines; notes each line's x in taken
+    and users (by bus)."""
+    plan = unit_plan()
+    bus_y = bus_order()
+    colx = [XA + PX * i for i in range(NCOL)]
+    rowy = [YA + PY * j for j in range(NCOL)]
+    for i in range(NCOL):
+        for j in range(NCOL):
+            L.place("rc_cu", colx[i], rowy[j])
+
+    # -- ring of dummies: both plates on vss through metal 4 ------------------
+    for j in (0, NCOL - 1):
+        L.hwire(M4, colx[0] + TOPX - TOPW / 2, colx[-1] + BOTX1, rowy[j], 1.0)
+    for i in (0, NCOL - 1):
+        L.vwire(M4, colx[i] + TOPX, rowy[0], rowy[-1], TOPW)
+        for j in range(1, NCOL - 1):
+            L.hwire(M4, colx[i] + TOPX - TOPW / 2, colx[i] + BOTX1, rowy[j], 1.0)
+
+    # -- active columns -------------------------------------------------------
+    # the virtual-ground line farthest from the column's own bit plates
+    order = ["n1", "n0", "n4", "n3", "n2", "f"]
+    for side, cols in (("a", SIDE_A), ("b", SIDE_B)):
+        for jj, c in enumerate(cols):
+            x = colx[c + 1]
+            # top plates: the units' met4 strips joined up the column
+            L.vwire(M4, x + TOPX, rowy[1], rowy[12], TOPW)
+            present = {plan[jj, r] for r in range(12)}
+            nets = [n for n in order if n in present]
+            for k, net in enumerate(nets):
+                lx = x + LINE_X[len(nets)][k]
+                full = "vg" + side if net == "f" else net + side
+                taken.append(lx)
+                users[full].append(lx)
+                rows = [r for r in range(12) if plan[jj, r] == net]
+                L.vwire(M2, lx, bus_y[full] - 0.2, rowy[max(rows) + 1] + 0.2, LINE_W)
+                L.via2(lx, bus_y[full])
+                for r in rows:
+                    y = rowy[r + 1]
+                    L.rect(M3, x + 7.9, y - 0.4, lx + 0.25, y + 0.4)
+                    L.via2(lx, y)
+            # spares: bottom plate on the top plate (a shorted dummy)
+            for r in range(12):
+                if plan[jj, r] == "s":
+                    L.hwire(M4, x + TOPX - TOPW / 2, x + BOTX1, rowy[r + 1], 1.0)
+            # riser to the output bus: side a up over the top ring, b down
+            if side == "a":
+                yv = rowy[12] + 7.9
+                L.vwire(M4, x + TOPX, rowy[12], yv, TOPW)
+                L.via4(x + TOPX, yv)
+                L.vwire(M5, x + TOPX, yv - 0.8, rowy[13], 1.6)
+            else:
+                yv = rowy[1] - 7.9
+                L.vwire(M4, x + TOPX, yv, rowy[1], TOPW)
+                L.via4(x + TOPX, yv)
+                L.vwire(M5, x + TOPX, rowy[0], yv + 0.8, 1.6)
+    return colx, rowy, bus_y
+
+
+# -- switch row ---------------------------------------------------------------
+GAP = 1.0                 # between device outlines
+
+
+class Row:
+    """Devices along y = YD, their rails, gate stubs and risers."""
+
+    def __init__(self, L, taken):
+        self.L = L
+        self.taken = taken            # x of met2 lines and risers in the bus region
+        self.stubs = []               # (net, x, y) of gate and output vias
+        self.x0, self.x1 = 1e9, -1e9
+
+    def pick(self, xa, xb, clear=0.8, keep=True):
+        """An x in [xa, xb] at least clear from every taken x, or None."""
+        x = xa
+        while x <= xb + 1e-9:
+            if all(abs(x - t) >= clear for t in self.taken):
+                if keep:
+                    self.taken.append(x)
+                return x
+            x += 0.05
+        return None
+
+    def fits(self, x0, nname, pname, both):
+        """Whether a gate placed from x0 finds room for its risers."""
+        trial = Row(Layout(gdstk.Library()), list(self.taken))
+        (ux0, ux1, _), (lx0, lx1, _), _ = trial.tg(x0, nname, pname, "", "", not both)
+        xu = trial.pick(ux0, ux1)
+        return xu is not None and (not both or trial.pick(lx0, lx1) is not None)
+
+    def nmos(self, name, x):
+        n = self.L.place(name, x, YD)
+        g = n.guard[0]
+        self.L.rect(M1, g[0], VSS_RAIL[0], g[2], g[3])
+        self.x0, self.x1 = min(self.x0, n.bx0), max(self.x1, n.bx1)
+        return n
+
+    def pmos(self, name, x):
+        p = self.L.place(name, x, YD)
+        g = p.guard[0]
+        self.L.rect(M1, g[0], g[1], g[2], VDD_RAIL[1])
+        self.x0, self.x1 = min(self.x0, p.bx0), max(self.x1, p.bx1)
+        return p
+
+    def n_gate(self, n, net):
+        """Join an NMOS's gate pads. Fingers of l = 0.15 are contacted at
+        alternate ends, so both rows of pads join beside the ring."""
+        L = self.L
+        bp = n.bot_pads
+        if len(n.strips) >= 3:
+            tp = n.top_pads
+            xj = n.bx0 - 0.35
+            L.rect(M1, xj - 0.115, tp[0][1], tp[-1][2], tp[0][3])
+            L.rect(M1, xj - 0.115, bp[0][1], bp[-1][2], bp[0][3])
+            L.rect(M1, xj - 0.115, bp[0][1], xj + 0.115, tp[0][3])
+            xv = xj
+        else:
+            self.top_bar(n)
+            xv = (bp[0][0] + bp[0][2]) / 2
+        yv = bp[0][3] - 0.16
+        L.via1(xv, yv)
+        self.stubs.append((net, xv, yv))
+
+    def top_bar(self, d):
+        """The top gate pads joined, at least 0.37 wide (met1 minimum area)."""
+        tp = d.top_pads
+        x0, x1 = tp[0][0], tp[-1][2]
+        if x1 - x0 < 0.37:
+            c = (x0 + x1) / 2
+            x0, x1 = c - 0.185, c + 0.185
+        self.L.rect(M1, x0, tp[0][1], x1, tp[0][3])
+
+    def p_gate(self, p, net):
+        L = self.L
+        self.top_bar(p)
+        bp = p.bot_pads
+        if len(bp) > 1:
+            L.rect(M1, bp[0][0], bp[0][1], bp[-1][2], bp[0][3])
+        xv = (bp[0][0] + bp[0][2]) / 2
+        yv = bp[0][3] - 0.16
+        L.via1(xv, yv)
+        self.stubs.append((net, xv, yv))
+
+    def extent(self, name, left=0.0):
+        (x0, _), (x1, _) = self.L.cell(name).bounding_box()
+        return -x0 + left, x1
+
+    def tg(self, x0, nname, pname, ngate, pgate, upper_odd):
+        """A transmission gate from x0, NMOS left of PMOS. Even strips are one
+        terminal, odd strips the other; returns the upper and lower bars."""
+        L = self.L
+        nl, nr = self.extent(nname, 0.5)
+        pl, pr = self.extent(pname)
+        n = self.nmos(nname, x0 + nl)
+        p = self.pmos(pname, x0 + nl + nr + GAP + pl)
+        self.n_gate(n, ngate)
+        self.p_gate(p, pgate)
+        h = (n.dy1 - n.dy0) / 2
+        yu, yl = YD + h - 0.25, YD - h + 0.25
+        even = n.strips[0::2] + p.strips[0::2]
+        odd = n.strips[1::2] + p.strips[1::2]
+        up, lo = (odd, even) if upper_odd else (even, odd)
+        for xs, y in ((up, yu), (lo, yl)):
+            for xv in xs:
+                L.via1(xv, y)
+            L.hwire(M2, min(xs) - 0.16, max(xs) + 0.16, y, 0.32)
+        return (min(up), max(up), yu), (min(lo), max(lo), yl), p.bx1
+
+    def inv(self, x0, nname, pname, net_in, net_out):
+        """An inverter from x0: sources to the rings' metal, drains on met2."""
+        L = self.L
+        nl, nr = self.extent(nname)
+        pl, pr = self.extent(pname)
+        n = self.nmos(nname, x0 + nl)
+        p = self.pmos(pname, x0 + nl + nr + 1.6 + pl)
+        # sources: an L of met1 that keeps clear of the gate pad
+        s0, g = n.strips[0], n.guard[0]
+        L.rect(M1, s0 - 0.38, n.dy0, s0 + 0.115, n.dy0 + 0.23)
+        L.rect(M1, s0 - 0.38, g[3] - 0.03, s0 - 0.15, n.dy0 + 0.23)
+        t1, g = p.strips[1], p.guard[0]
+        L.rect(M1, t1 - 0.115, p.dy1 - 0.23, t1 + 0.38, p.dy1)
+        L.rect(M1, t1 + 0.15, p.dy1 - 0.23, t1 + 0.38, g[1] + 0.03)
+        # drains
+        d0, d1 = n.strips[1], p.strips[0]
+        L.via1(d0, YD)
+        L.via1(d1, YD)
+        L.hwire(M2, d0 - 0.16, d1 + 0.16, YD, 0.32)
+        xo = (n.bx1 + p.bx0) / 2
+        self.stubs.append((net_out, xo, YD))
+        # gates: a Z of met1 through the gap
+        a, b = n.bot_pads[0], p.bot_pads[0]
+        L.rect(M1, a[0], a[1], xo + 0.115, a[3])
+        L.rect(M1, xo - 0.115, min(a[1], b[1]), xo + 0.115, max(a[3], b[3]))
+        L.rect(M1, xo - 0.115, b[1], b[2], b[3])
+        self.top_bar(n)
+        self.top_bar(p)
+        xi = (a[0] + a[2]) / 2
+        L.via1(xi, a[3] - 0.16)
+        self.stubs.append((net_in, xi, a[3] - 0.16))
+        return p.bx1
+
+
+GROUPS = [  # key, inverter N and P, gate N and P, kind
+    ("hold", "rc_nic", "rc_pic", "rc_n4", "rc_p4", "hold"),
+    ("dsw",  "rc_nic", "rc_pic", "rc_n4", "rc_p4", "dsw"),
+    ("4",    "rc_nid", "rc_pid", "rc_n4", "rc_p4", "bit"),
+    ("3",    "rc_nid", "rc_pid", "rc_n3", "rc_p3", "bit"),
+    ("2",    "rc_nid", "rc_pid", "rc_n2", "rc_p2", "bit"),
+    ("1",    "rc_nid", "rc_pid", "rc_n1", "rc_p1", "bit"),
+    ("0",    "rc_nid", "rc_pid", "rc_n0", "rc_p0", "bit"),
+    ("rst",  "rc_nic", "rc_pic", "rc_nr", "rc_pr", "rst"),
+]
+GATES = {  # kind: inverter in, inverter out, TG NMOS gate, TG PMOS gate
+    "hold": ("hold", "holdb", "holdb", "hold"),
+    "dsw":  ("dsw", "dswb", "dsw", "dswb"),
+    "rst":  ("rst", "rstb", "rst", "rstb"),
+}
+CHANNEL = ["rst", "rstb", "d0", "d0b", "d1", "d1b", "d2", "d2b", "d3", "d3b", "d4", "d4b",
+           "dsw", "dswb", "hold", "holdb"]
+PINS = ["hold", "dsw", "rst", "d0", "d1", "d2", "d3", "d4"]
+
+
+def draw_row(L, taken, users, bus_y):
+    """The switch row; returns the resistor taps and the reset bridges."""
+    row = Row(L, taken)
+    taps, bridges = {}, {}
+    x = 14.0
+    for key, ni, pi, nt, pt, kind in GROUPS:
+        if kind == "bit":
+            din = ng = "d" + key
+            dout = pg = "d" + key + "b"
+        else:
+            din, dout, ng, pg = GATES[kind]
+        x = row.inv(x, ni, pi, din, dout) + GAP + 0.6
+        for side in "ab":
+            vg = "vg" + side
+            while not row.fits(x, nt, pt, kind == "bit"):
+                x += 0.5
+            (ux0, ux1, yu), (lx0, lx1, yl), x1 = row.tg(x, nt, pt, ng, pg, kind != "bit")
+            x = x1 + GAP + 0.6
+            if kind == "bit":
+                node = "n" + key + side
+                xu = row.pick(ux0, ux1)
+                L.vwire(M2, xu, yu, bus_y[node] + 0.2, 0.3)
+                L.via2(xu, bus_y[node])
+                users[node].append(xu)
+                # the virtual-ground side climbs on met3 over the upper bar
+                xl = row.pick(lx0, lx1)
+                L.via2(xl, yl)
+                L.vwire(M3, xl, yl, Y_HOP, 0.4)
+                L.via2(xl, Y_HOP)
+                L.vwire(M2, xl, Y_HOP, bus_y[vg] + 0.2, 0.3)
+                L.via2(xl, bus_y[vg])
+                users[vg].append(xl)
+            else:
+                xu = row.pick(ux0, ux1)
+                L.vwire(M2, xu, yu, bus_y[vg] + 0.2, 0.3)
+                L.via2(xu, bus_y[vg])
+                users[vg].append(xu)
+                L.via2(lx0, yl)
+                if kind == "rst":
+                    yb = YD - (3.5 if side == "a" else 1.5)
+                    L.vwire(M3, lx0, yb, yl, 0.5)
+                    L.via3(lx0, yb)
+                    bridges[side] = (lx0, yb)
+                else:
+                    taps[kind, side] = (lx0, yl)
+        x += 2.0
+    # rails
+    L.hwire(M1, 3.0, TR["vss"][1], sum(VSS_RAIL) / 2, VSS_RAIL[1] - VSS_RAIL[0])
+    L.hwire(M1, row.x0 - 0.5, TR["vdd"][1], sum(VDD_RAIL) / 2, VDD_RAIL[1] - VDD_RAIL[0])
+    # gate channel: lines on met1, stubs on met2
+    ch_y = {n: CH0 + k * CH_P for k, n in enumerate(CHANNEL)}
+    span = {}
+    for net, xs, ys in row.stubs:
+        y = ch_y[net]
+        L.vwire(M2, xs, y - 0.16, ys, 0.3)
+        L.via1(xs, y)
+        a, b = span.get(net, (xs, xs))
+        span[net] = (min(a, xs), max(b, xs))
+    for net, (a, b) in span.items():
+        a -= 0.16
+        if net in PINS:
+            a = 0.0
+            L.label(net, 1, 0.3, ch_y[net])
+        L.hwire(M1, a, b + 0.16, ch_y[net], CH_W)
+    return taps, bridges
+
+
+# -- Rin and Rdac ---------------------------------------------------------------
+# Positions 0..15 (segments 1..16; 0 and 17 are dummies), A B C D D C B A twice:
+# A dacp -> rdb, B dacn -> rda, C inn -> rib, D inp -> ria. Both ends of every
+# resistor are at the top; jumpers alternate bottom, top, bottom.
+RIN = {"A": ("dacp", "rdb", [0, 7, 8, 15]), "B": ("dacn", "rda", [1, 6, 9, 14]),
+       "C": ("inn", "rib", [2, 5, 10, 13]), "D": ("inp", "ria", [3, 4, 11, 12])}
+
+
+def draw_rin(L, taps):
+    L.place("rc_rin", XR, YR)
+    px = lambda p: XR - 21.08 + RIN_P * (p + 1)
+    ytop, ybot = YR + 31.18, YR - 31.18          # pad centres
+    ring_t, ring_b = YR + 32.945, YR - 32.945
+    # jumpers: (pos, pos, top?, level); level 0 is a met1 bridge
+    jumps = [(7, 8, 1, 0), (6, 9, 1, 1), (5, 10, 1, 2), (4, 11, 1, 3),
+             (3, 4, 0, 0), (2, 5, 0, 1), (1, 6, 0, 2), (0, 7, 0, 3),
+             (11, 12, 0, 0), (10, 13, 0, 1), (9, 14, 0, 2), (8, 15, 0, 3)]
+    for a, b, top, level in jumps:
+        y = ytop if top else ybot
+        if level == 0:
+            L.rect(M1, px(a) + 0.9, y - 0.9, px(b) - 0.9, y + 0.9)
+            continue
+        yt = (ring_t + 0.1 + 0.9 * level) if top else (ring_b - 0.1 - 0.9 * level)
+        for p in (a, b):
+            L.via1(px(p), y)
+            L.vwire(M2, px(p), min(y, yt) - 0.25, max(y, yt) + 0.25, 0.5)
+        L.hwire(M2, px(a) - 0.25, px(b) + 0.25, yt, 0.5)
+    # inputs: up, then left to the pins on the left edge
+    for k, (name, (src, dst, pos)) in enumerate(sorted(RIN.items())):
+        p = pos[0]
+        yi = ring_t + 3.75 + 0.7 * k
+        L.via1(px(p), ytop)
+        L.vwire(M2, px(p), ytop, yi + 0.2, 0.4)
+        L.hwire(M2, 0.0, px(p) + 0.2, yi, 0.4)
+        L.label(src, 2, 0.3, yi)
+    # outputs: up on met3, across to their gates' lower bars. The hold gates
+    # lie left of the pads and the dsw gates right of them; the levels keep
+    # each route's climb clear of the others' runs.
+    ends = {"ria": "hold", "rib": "hold", "rda": "dsw", "rdb": "dsw"}
+    level = {"ria": 0, "rib": 1, "rdb": 2, "rda": 3}
+    for name, (src, dst, pos) in RIN.items():
+        p = pos[3]
+        yj = ring_t + 3.3 + 0.9 * level[dst]
+        kind, side = ends[dst], "a" if dst in ("ria", "rda") else "b"
+        xt, yt = taps[kind, side]
+        L.via1(px(p), ytop)
+        L.via2(px(p), ytop)
+        L.vwire(M3, px(p), ytop, yj + 0.2, 0.4)
+        L.hwire(M3, xt - 0.2, px(p) + 0.2, yj, 0.4)
+        L.vwire(M3, xt, yj - 0.2, yt, 0.4)
+    # dummies at both ends: both terminals on the ring
+    for p in (-1, 16):
+        for y in (ytop, ybot):
+            side = -1 if p < 0 else 1
+            L.rect(M1, px(p), y - 0.5, px(p) + side * 1.8, y + 0.5)
+    # ring to the vss line below
+    L.rect(M1, XR - 22.76, 0.0, XR - 22.53, YR - 32.7)
+
+
+# -- sense network ---------------------------------------------------------------
+# A outp -> cms on positions 0 3 4 7 8 11 12 15, B outn -> cms on the rest;
+# ends at the top (0 outp, 1 outn, 14 and 15 cms).
+def draw_sense(L):
+    L.place("rc_rs", XS, YS)
+    px = lambda p: XS - 7.055 + RS_P * (p + 1)
+    ytop, ybot = YS + 31.7, YS - 31.7
+    ring_t = YS + 33.46
+    bot_met2 = [(0, 3), (4, 7), (8, 11), (12, 15)]
+    bot_met1 = [(1, 2), (5, 6), (9, 10), (13, 14)]
+    top_met2 = [(2, 5), (6, 9), (10, 13)]
+    top_met1 = [(3, 4), (7, 8), (11, 12), (14, 15)]
+    for pairs, y in ((bot_met2, ybot), (top_met2, ytop)):
+        for a, b in pairs:
+            L.via1(px(a), y)
+            L.via1(px(b), y)
+            L.hwire(M2, px(a) - 0.16, px(b) + 0.16, y, 0.32)
+    for pairs, y in ((bot_met1, ybot), (top_met1, ytop)):
+        for a, b in pairs:
+            L.rect(M1, px(a), y - 0.5, px(b), y + 0.5)
+    # dummies: both terminals on the ring
+    for p in (-1, 16):
+        for y in (ytop, ybot):
+            side = -1 if p < 0 else 1
+            L.rect(M1, px(p), y - 0.5, px(p) + side * 0.75, y + 0.5)
+    L.rect(M1, XS - 7.91, 0.0, XS - 7.68, YS - 33.2)
+    # ends: up past the ring to three lines, then right to the trunks
+    lines = {"cms": (15, ring_t + 0.9), "outn": (1, ring_t + 1.7), "outp": (0, ring_t + 2.5)}
+    for net, (p, y) in lines.items():
+        L.via1(px(p), ytop)
+        L.vwire(M2, px(p), ytop, y + 0.2, 0.3)
+        x1 = sum(TR[net]) / 2
+        L.hwire(M2, px(p) - 0.15, x1 + 0.3, y, 0.4)
+        L.stack(x1, y, 2, 5 if net != "cms" else 3)
+    # caps, top plate to the output, bottom plate to cms
+    yc = 53.0
+    for net, xc, yt in (("outp", XS + 22.0, ring_t - 4.0), ("outn", XS + 42.0, ring_t - 6.0)):
+        L.place("rc_cs", xc, yc)
+        L.vwire(M4, xc - 0.73, yc, yt + 0.25, 0.33)
+        x1 = sum(TR[net]) / 2
+        L.hwire(M4, xc - 0.9, x1 + 0.6, yt, 0.5)
+        L.via4(x1, yt)
+        L.rect(M3, xc + 8.46, yc, xc + 8.78, lines["cms"][1] + 0.25)
+        L.via2(xc + 8.62, lines["cms"][1])
+
+
+# -- trunks and pins -------------------------------------------------------------
+def draw_trunks(L, rowy, bus_y, bridges):
+    top = {"vss": VSS_RAIL[1], "outp": rowy[13] + 2.0, "vga": bus_y["vga"] + 0.25,
+           "vgb": bus_y["vgb"] + 0.25, "outn": rowy[0] + 0.6, "cms": YS + 33.46 + 0.9 + 0.2,
+           "vdd": VDD_RAIL[1]}
+    for net, (x0, x1) in TR.items():
+        y = PIN_Y[net]
+        metal = M5 if net in ("outp", "outn") else M3
+        bottom = 0.0 if net == "vss" else y - 1.0
+        L.rect(metal, x0, bottom, x1, top[net])
+        L.rect(M3, x0, y - 1.0, W_CELL, y + 1.0)
+        if metal == M5:
+            L.stack((x0 + x1) / 2, y, 3, 5)
+        L.label(net, 3, W_CELL - 0.5, y)
+    # rails and the vss line into the trunks
+    L.stack(sum(TR["vss"]) / 2, sum(VSS_RAIL) / 2, 1, 3)
+    L.stack(sum(TR["vdd"]) / 2, sum(VDD_RAIL) / 2, 1, 3)
+    L.hwire(M1, 0.0, TR["vss"][1], 0.4, 0.8)
+    L.stack(sum(TR["vss"]) / 2, 0.5, 1, 3)
+    # reset switches to the outputs
+    for side, net in (("a", "outp"), ("b", "outn")):
+        x, y = bridges[side]
+        x1 = sum(TR[net]) / 2
+        L.hwire(M4, x - 0.25, x1 + 0.6, y, 0.5)
+        L.via4(x1, y)
+
+
+def draw(library):
+    """Draw integ1_rc into library and return its top cell."""
+    if not os.path.exists(os.path.join(DEVICES, "rc_cu.gds")):
+        build_devices()
+    L = Layout(library)
+    taken = []
+    users = {n: [] for n in bus_order()}
+    colx, rowy, bus_y = draw_array(L, taken, users)
+
+    # output buses over the top and bottom rings
+    L.hwire(M5, colx[SIDE_A[0] + 1] + TOPX - 0.8, TR["outp"][1], rowy[13], 4.0)
+    xo = colx[-1] + 9.6
+    L.hwire(M5, colx[SIDE_B[0] + 1] + TOPX - 0.8, xo + 0.8, rowy[0], 4.0)
+    L.via4(xo, rowy[0])
+    xn = sum(TR["outn"]) / 2
+    L.hwire(M4, xo - 0.6, xn + 0.6, rowy[0], 1.2)
+    L.via4(xn, rowy[0])
+
+    # ring to vss, down its left column
+    xr = colx[0] + TOPX
+    L.vwire(M4, xr, sum(VSS_RAIL) / 2, rowy[0], 0.5)
+    L.stack(xr, sum(VSS_RAIL) / 2, 1, 4)
+
+    taps, bridges = draw_row(L, taken, users, bus_y)
+    for net, y in bus_y.items():
+        xs = users[net]
+        x1 = sum(TR[net]) / 2 + 0.5 if net in ("vga", "vgb") else max(xs) + 0.25
+        L.hwire(M3, min(xs) - 0.25, x1, y, BUS_W)
+    draw_rin(L, taps)
+    draw_sense(L)
+    draw_trunks(L, rowy, bus_y, bridges)
+    return L.top
+
+
+def build_devices():
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    rc = os.path.join(pdk, "sky130A", "libs.tech", "magic", "sky130A.magicrc")
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, TCL], cwd=ROOT, check=True,
+                   stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+
+
+def main():
+    if "--devices" in sys.argv:
+        build_devices()
+    library = gdstk.Library()
+    draw(library)
+    os.makedirs(os.path.dirname(OUT), exist_ok=True)
+    library.write_gds(OUT)
+    print("wrote", os.path.relpath(OUT, ROOT))
+
+
+if __name__ == "__main__":
+    main()
