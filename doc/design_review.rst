@@ -1,83 +1,126 @@
 Design review
 =============
 
-The plan was read against the specification before any circuit was drawn, and read again once
-the first circuits existed. Each finding below is a case worked through the plan that failed,
-with its severity, the change made and the bench that covers it. The run that showed each fix is
-in the project's review table (docs/review.md).
+The plan was read against the specification before any circuit was drawn (DR1 to DR9), read
+again once the first circuits existed (R1, R2), and reviewed a second time after the first
+whole circuit met its rows on the schematic (DR10 to DR12, R3). Each finding below is a case
+worked through the design that failed, with its severity, the change made, and the run that
+shows the fix. Runs are ``signoff sim`` of the named bench at the named corner unless the row
+says otherwise. Figures marked *first circuit* are from the schematic before integrator 1 was
+drawn; the current figures at every corner are in the README's results table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 40 10 30 12
+   :widths: 6 30 8 28 28
 
    * - ID
      - Failing case
      - Severity
      - Fix
-     - Covered by
+     - Run that shows the fix
    * - DR1
      - With both integrators inverting and a straight sum, the calibration ramp falls away from
        the tap (code 00000) or the run loop is positive and the integrators rail.
      - fatal
      - Sign table: inp and dacn on vga with C1 to x1p, integrator 2 straight, x1 crossed into
        the summing network; force makes x1p rise.
-     - dc, tau
+     - ``dc`` at tt gives averages of +0.5 and -0.5 FS for +-FS/2 (err_pct 0 and 0); ``tau`` at
+       tt prints x1p_rise_mv = +193 (first circuit).
    * - DR2
      - Trial bits set on top of the reset code 01011 end at code 7 (tau -8.1%) at tt.
      - fatal
-     - The search starts at 10000; 01011 is only the reset value.
-     - fsm (known answers 11, 0, 31), tau
+     - The search starts at 10000; 01011 is held only in reset and during the power-up wait.
+     - ``fsm`` bench: code 11 at k = 1, 0 at k = 1.40, 31 at k = 0.70, 71 sweep cases at the
+       ideal code.
    * - DR3
      - A truncating search leaves the residual in (-1 LSB, 0]: tau1 reaches -5.0% with the other
        terms.
      - major
-     - Tap half a low-end LSB low, vcm + 0.2219 V.
-     - tau, tau_nom
+     - Threshold half a low-end LSB below the ideal ramp (0.2219 V a side).
+     - ``tau`` at every corner; ``tau_nom`` (code 11, no calibration) beside it.
    * - DR4
      - Forced DAC current through the reset switch adds I Ron to C1 (+4% tau for 1 kOhm).
      - major
      - A dsw switch in series with Rdac; the window is defined by charge on two rising edges.
-     - tau at every corner
+     - ``tau`` at every corner.
    * - DR5
      - The single-ended threshold takes x1's common-mode error 1:1; a CMFB offset of 1.5 mV
        sigma puts the 16-sample rows at risk.
      - major
-     - Offset budgets for comparator, OTA1 and its CMFB; the comparator gets a preamplifier.
-     - tau1_mismatch, tau2_mismatch
+     - Offset budgets for comparator, OTA1 and its CMFB; then the differential threshold of
+       DR10.
+     - ``tau`` prints x1cm_mv; rows tau1_mismatch and tau2_mismatch (16 samples).
    * - DR6
      - A pfet_01v8 input pair at vcm 0.80 V leaves no tail headroom at 1.8 V.
      - fatal
      - vcm 0.75 V, low-Vt PMOS pair with its bulk on the common source.
-     - ota1 at ss_cold (tail_vds)
+     - ``ota1`` at ss_cold prints tail_vds = 0.185 V (at least 0.15).
    * - DR7
      - OTA1 at 110 uA reaches only 10 MHz with its real load.
      - major
      - Charge-defined window; OTA1 loop unity gain of at least 13 MHz within 150 uA.
-     - ota1 (ugf_mhz), dc (power_uw)
+     - ``ota1`` prints ugf_mhz (13.2 at ff_hot on the extracted leaves); ``dc`` prints
+       power_uw.
    * - DR8
      - The summing node's RC with the comparator input adds 3.4 to 7% of T of excess delay.
      - major
      - Rs1/Rs2 = 60/30 kOhm, one excess-delay budget of 6% of T.
-     - cmp (delay_ns); the model's sndr once built
+     - ``sumrc`` (row sum_rc, at most 2% of T); ``cmp`` prints delay_ns; the model's sndr once
+       built.
    * - DR9
      - Noise budgeted at 27 C with nominal resistors reaches 11.3 to 12.7 uV at ss_hot.
      - major
      - Rin = Rdac = 40 kOhm; OTA1 noise within 4.2 uV at ss_hot.
-     - noise at every corner
+     - ``noise`` at every corner, ss_hot the worst.
    * - R1
-     - At power-up with OTA outputs at vdd and integrator 1 in reset, the PMOS pair sits off, the
-       outputs stay at vdd, and the search ends at code 31 (tau1 about +40%) while the run looks
-       right. Seen on the schematic: +95% at ss_cold without start-up devices, +38% with them
-       alone.
+     - At power-up with OTA outputs at vdd and integrator 1 in reset, the PMOS pair sits off and
+       the search ends at code 31: +95% at ss_cold without start-up devices, +38% with them
+       alone (first circuit).
      - fatal
-     - Start-up devices in both OTAs, and 24 clock periods of power-up wait in the FSM before the
-       search.
-     - ota1_startup, ota2_startup, tau_startup
+     - Start-up devices in both OTAs, and 24 clock periods of power-up wait before the search.
+     - ``ota1_startup`` and ``ota2_startup`` (every node at vdd, limit 9 us, under the 9.375 us
+       wait); ``tau_startup`` at every corner.
    * - R2
-     - A NAND latch whose outputs reach the DAC through unequal paths gives rising and falling
-       edges 0.5 ns apart, a second harmonic near -74 dBc at -6 dBFS that neither dc nor the
-       model sees.
+     - A NAND latch whose outputs reach the DAC through unequal paths gives edges 0.5 ns apart,
+       a second harmonic near -74 dBc that neither dc nor the model sees.
      - major
-     - dacp and dacn driven from q and qb through identical chains; the skew is measured at
-       every corner.
-     - dac (skew_ps); the model's skew term once the model is built
+     - dacp and dacn driven from q and qb through identical chains.
+     - ``dac`` prints skew_ps: 0.04 at tt, -1.95 at ss_cold (-246 ps with q alone, first
+       circuit); the model's skew term once the model is built.
+   * - DR10
+     - The tau mismatch rows passed with 0.13% left: x1's common-mode error (-7.3 to +2.3 mV
+       over 16 samples) moved the single-ended threshold 1:1 (first circuit: tau2 -3.87% at
+       sample 1).
+     - major
+     - Differential threshold: (x1p - x1n) against tapp - tapn, taps symmetric about vcm
+       (string units 37/36/36/37).
+     - ``tau`` with 16 samples (rows tau1_mismatch, tau2_mismatch, at least 1.5% left); see the
+       README's results table.
+   * - DR11
+     - Taken as pairs (x1p, x1n) and (tapp, tapn), each pair sees 0.45 V and switches fully, so
+       the decision follows the tails' mismatch and the search ends at 00000 or 11111 on nearly
+       every mismatch sample.
+     - fatal
+     - Pair A compares x1p with tapp (NMOS), pair B x1n with tapn (PMOS), folded onto shared
+       loads; each pair sees a few mV at the decision.
+     - ``cmp``: rows cmp_trip (every corner) and cmp_trip_mismatch (16 samples), the trip point
+       within 1 mV of tapp - tapn with x1's common mode 10 mV off.
+   * - DR12
+     - With the CMFB sense network inside an integrator parent, the OTA rows need a 0 V source in
+       the IP (which LVS refuses) or a bench that rebuilds the integrator, so a wrong sense
+       resistor would pass them.
+     - major
+     - Each integrator is an OTA and a leaf integ1_rc or integ2_rc holding the sense network;
+       the OTA benches open both loops with Tian probes at the pins between the two leaves.
+     - ``ota1`` and ``ota2`` on the cells that the loop simulates; ota1 and integ1_rc pass LVS
+       (``signoff run signoff/integ1.toml``).
+   * - R3
+     - With a 45% duty bench clock of 5 ns edges the dc bench (4 ns maximum step) ended the
+       calibration at code 7 at tt (err_pct -0.78). The comparator had decided right (x1p
+       12.65 mV above the tap); the solver then flipped its latched outputs in one step at a
+       clock breakpoint (outp 0 to 1.49 V with the clock steady high), and the FSM read q = 0.
+     - major
+     - Every whole-circuit bench steps at most 1 ns. Halving the step from 1 ns to 0.5 ns left
+       all 160 bits unchanged; 2 ns still changed 6 of them with the slow clock.
+     - Row tau1_slow_clock (45% and 55% duty, 5 ns edges, tt); row cmp_errors_slow_clock;
+       doc/failures.md, entry 17, has the convergence runs.

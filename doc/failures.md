@@ -1,8 +1,8 @@
 # Design failures
 
 Each entry records a failure met while designing, its cause and its fix. Every figure here is
-from a `signoff sim` run of the bench the entry names, on the schematic (nothing is drawn or
-extracted yet); the later figures of a block are in the README's results table, from
+from a `signoff sim` run of the bench the entry names, on the schematic unless the entry says
+that it is extracted; the later figures of a block are in the README's results table, from
 `signoff run`.
 
 ## 1. Comparator resolved against the input in the loop
@@ -165,3 +165,58 @@ preamplifier and wire, behind 20 kOhm.
 
 **Fix.** The preamplifier keeps the comparator's kickback off the node, so the capacitor went to
 50 fF a side: 1.68% at ss_cold and 1.91% at ss_hot, the worst corner.
+
+## 16. OTA1 phase margin too thin to draw
+
+**Failure.** 59.2 degrees of differential phase margin at ff_hot on the schematic (`ota1` bench),
+4.2 degrees over the limit, before any wiring capacitance.
+
+**Cause.** The second stage's 40 uA a side put the output pole close to the crossing at ff_hot.
+A larger zero resistor does not help: 8 kOhm raised the crossing past the output pole (54 degrees
+at ss_cold), and 10 kOhm left 26 degrees.
+
+**Fix.** 50 uA a side in the second stage and Cc of 2.25 pF: 67.5 degrees at ff_hot on the
+schematic and 64.9 on the extracted leaves, with the loop's unity gain at 13.2 MHz (at least 13).
+OTA1 takes 150 uA at tt.
+
+## 17. A latch state flipped by the solver
+
+**Failure.** With a 45% duty bench clock of 5 ns edges, the dc bench at tt (maximum step 4 ns)
+ended the calibration at code 7 instead of 10 and converted +FS/2 with -0.78% FS of error. The
+same deck with a 2 ns step ended at code 10.
+
+**Cause.** Not the comparator. At the decision of trial 01000 it saw x1p 12.65 mV above the tap
+and set q = 1 in both runs. About 175 ns later, with the comparator's clock steady high, the 4 ns
+run took one 0.28 ns step at the bench clock's falling-edge breakpoint in which the StrongARM's
+latched outputs swapped (outp 0 to 1.49 V, outn 1.8 to 0.18 V), and the FSM read q = 0 at the
+falling edge. No circuit can do that with its nodes held at the rails: the Newton iteration
+restarted from a failed longer step and converged to the latch's other stable state.
+
+**Fix.** Every whole-circuit bench (dc, tau, tau_startup) steps at most 1 ns. Convergence, on the
+first circuit at tt with +FS/2, 160 bits after done each: with the 45% clock, 4 ns changed 45
+bits and 2 ns changed 6 against 1 ns, while 1 ns and 0.5 ns gave the same 160 bits, equal to those
+of the 50% clock at 1 ns; with the 50% clock, 2 ns and 1 ns gave the same bits. The tau bench at
+2 ns and 1 ns gave tau1 -1.48 and -1.48%, tau2 -1.60 and -1.58%, code 10 both. Row
+tau1_slow_clock keeps the case (45% and 55% duty, 5 ns edges).
+
+## 18. Input-pair fingers too far from a well tap
+
+**Failure.** Magic's full rules flagged ota1's input pair, drawn as 40 um fingers, for
+diffusion more than 15 um from a well tap.
+
+**Cause.** A latch-up rule of the kit, which the 320 um devices in 8 fingers break.
+
+**Fix.** 16 fingers of 20 um a side in two rows (ABBAABBA over BAABBAAB), dummies at each row's
+ends.
+
+## 19. MIM contacts counted as bank capacitance
+
+**Failure.** The first extraction of integ1_rc gave C1 about 4.5% above the schematic, and
+integrator 1's uncalibrated tau moved with it.
+
+**Cause.** With the generator's full top-plate contact, Magic counts the metal 4 over the bottom
+plate as wiring capacitance, 18.7 fF a unit.
+
+**Fix.** The narrowest top-plate contact at the plate's edge: 1.7 fF a unit. Wider spacing of the
+bottom-plate lines cut their coupling to bits that are switched off. tau_nom at tt then moved
++0.79 points from the schematic (1.08% extracted, 0.29% schematic).
