@@ -17,7 +17,7 @@ vrefn svrn  0     0.30
 rrefn svrn  vrefn 10
 ibias vdd   ibias 10u
 rbias vdd   ibias 10meg
-xref  vrefp vrefn vcm tap 0 refdiv
+xref  vrefp vrefn vcm tapp tapn 0 refdiv
 xbias ibias vdd 0 ib1 ib2 bias
 
 * -- input and DAC levels -----------------------------------------------------

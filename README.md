@@ -19,22 +19,28 @@ and part still open stands in `signoff/pending`, which CI prints.
  dacn ─Rdac─sw(dsw)┘          [ota1]── x1p ─┬─ R2 → integ2 → x2p ─Rs2─ sp
  inn ─Rin─sw(hold)─┬─ vgb ─(+)┘   ── x1n ─┤                 x2n ─Rs2─ sn
  dacp ─Rdac─sw(dsw)┘                        └─ crossed: x1n ─Rs1─ sp, x1p ─Rs1─ sn
-                                 cmux: sel=0 (sp, sn), sel=1 (x1p, tap)
- [dac] ◄─ q, qb ◄─ SR latch ◄─ StrongARM ◄─ preamp ◄─ [cmux]     [refdiv] vrefp→vrefn: vcm, tap
-   dacp = vrefp, dacn = vrefn when q or force                    cal_fsm: code[4:0], rst1, rst2,
- clk, vrefp, vrefn, ibias from the bench; q is the bit stream      dsw, hold, sel, force, done
+                     cmux: sel=0 A=(sp, sn) B=(vcm, vcm); sel=1 A=(x1p, tapp) B=(x1n, tapn)
+ [dac] ◄─ q, qb ◄─ SR latch ◄─ StrongARM ◄─ preamp (A - B) ◄─ [cmux]   [refdiv] vrefp→vrefn: tapp, vcm, tapn
+   dacp = vrefp, dacn = vrefn when q or force                          cal_fsm: code[4:0], rst1, rst2,
+ clk, vrefp, vrefn, ibias from the bench; q is the bit stream            dsw, hold, sel, force, done
 ```
+
+Integrator 1 is the drawn core: ota1 and integ1_rc (its resistors, switches, both C1 banks in
+one common-centroid array, and the OTA's common-mode sense network) are leaf cells drawn by
+layout/, and integ1 is their assembly.
 
 | Block | File | Role |
 |---|---|---|
 | bias | cells/bias.spice | mirrors the bench's 10 uA to both OTAs |
-| ota1, ota2 | cells/ota1.spice, cells/ota2.spice | two-stage Miller OTAs, low-Vt PMOS pair, CMFB to vcm, start-up devices |
-| capbank | cells/capbank.spice | Cfix + binary MIM units, switches on the virtual-ground side |
-| integ1, integ2 | cells/integ1.spice, cells/integ2.spice | the integrators (parents that decks include) |
+| ota1, ota2 | cells/ota1.spice, cells/ota2.spice | two-stage Miller OTAs, low-Vt PMOS pair, CMFB amplifier from pin cms to vcm, start-up devices |
+| integ1_rc | cells/integ1_rc.spice | Rin, Rdac, hold, dsw and reset switches, both C1 banks as 134 unit MIM capacitors, CMFB sense network |
+| integ2_rc | cells/integ2_rc.spice | R2, both C2 banks (capbank, scaled), reset switches, CMFB sense network |
+| capbank | cells/capbank.spice | Cfix + binary MIM units, switches on the virtual-ground side (integrator 2) |
+| integ1, integ2 | cells/integ1.spice, cells/integ2.spice | an OTA and its own cell (parents that decks include) |
 | sumnet | cells/sumnet.spice | passive summing network, Rs1 = 60 kOhm crossed, Rs2 = 30 kOhm |
-| refdiv | cells/refdiv.spice | 146-unit res_high_po string: vcm = 0.75 V and the calibration tap |
-| cmux | cells/cmux.spice | transmission-gate 2:1 at the comparator input |
-| cmp | cells/cmp.spice | preamplifier, StrongARM and NAND SR latch |
+| refdiv | cells/refdiv.spice | 146-unit res_high_po string, 37/36/36/37: tapp, vcm = 0.75 V, tapn |
+| cmux | cells/cmux.spice | transmission-gate 2:1 on each of the comparator's four inputs |
+| cmp | cells/cmp.spice | two-pair preamplifier folded onto shared loads, StrongARM and NAND SR latch |
 | dac | cells/dac.spice | NRZ inverters from vrefp and vrefn, matched paths from q and qb |
 | clkbuf | cells/clkbuf.spice | two inverters from the bench clock |
 | calfsm | cells/fsm_cosim.spice, rtl/cal_fsm.sv | calibration FSM in d_cosim, kit buffers on its outputs |
@@ -46,8 +52,10 @@ After rst_n is released the FSM holds its reset state (code 01011) for 24 clock 
 that the OTAs can recover from a latched power-up, and then searches the code from 10000. For
 each bit, integrator 1 starts from reset, integrates the forced DAC reference through Rdac for
 exactly one period (the dsw window between two rising edges), holds, and the comparator compares
-x1p with the tap, which sits half a low-end LSB below the ideal one-period ramp. A steep ramp keeps
-the bit. One more window with integrator 2 released serves the tau bench, and the loop then
+x1p - x1n with tapp - tapn, which sits half a low-end LSB below the ideal one-period ramp
+(2 x 0.2219 V). The preamplifier's NMOS pair takes x1p against tapp and its PMOS pair x1n against
+tapn, so each pair sees only a few mV and x1's common mode drops out. A steep ramp keeps the
+bit. One more window with integrator 2 released serves the tau bench, and the loop then
 starts converting with done high, 44 clock periods (17 us) after rst_n.
 
 The IP's input is resistive (40 kOhm a side), so each kOhm of source resistance adds a 2.5% gain
@@ -102,23 +110,36 @@ The design moved away from its first architecture where simulation showed a bett
 
 | Item | First architecture | Now | Reason |
 |---|---|---|---|
-| Calibration start | search on the first rising edge after rst_n, about 19 cycles | 24 periods of power-up wait, then the search; done after 44 periods | OTAs latched at vdd need up to 5.7 us to recover; without the wait the search ended 38% off at ss_cold |
+| Calibration start | search on the first rising edge after rst_n, about 19 cycles | 24 periods of power-up wait, then the search; done after 44 periods | OTAs latched at vdd need up to 6.2 us to recover; without the wait the search ended 38% off at ss_cold |
 | dac ports | q force vrefp vrefn dacp dacn vdd vss | q qb force vrefp vrefn dacp dacn vdd vss | matched paths from q and qb keep the rise-fall skew under 2 ps (246 ps from q alone) |
-| Comparator | StrongARM and SR latch | preamplifier (about 16 uA), StrongARM, SR latch | the bare StrongARM's kickback, on the unequal sources of the calibration path, gave offsets of tens of mV |
+| Comparator | StrongARM and SR latch | two-pair preamplifier, StrongARM, SR latch | the bare StrongARM's kickback on the calibration path's unequal sources; the differential threshold |
+| Threshold | x1p against one tap | x1p - x1n against tapp - tapn, pair A (x1p, tapp), pair B (x1n, tapn) | x1's common-mode error moved the single-ended threshold 1:1 (tau2 -3.87% over 16 samples) |
 | ota1 CMFB | resistive average into the first-stage loads | fast path on the tail, slow degenerated path on large, degenerated loads | the loads' flicker noise (82% of the total) and the CMFB margin at ss_cold (33.9 degrees) |
+| CMFB sense networks | inside ota1 and ota2, with 0 V break sources for the benches | in integ1_rc and integ2_rc; the OTAs take the average on pin cms | no ideal source in the IP; the OTA benches open both loops at the pins between the leaves |
+| ota1 second stage | 40 uA a side, Cc 2 pF | 50 uA a side, Cc 2.25 pF | phase margin of 59 degrees at ff_hot before any wiring (now 67.5 schematic, 64.9 extracted) |
+| C1 banks | Cfix of 0.77 Cnom and binary units | 36 + 31 unit capacitors of 416 fF a side (0.767 to 1.427 Cnom) | a common-centroid array needs whole units |
 | bias | 10 uA to each OTA | 5 uA to ota1, 2 uA to ota2 | each OTA scales its own reference |
+| Whole-circuit benches | 4 ns maximum step (dc) | 1 ns | the solver flipped a latched comparator state at a clock breakpoint (doc/failures.md, entry 17) |
+
+The extracted resistors of the kit's res_high_po generators came out at their drawn length, not
+0.16 um longer as the project's tool notes had it, so the leaves draw each resistor at its
+schematic length.
 
 ## 5. Quick start
 
-On a machine with ngspice 45, Icarus Verilog 13, Yosys, the sky130A PDK under `$PDK_ROOT` and
-`signoff`, two commands set up and run the main job at the typical corner (calibrate, then
-convert +FS/2 and -FS/2, printing the code, the tau errors and the averages) and pass the tests:
+On a machine with ngspice 45, Icarus Verilog 13, Yosys, Magic, netgen, KLayout, the sky130A PDK
+under `$PDK_ROOT` and `signoff`, two commands set up and run the main job at the typical corner
+(draw the core, calibrate, then convert +FS/2 and -FS/2, printing the code, the tau errors and
+the averages) and pass the tests:
 
     python3 -m pip install -r requirements.txt && make demo
     make test
 
-`make signoff` runs the whole sign-off (about half an hour on 8 cores); `.ci/run` is what CI
-runs. `make tables` rebuilds the gm/ID and delay tables in tables/ from ngspice sweeps.
+`make signoff` runs the whole sign-off of both configurations; `.ci/run` is what CI runs.
+`make layout` draws the core into build/gds/ and `make layout-plot` redraws
+doc/integ1_layout.png from it. `make crossings` runs each block's shortest bench at the crossings
+of the specification's ranges and writes doc/crossings.md. `make tables` rebuilds the gm/ID and
+delay tables in tables/ from ngspice sweeps.
 
 ## 6. Tree
 
@@ -126,9 +147,10 @@ runs. `make tables` rebuilds the gm/ID and delay tables in tables/ from ngspice 
 |---|---|
 | cells/ | one block a file, hand-written SPICE |
 | benches/ | ngspice decks of the sign-off benches |
+| layout/ | gdstk scripts of the drawn core (ota1, integ1_rc, their assembly integ1) and the Magic device lists they place |
 | rtl/ | the calibration FSM |
-| hutchloop/ | Python: sizing sweeps, measurements of the benches (bits, slopes, loop gain, noise) |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| hutchloop/ | Python: sizing sweeps, measurements of the benches (bits, slopes, loop gain, noise), the crossing runs |
+| signoff/ | sign-off configurations (hutchloop, kind models; integ1, kind analog), the locked limits and the pending list |
+| crossings/ | the configuration of passives against transistors, for the crossing runs only |
 | tests/ | pytest tests, the FSM bench (tests/fsm), planted faults (tests/faults), cases and fixtures |
-| docs/ | design failures (failures.md) and the review table (review.md) |
-| doc/ | the design review (design_review.rst) |
+| doc/ | design review (design_review.rst), design failures (failures.md), crossing runs (crossings.md), layout picture |
