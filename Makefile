@@ -36,7 +36,9 @@ fsm-bench:
 # ----------------------------------------------------------------------------
 # Drawn core: the kit's Magic generators draw the devices, gdstk the cells
 # ----------------------------------------------------------------------------
+# drawn anew each time, so that a changed device list never meets old devices
 layout:
+	rm -rf build/gds
 	python3 -m layout.integ1
 
 layout-plot: layout

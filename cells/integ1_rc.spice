@@ -45,11 +45,14 @@ xndb rdb dsw   vgb vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.0 as=3.
 xpdb rdb dswb  vgb vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=3.0 as=3.0 pd=16 ps=16
 
 * -- reset switches -----------------------------------------------------------
-* small: no current flows in reset, since dsw and hold are open then
-xnra vga rst  outp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpra vga rstb outp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnrb vgb rst  outn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xprb vgb rstb outn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* No current flows in reset, since dsw and hold are open then, but C1 must
+* empty within half a period: 2 um left 27 mV of the last ramp on a 28 pF
+* bank at 1.62 V, -20 C and slow devices (code 31 instead of 29). 8 um in
+* two fingers: Ron C1 about 20 ns there.
+xnra vga rst  outp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+xpra vga rstb outp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+xnrb vgb rst  outn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+xprb vgb rstb outn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 
 * -- complements --------------------------------------------------------------
 * dswb and dsw must cross together: both window edges take this one path

@@ -18,19 +18,20 @@ import datetime
 import pathlib
 import subprocess
 import sys
+import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 MAIN = "signoff/hutchloop.toml"
 PASSIVES = "crossings/passives.toml"
 
-# name, configuration, corner, --at, what it crosses
+# name, configuration, corner, --at settings, what it crosses
 CROSSINGS = (
     ("slow_cold", MAIN, "ss_cold", None,
      "slow devices, 1.62 V, -20 C, passives high"),
-    ("fast_hot_low_supply", MAIN, "ff_hot", "vdd=1.62",
+    ("fast_hot_low_supply", MAIN, "ff_hot", ("vdd=1.62",),
      "fast devices, 1.62 V, 85 C, passives low"),
-    ("fast_cold_low_supply", MAIN, "ff_hot", "vdd=1.62,temp=-20",
+    ("fast_cold_low_supply", MAIN, "ff_hot", ("vdd=1.62", "temp=-20"),
      "fast devices, 1.62 V, -20 C, passives low: the smallest RC product"),
     ("slow_low_rc", PASSIVES, "ss_lowrc", None,
      "slow devices, 1.62 V, -20 C, passives low"),
@@ -75,28 +76,35 @@ def read_table(spec_dir):
     if len(lines) < 2:
         raise CrossingError("{}: table without rows".format(table))
     header = [cell.strip() for cell in lines[0].strip("|").split("|")]
-    for key in ("Limit", "Status"):
+    for key in ("Limit", "Worst", "Where", "Status"):
         if key not in header:
             raise CrossingError("{}: no column {}".format(table, key))
     body = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines[2:]]
 
     with values.open(newline="") as handle:
         value_rows = list(csv.DictReader(handle))
-    if any("row" not in row or "value" not in row for row in value_rows):
+    if any(not row.get("row") or row.get("value") is None for row in value_rows):
         raise CrossingError("{}: no row or value column".format(values))
-    if len(value_rows) != len(body):
-        raise CrossingError("{}: {} values for {} table rows".format(
-            spec_dir, len(value_rows), len(body)))
+    # a row with several settings has a value for each; the table has one line a row
+    names = []
+    for row in value_rows:
+        if row["row"] not in names:
+            names.append(row["row"])
+    if len(names) != len(body):
+        raise CrossingError("{}: {} rows of values for {} table rows".format(
+            spec_dir, len(names), len(body)))
 
     rows = []
-    for value, cells in zip(value_rows, body):
+    for name, cells in zip(names, body):
         if len(cells) != len(header):
             raise CrossingError("{}: a row does not match the header".format(table))
         cell = dict(zip(header, cells))
+        unit = next(row.get("unit", "") for row in value_rows if row["row"] == name)
         rows.append({
-            "row": value["row"],
-            "value": value["value"],
-            "unit": value.get("unit", ""),
+            "row": name,
+            "value": cell.get("Worst", ""),
+            "unit": unit,
+            "where": cell.get("Where", ""),
             "limit": cell["Limit"],
             "status": cell["Status"],
         })
@@ -104,10 +112,14 @@ def read_table(spec_dir):
 
 
 def run_one(config, bench, corner, at):
+    """One run; its rows come from the table it leaves, which must be newer
+    than the run's start (runs of one bench share a folder)."""
     command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0"]
-    if at:
-        command += ["--at", at]
+    for setting in at or ():
+        command += ["--at", setting]
     result = {"command": " ".join(command), "rows": [], "figures": "", "error": ""}
+    spec_dir = ROOT / "build" / "signoff" / "{}.sim.{}".format(config_name(config), bench) / "spec"
+    started = time.time()
     try:
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
                               timeout=TIMEOUT_S)
@@ -116,10 +128,10 @@ def run_one(config, bench, corner, at):
         return result
     output = (done.stdout + done.stderr).strip().splitlines()
     result["figures"] = output[0] if output else ""
-    if done.returncode != 0:
-        result["error"] = "exit {}: {}".format(done.returncode, " / ".join(output[-3:]))
+    table = spec_dir / "table.md"
+    if not table.is_file() or table.stat().st_mtime < started:
+        result["error"] = "exit {}, no table: {}".format(done.returncode, " / ".join(output[-3:]))
         return result
-    spec_dir = ROOT / "build" / "signoff" / "{}.sim.{}".format(config_name(config), bench) / "spec"
     try:
         result["rows"] = read_table(spec_dir)
     except CrossingError as error:
@@ -156,7 +168,7 @@ def write_report(path, results, started, finished):
     out.append("| Crossing | Configuration | Corner | Moved | Conditions |")
     out.append("|---|---|---|---|---|")
     for name, config, corner, at, about in CROSSINGS:
-        out.append("| {} | {} | {} | {} | {} |".format(name, config, corner, at or "", about))
+        out.append("| {} | {} | {} | {} | {} |".format(name, config, corner, ", ".join(at or ()), about))
     out.append("")
 
     misses = []
@@ -165,17 +177,18 @@ def write_report(path, results, started, finished):
         out.append("")
         out.append("Every bench at {} ({}).".format(name, about))
         out.append("")
-        out.append("| Bench | Row | Value | Unit | Limit | Status |")
-        out.append("|---|---|---|---|---|---|")
+        out.append("| Bench | Row | Worst | Unit | Where | Limit | Status |")
+        out.append("|---|---|---|---|---|---|---|")
         for bench, _ in BENCHES:
             result = results[(config, bench)][name]
             if result["error"]:
-                out.append("| {} | (run) | | | | failed: {} |".format(bench, result["error"].replace("|", "/")))
+                out.append("| {} | (run) | | | | | failed: {} |".format(bench, result["error"].replace("|", "/")))
                 misses.append((name, bench, "run failed"))
                 continue
             for row in result["rows"]:
-                out.append("| {} | {} | {} | {} | {} | {} |".format(
-                    bench, row["row"], row["value"], row["unit"], row["limit"], row["status"]))
+                out.append("| {} | {} | {} | {} | {} | {} | {} |".format(
+                    bench, row["row"], row["value"], row["unit"], row["where"], row["limit"],
+                    row["status"]))
                 if not row["status"].startswith("met"):
                     misses.append((name, bench, row["row"]))
         out.append("")

@@ -49,8 +49,8 @@ dev rc_n4    nfet_01v8_lvt [concat {w 5    l 0.15 nf 4} $nring]
 dev rc_p4    pfet_01v8_lvt [concat {w 5    l 0.35 nf 4} $pring]
 
 # -- reset switches ------------------------------------------------------------
-dev rc_nr    nfet_01v8_lvt [concat {w 2    l 0.15 nf 1} $nring]
-dev rc_pr    pfet_01v8_lvt [concat {w 2    l 0.35 nf 1} $pring]
+dev rc_nr    nfet_01v8_lvt [concat {w 4    l 0.15 nf 2} $nring]
+dev rc_pr    pfet_01v8_lvt [concat {w 4    l 0.35 nf 2} $pring]
 
 # -- inverters: complements and bit drivers ------------------------------------
 dev rc_nic   nfet_01v8     [concat {w 1    l 0.15 nf 1} $nring]

@@ -28,6 +28,7 @@ def test_rows_in_order_with_status(tmp_path):
     rows = read_table(write(tmp_path / "spec"))
     assert [row["row"] for row in rows] == ["ota1_gain", "ota1_pm"]
     assert rows[0]["value"] == "71.82" and rows[0]["limit"] == "at least 60"
+    assert rows[0]["where"] == "ff_hot" and rows[0]["unit"] == "dB"
     assert rows[0]["status"].startswith("met")
     assert rows[1]["status"].startswith("missed")
 
@@ -38,6 +39,12 @@ def test_missing_table_fails(tmp_path):
     (folder / "values.csv").write_text(VALUES)
     with pytest.raises(CrossingError):
         read_table(folder)
+
+
+def test_row_with_several_values_reads_once(tmp_path):
+    values = VALUES + "ota1_pm,ff_hot vdd=1.62,50.3,deg,schematic\n"
+    rows = read_table(write(tmp_path / "spec", values=values))
+    assert [row["row"] for row in rows] == ["ota1_gain", "ota1_pm"]
 
 
 def test_rows_and_values_that_disagree_fail(tmp_path):

@@ -220,3 +220,18 @@ plate as wiring capacitance, 18.7 fF a unit.
 **Fix.** The narrowest top-plate contact at the plate's edge: 1.7 fF a unit. Wider spacing of the
 bottom-plate lines cut their coupling to bits that are switched off. tau_nom at tt then moved
 +0.79 points from the schematic (1.08% extracted, 0.29% schematic).
+
+## 20. Integrator 1 not empty after its reset
+
+**Failure.** At the crossing of slow devices with low passives (1.62 V, -20 C, res and cap low),
+the calibration ended at code 31 with tau1 at +5.5% and tau2 at +4.4%; the right code was about
+29. With a 45% duty clock it ended at 30 (+4.0%). Every other corner and crossing calibrated
+within its limits.
+
+**Cause.** Between two trials integrator 1 is reset for half a period only. With the bank near
+28 pF and the 2 um reset gates at their weakest, C1 kept 20 to 27 mV of the last ramp, which the
+next trial's ramp carried to the decision: the trial of code 30 read 451 mV against the 444 mV
+threshold, where its own ramp was 425 mV.
+
+**Fix.** Reset gates of 8 um in two fingers in integ1_rc (drawn and extracted). Row tau1 holds it
+at every corner, and doc/crossings.md records the crossing.
