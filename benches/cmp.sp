@@ -1,108 +1,176 @@
-cmp.sp  comparator delay and decisions at 1 mV
+cmp.sp  comparator delay, decisions, trip point, kickback and supply current
 * ----------------------------------------------------------------------------
-* cmp.sp  Comparator delay, decisions, kickback and supply current
+* cmp.sp  Comparator delay, decisions, trip point, kickback and supply current
 * ----------------------------------------------------------------------------
-* Case a: summing-node path (sel = 0) at 0.75 V; case b: calibration path
-* (sel = 1) at 0.97 V. Each has its own clock source, clkbuf, cmux, cmp and
-* dac load. The overdrive follows + + - - + - - +, changing on the clock's
-* falling edge: repeats as well as changes, since a comparator that leans on
-* its last decision passes a strictly alternating input.
+* Two comparators, each with its own refdiv, cmux, clkbuf and dac load:
+*   a  conversion (sel = 0): sp and sn from 20 kOhm at vcm, pair B on vcm
+*   b  calibration (sel = 1): x1p and x1n from 20 kOhm, taps from the string
+* A third, with stiff inputs and its clock low, gives the preamplifier's lag.
+*
+* Decisions (first tran): 24 clock periods, 8 each at 50% duty with 1 ns
+* edges, at 45% and at 55% duty with 5 ns edges. The overdrive follows
+* + + - - + - - + in each, changing half a period before the decision:
+* repeats as well as changes, since a comparator that leans on its last
+* decision passes a strictly alternating input. Case b's overdrive is
+* (x1p - x1n) - (tapp - tapn), from the taps' operating point.
+*
+* Trip point (four more trans, case b, case a's clock stopped): a search of
+* 11 trials, each a clocked decision, moves x1p - x1n by 4, 2, 1 ... mV (the
+* last step 3.9 uV), up after a 0 and down after a 1, within 8 mV of the
+* nominal tap difference. Each trial follows a preset decision at +10 mV or
+* at -10 mV, so the last decision before every trial is known; the search
+* runs with both presets and with x1's common mode 10 mV above and below vcm.
+* trip_err_mv is the worst of the four, less (tapp - tapn). A comparator whose
+* decision does not follow the input (pairs taking x1p against x1n and tapp
+* against tapn) ends at an end of the range: 8 mV.
 
-.param period   = 390.625n
+.param period    = 390.625n
 .param overdrive = 1m
-.param cm_a     = 0.75
-.param cm_b     = 0.97
-.param tdelay   = 10n
+.param tdelay    = 10n
 
-* -- supplies ------------------------------------------------------------------
+* -- supplies (case a's own, so that its current can be read) ------------------
 vdd      vdd    0  {vdd}
 vddclk_a vclk_a 0  {vdd}
 vddcmp_a vcmp_a 0  {vdd}
 vdddac_a vdac_a 0  {vdd}
 vddmux_a vmux_a 0  {vdd}
-vddclk_b vclk_b 0  {vdd}
-vddcmp_b vcmp_b 0  {vdd}
-vdddac_b vdac_b 0  {vdd}
-vddmux_b vmux_b 0  {vdd}
 
-* -- references and dac load ---------------------------------------------------
+* -- references and dac loads --------------------------------------------------
 vrefp    refp   0  1.2
 vrefn    refn   0  0.3
 rrefp    refp   vrefp  10
 rrefn    refn   vrefn  10
 vvg      vg     0  0.75
 rvg      vg     vgx    10
-
-* -- bench clocks: 50 Ohm, 1 ns edges ------------------------------------------
-vck_a    ck_a   0  pulse(0 {vdd} {tdelay} 1n 1n {period/2-1n} {period})
-rck_a    ck_a   clkin_a 50
-vck_b    ck_b   0  pulse(0 {vdd} {tdelay} 1n 1n {period/2-1n} {period})
-rck_b    ck_b   clkin_b 50
-
-* -- inputs: 20 kOhm sources, overdrive changes on the falling edge ------------
-vip_a    srcp_a 0  pwl(0 {cm_a+overdrive/2} {tdelay+period/2+0*period} {cm_a+overdrive/2} {tdelay+period/2+0*period+1n} {cm_a+overdrive/2} {tdelay+period/2+1*period} {cm_a+overdrive/2} {tdelay+period/2+1*period+1n} {cm_a-overdrive/2} {tdelay+period/2+2*period} {cm_a-overdrive/2} {tdelay+period/2+2*period+1n} {cm_a-overdrive/2} {tdelay+period/2+3*period} {cm_a-overdrive/2} {tdelay+period/2+3*period+1n} {cm_a+overdrive/2} {tdelay+period/2+4*period} {cm_a+overdrive/2} {tdelay+period/2+4*period+1n} {cm_a-overdrive/2} {tdelay+period/2+5*period} {cm_a-overdrive/2} {tdelay+period/2+5*period+1n} {cm_a-overdrive/2} {tdelay+period/2+6*period} {cm_a-overdrive/2} {tdelay+period/2+6*period+1n} {cm_a+overdrive/2} {tdelay+period/2+7*period} {cm_a+overdrive/2})
-vin_a    srcn_a 0  pwl(0 {cm_a-overdrive/2} {tdelay+period/2+0*period} {cm_a-overdrive/2} {tdelay+period/2+0*period+1n} {cm_a-overdrive/2} {tdelay+period/2+1*period} {cm_a-overdrive/2} {tdelay+period/2+1*period+1n} {cm_a+overdrive/2} {tdelay+period/2+2*period} {cm_a+overdrive/2} {tdelay+period/2+2*period+1n} {cm_a+overdrive/2} {tdelay+period/2+3*period} {cm_a+overdrive/2} {tdelay+period/2+3*period+1n} {cm_a-overdrive/2} {tdelay+period/2+4*period} {cm_a-overdrive/2} {tdelay+period/2+4*period+1n} {cm_a+overdrive/2} {tdelay+period/2+5*period} {cm_a+overdrive/2} {tdelay+period/2+5*period+1n} {cm_a+overdrive/2} {tdelay+period/2+6*period} {cm_a+overdrive/2} {tdelay+period/2+6*period+1n} {cm_a-overdrive/2} {tdelay+period/2+7*period} {cm_a-overdrive/2})
-rip_a    srcp_a sp_a 20k
-rin_a    srcn_a sn_a 20k
-vip_b    srcp_b 0  pwl(0 {cm_b+overdrive/2} {tdelay+period/2+0*period} {cm_b+overdrive/2} {tdelay+period/2+0*period+1n} {cm_b+overdrive/2} {tdelay+period/2+1*period} {cm_b+overdrive/2} {tdelay+period/2+1*period+1n} {cm_b-overdrive/2} {tdelay+period/2+2*period} {cm_b-overdrive/2} {tdelay+period/2+2*period+1n} {cm_b-overdrive/2} {tdelay+period/2+3*period} {cm_b-overdrive/2} {tdelay+period/2+3*period+1n} {cm_b+overdrive/2} {tdelay+period/2+4*period} {cm_b+overdrive/2} {tdelay+period/2+4*period+1n} {cm_b-overdrive/2} {tdelay+period/2+5*period} {cm_b-overdrive/2} {tdelay+period/2+5*period+1n} {cm_b-overdrive/2} {tdelay+period/2+6*period} {cm_b-overdrive/2} {tdelay+period/2+6*period+1n} {cm_b+overdrive/2} {tdelay+period/2+7*period} {cm_b+overdrive/2})
-vin_b    srcn_b 0  pwl(0 {cm_b-overdrive/2} {tdelay+period/2+0*period} {cm_b-overdrive/2} {tdelay+period/2+0*period+1n} {cm_b-overdrive/2} {tdelay+period/2+1*period} {cm_b-overdrive/2} {tdelay+period/2+1*period+1n} {cm_b+overdrive/2} {tdelay+period/2+2*period} {cm_b+overdrive/2} {tdelay+period/2+2*period+1n} {cm_b+overdrive/2} {tdelay+period/2+3*period} {cm_b+overdrive/2} {tdelay+period/2+3*period+1n} {cm_b-overdrive/2} {tdelay+period/2+4*period} {cm_b-overdrive/2} {tdelay+period/2+4*period+1n} {cm_b+overdrive/2} {tdelay+period/2+5*period} {cm_b+overdrive/2} {tdelay+period/2+5*period+1n} {cm_b+overdrive/2} {tdelay+period/2+6*period} {cm_b+overdrive/2} {tdelay+period/2+6*period+1n} {cm_b-overdrive/2} {tdelay+period/2+7*period} {cm_b-overdrive/2})
-rip_b    srcp_b x1p_b 20k
-rin_b    srcn_b tap_b 20k
-vsel_a   sel_a  0  0
-vsel_b   sel_b  0  {vdd}
+vsel0    sel0   0  0
+vsel1    sel1   0  {vdd}
 vforce   force  0  0
 
-* -- case a: 0.75 V through the summing-node path ------------------------------
+* -- bench clock: 50 Ohm; 8 periods each of the three shapes -------------------
+* 1 ns edges at 50% duty, then 5 ns edges at 45% and at 55% (high time
+* between the edges' midpoints). The selector switches while all three are
+* low; trip (1 V) holds the 50% clock, run_a (0 V) stops case a's.
+vck50    ck50   0  pulse(0 {vdd} {tdelay} 1n 1n {0.50*period-1n} {period})
+vck45    ck45   0  pulse(0 {vdd} {tdelay-2n} 5n 5n {0.45*period-5n} {period})
+vck55    ck55   0  pulse(0 {vdd} {tdelay-2n} 5n 5n {0.55*period-5n} {period})
+vtrip    trip   0  0
+vruna    run_a  0  1
+bck      ck     0  v = v(trip) > 0.5 ? v(ck50) : (time < ({tdelay+7.75*period}) ? v(ck50) :
++                       (time < ({tdelay+15.75*period}) ? v(ck45) : v(ck55)))
+bck_a    ck_a   0  v = v(run_a)*v(ck)
+
+* -- overdrive pattern: +-1, changing half a period before each decision ------
+vpat     pat    0  pwl(0 1 {tdelay+1.5*period} 1 {tdelay+1.5*period+1n} -1 {tdelay+3.5*period} -1
++                      {tdelay+3.5*period+1n} 1 {tdelay+4.5*period} 1 {tdelay+4.5*period+1n} -1
++                      {tdelay+6.5*period} -1 {tdelay+6.5*period+1n} 1 {8*period} 1) r=0
+
+* -- operating-point levels, set from the first op in the control block -----
+vcm_a    lcm_a  0  0.75
+vtp_b    ltp_b  0  0.9719
+vtn_b    ltn_b  0  0.5281
+vcm_b    lcm_b  0  0.75
+
+* -- case a: conversion --------------------------------------------------------
+rck_a    ck_a   clkin_a 50
 xclk_a   clkin_a clk_a clkb_a vclk_a 0  clkbuf
 cclk_a   clk_a  0  100f
-xmux_a   sp_a sn_a vg vg sel_a inp_a inn_a vmux_a 0  cmux
-xcmp_a   inp_a inn_a clk_a q_a qb_a vcmp_a 0  cmp
+xref_a   vrefp vrefn vcm_a tapp_a tapn_a 0  refdiv
+bsp_a    srcp_a 0  v = v(lcm_a) + v(pat)*({overdrive/2})
+bsn_a    srcn_a 0  v = v(lcm_a) - v(pat)*({overdrive/2})
+rsp_a    srcp_a sp_a 20k
+rsn_a    srcn_a sn_a 20k
+xmux_a   sp_a sn_a vg vg vcm_a tapp_a tapn_a sel0 ap_a an_a bp_a bn_a vmux_a 0  cmux
+xcmp_a   ap_a an_a bp_a bn_a clk_a q_a qb_a vcmp_a 0  cmp
 cq_a     q_a    0  20f
 cqb_a    qb_a   0  20f
 xdac_a   q_a qb_a force vrefp vrefn dacp_a dacn_a vdac_a 0  dac
 xrp_a    dacp_a vgx 0  sky130_fd_pr__res_high_po w=1.41 l=172.5
 xrn_a    dacn_a vgx 0  sky130_fd_pr__res_high_po w=1.41 l=172.5
 
-* -- case b: 0.97 V through the calibration path -------------------------------
-xclk_b   clkin_b clk_b clkb_b vclk_b 0  clkbuf
+* -- case b: calibration, decisions and trip search ----------------------------
+* In the trip search dd holds x1p - x1n: after each trial decision a 40 ns
+* window adds 4 mV/2^k up after a 0 and down after a 1. 1e15 Ohm gives the
+* op a DC path and leaks under 1e-8 V over a search.
+rck_b    ck     clkin_b 50
+xclk_b   clkin_b clk_b clkb_b vdd 0  clkbuf
 cclk_b   clk_b  0  100f
-xmux_b   vg vg x1p_b tap_b sel_b inp_b inn_b vmux_b 0  cmux
-xcmp_b   inp_b inn_b clk_b q_b qb_b vcmp_b 0  cmp
+xref_b   vrefp vrefn vcm_b tapp_b tapn_b 0  refdiv
+vdcm     dcm    0  0.01
+vps      ps     0  1
+vpre     pre    0  pulse(0 10m {tdelay+0.5*period} 1n 1n {0.5*period+19n} {2*period})
+vwin     win    0  pulse(0 1 {tdelay+2*period+19.5n} 1n 1n 39n {2*period})
+cdd      dd     0  1p
+rdd      dd     0  1e15
+.ic v(dd)=0.443836
+bup      0 dd   i = 1p*4m*pow(0.5, floor((time - ({tdelay+2*period}))/({2*period})))
++                   *(1 - 2*v(q_b)/({vdd}))*v(win)/40n
+bxp_b    srcp_b 0  v = v(trip) > 0.5 ? v(lcm_b) + v(dcm) + (v(dd) + v(ps)*v(pre))/2 :
++                                      v(ltp_b) + v(pat)*({overdrive/2})
+bxn_b    srcn_b 0  v = v(trip) > 0.5 ? v(lcm_b) + v(dcm) - (v(dd) + v(ps)*v(pre))/2 :
++                                      v(ltn_b) - v(pat)*({overdrive/2})
+rxp_b    srcp_b x1p_b 20k
+rxn_b    srcn_b x1n_b 20k
+xmux_b   vg vg x1p_b x1n_b vcm_b tapp_b tapn_b sel1 ap_b an_b bp_b bn_b vdd 0  cmux
+xcmp_b   ap_b an_b bp_b bn_b clk_b q_b qb_b vdd 0  cmp
 cq_b     q_b    0  20f
 cqb_b    qb_b   0  20f
-xdac_b   q_b qb_b force vrefp vrefn dacp_b dacn_b vdac_b 0  dac
+xdac_b   q_b qb_b force vrefp vrefn dacp_b dacn_b vdd 0  dac
 xrp_b    dacp_b vgx 0  sky130_fd_pr__res_high_po w=1.41 l=172.5
 xrn_b    dacn_b vgx 0  sky130_fd_pr__res_high_po w=1.41 l=172.5
+
+* -- preamplifier lag: a 2 mV step (1 ns edges) at stiff inputs, clock low ------
+vsp_l    sp_l   0  pulse(0.749 0.751 99.5n 1n 1n 1u 2u)
+vsn_l    sn_l   0  pulse(0.751 0.749 99.5n 1n 1n 1u 2u)
+xmux_l   sp_l sn_l vg vg vcm_a tapp_a tapn_a sel0 ap_l an_l bp_l bn_l vdd 0  cmux
+xcmp_l   ap_l an_l bp_l bn_l 0 q_l qb_l vdd 0  cmp
 
 .control
 * 1 mV decisions need a tolerance well under 1 mV: at the default reltol
 * every decision at ff_hot came out inverted
 option reltol=1e-4
-save v(vdd) v(clk_a) v(q_a) v(qb_a) v(sp_a) v(srcp_a) v(clk_b) v(q_b) v(qb_b) v(x1p_b) v(srcp_b)
-+ i(vddclk_a) i(vddcmp_a) i(vdddac_a) i(vddmux_a)
-* A 1 mV decision needs short steps: with 0.5 ns steps through the latch's
-* common-mode phase the integration error outweighed the input at ss_cold.
-tran 0.5n 3.15u 0 0.05n
 
-* -- decisions and delay -------------------------------------------------------
+* -- operating point: the taps and vcm that the sources refer to -----------------
+op
+let v_cm_a = v(vcm_a)
+let v_cm_b = v(vcm_b)
+let v_tp_b = v(tapp_b)
+let v_tn_b = v(tapn_b)
+let taps_b = v(tapp_b) - v(tapn_b)
+set taps_b = $&taps_b
+alter vcm_a dc = $&v_cm_a
+alter vcm_b dc = $&v_cm_b
+alter vtp_b dc = $&v_tp_b
+alter vtn_b dc = $&v_tn_b
+
+* -- decisions -------------------------------------------------------------------
+save v(vdd) v(clk_a) v(q_a) v(qb_a) v(sp_a) v(srcp_a) v(clk_b) v(q_b) v(qb_b) v(x1p_b) v(srcp_b)
++ v(xcmp_l.pa) v(xcmp_l.pb) v(dd) i(vddclk_a) i(vddcmp_a) i(vdddac_a) i(vddmux_a)
+* Steps of at most 0.5 ns: with the preamplifier's gain ahead of the latch,
+* runs at 0.25 ns gave the same decisions and delays within 2 ps (the bare
+* StrongARM once needed 0.05 ns).
+tran 0.5n 9.4u 0 0.5n
+
 let vh      = v(vdd)[0]/2
 let period  = 390.625e-9
-let cycles  = 8
-let errors  = 0
 compose pattern values 1 1 0 0 1 0 0 1
+let wrong   = vector(2)*0
 let worst   = 0
 foreach c a b
   let k = 0
   let last = 0
-  while k lt cycles
+  while k lt 24
     let kk = k + 1
     meas tran tc when v(clk_$c)=$&vh rise=$&kk
-    let tsample = tc + period/2 - 5e-9
+    let tsample = tc + period/2 - 10e-9
     meas tran vq find v(q_$c) at=$&tsample
-    let want = pattern[k]
+    let want = pattern[k - 8*floor(k/8)]
     let got  = vq gt vh
     if got ne want
-      let errors = errors + 1
+      if k lt 8
+        let wrong[0] = wrong[0] + 1
+      else
+        let wrong[1] = wrong[1] + 1
+      end
     end
     if got eq want and want ne last
       meas tran tq  when v(q_$c)=$&vh cross=1 td=$&tc
@@ -120,26 +188,60 @@ foreach c a b
   end
 end
 
-* -- kickback on the summing node and the tap path -----------------------------
+* -- kickback on the summing node and the calibration path ---------------------
 let kick_a = vecmax(abs(v(sp_a) - v(srcp_a)))
 let kick_b = vecmax(abs(v(x1p_b) - v(srcp_b)))
 
-* -- supply current over four periods (case a) ---------------------------------
-let tfrom = 4*period
-let tto   = 8*period
-meas tran iclk avg i(vddclk_a) from=$&tfrom to=$&tto
-meas tran icmp avg i(vddcmp_a) from=$&tfrom to=$&tto
-meas tran idac avg i(vdddac_a) from=$&tfrom to=$&tto
-meas tran imux avg i(vddmux_a) from=$&tfrom to=$&tto
+* -- preamplifier lag: its output's zero crossing after the input's -------------
+* the time by which a decision follows a change of the input's sign
+let vpre = v(xcmp_l.pb) - v(xcmp_l.pa)
+meas tran t50 when vpre=0 cross=1 td=99n
 
-let delay_ns      = worst*1e9
-let kick_mv       = kick_a*1e3
-let kick_tap_mv   = kick_b*1e3
-let idd_clkbuf_ua = -iclk*1e6
-let idd_cmp_ua    = -icmp*1e6
-let idd_dac_ua    = -idac*1e6
-let idd_cmux_na   = -imux*1e9
-print delay_ns errors kick_mv kick_tap_mv idd_clkbuf_ua idd_cmp_ua idd_dac_ua idd_cmux_na
+* -- supply current over four periods at 50% duty (case a) ---------------------
+meas tran iclk avg i(vddclk_a) from=1.171875e-6 to=2.734375e-6
+meas tran icmp avg i(vddcmp_a) from=1.171875e-6 to=2.734375e-6
+meas tran idac avg i(vdddac_a) from=1.171875e-6 to=2.734375e-6
+meas tran imux avg i(vddmux_a) from=1.171875e-6 to=2.734375e-6
+
+let delay_ns          = worst*1e9
+let errors            = wrong[0]
+let errors_slow_clock = wrong[1]
+let lag_ns            = (t50 - 100e-9)*1e9
+let kick_mv           = kick_a*1e3
+let kick_tap_mv       = kick_b*1e3
+let idd_clkbuf_ua     = -iclk*1e6
+let idd_cmp_ua        = -icmp*1e6
+let idd_dac_ua        = -idac*1e6
+let idd_cmux_na       = -imux*1e9
+print delay_ns errors errors_slow_clock lag_ns kick_mv kick_tap_mv
+print idd_clkbuf_ua idd_cmp_ua idd_dac_ua idd_cmux_na
+
+* -- trip point ------------------------------------------------------------------
+* Steps of at most 1 ns, as in the whole-circuit benches (a longer step
+* once flipped a latched state at a clock breakpoint); searches at 4 ns,
+* 1 ns and 0.05 ns agreed to within 1 uV. Each tran starts a new plot, so the worst error so
+* far is kept in a control variable. The last window closes 22 periods and
+* 61 ns after the first rising edge (8.665 us).
+alter vtrip dc = 1
+alter vruna dc = 0
+save v(dd)
+set trip_err = 0
+foreach cm 0.01 -0.01
+  alter vdcm dc = $cm
+  foreach pre 1 -1
+    alter vps dc = $pre
+    tran 0.5n 8.7u 0 1n
+    meas tran dfin find v(dd) at=8.69u
+    let err  = dfin - $taps_b
+    let prev = $trip_err
+    echo "trip search: common mode $cm, preset $pre: $&err"
+    if abs(err) gt abs(prev)
+      set trip_err = $&err
+    end
+  end
+end
+let trip_err_mv = $trip_err*1e3
+print trip_err_mv
 .endc
 
 .end

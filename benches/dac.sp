@@ -2,9 +2,10 @@ dac.sp  feedback DAC delay, skew and on-resistance
 * ----------------------------------------------------------------------------
 * dac.sp  DAC delay, rising-falling skew and on-resistance
 * ----------------------------------------------------------------------------
-* The comparator toggles every cycle (+-5 mV at 0.75 V from 20 kOhm) and
-* drives the DAC into Rdac = 40 kOhm a side to 0.75 V. Each side has its own
-* 0.75 V source so that its current can be read.
+* The comparator toggles every cycle (+-5 mV at 0.75 V from 20 kOhm, its
+* second pair at vcm as in conversion) and drives the DAC into Rdac =
+* 40 kOhm a side to 0.75 V. Each side has its own 0.75 V source so that its
+* current can be read.
 
 .param period    = 390.625n
 .param overdrive = 10m
@@ -36,12 +37,13 @@ vip      srcp   0  pulse({cm+overdrive/2} {cm-overdrive/2} {tdelay+period/2} 1n 
 vin      srcn   0  pulse({cm-overdrive/2} {cm+overdrive/2} {tdelay+period/2} 1n 1n {period-1n} {2*period})
 rip      srcp   inp 20k
 rin      srcn   inn 20k
+vvcm     vcm    0  {cm}
 vforce   force  0  0
 
 * -- clock, comparator and DAC -------------------------------------------------
 xclk     clkin clk clkb vclk 0  clkbuf
 cclk     clk   0  100f
-xcmp     inp inn clk q qb vcmp 0  cmp
+xcmp     inp inn vcm vcm clk q qb vcmp 0  cmp
 cq       q     0  20f
 cqb      qb    0  20f
 xdac     q qb force vrefp vrefn dacp dacn vdac 0  dac

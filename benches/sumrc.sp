@@ -3,7 +3,8 @@ Hutch-Loop sumrc: summing-node time constant with its real load
 * sumrc.sp  summing node RC against 2% of the clock period
 * ----------------------------------------------------------------------------
 * x1 and x2 come from the OTA outputs (low impedance), so the node sees the
-* network's own 20 kOhm with the mux, the comparator and the wire. The
+* network's own 20 kOhm with the mux, the comparator and the wire. The mux
+* is in conversion (sel = 0), so the comparator's second pair sees vcm. The
 * comparator is clocked, so its input capacitance is read in both clock
 * phases and the larger time constant counts.
 
@@ -14,12 +15,15 @@ vx2p  x2p   0    0.75 ac 2
 vx2n  x2n   0    0.75
 vsel  sel   0    0
 vclk  clk   0    0
+vvcm  vcm   0    0.75
+vtapp tapp  0    0.9719
+vtapn tapn  0    0.5281
 
 xsum  x1p x1n x2p x2n sp sn 0 sumnet
 cwsp  sp    0    20f
 cwsn  sn    0    20f
-xmux  sp sn x1n x1n sel cinp cinn vdd 0 cmux
-xcmp  cinp cinn clk q qb vdd 0 cmp
+xmux  sp sn x1p x1n vcm tapp tapn sel ap an bp bn vdd 0 cmux
+xcmp  ap an bp bn clk q qb vdd 0 cmp
 
 .control
 let period = 390.625e-9

@@ -124,3 +124,11 @@ drawn; the current figures at every corner are in the README's results table.
        all 160 bits unchanged; 2 ns still changed 6 of them with the slow clock.
      - Row tau1_slow_clock (45% and 55% duty, 5 ns edges, tt); row cmp_errors_slow_clock;
        doc/failures.md, entry 17, has the convergence runs.
+   * - R4
+     - At the crossing of slow devices with low passives (1.62 V, -20 C), a 28 pF bank behind
+       2 um reset gates kept 20 to 27 mV of the last ramp through the half-period reset, and the
+       search ended at code 31 with tau1 +5.5%.
+     - major
+     - Reset gates of 8 um in two fingers (drawn and extracted).
+     - ``tau`` at that crossing: code 27, tau1 -0.61%, tau2 -1.88% (doc/crossings.md); row
+       tau1_low_rc at the smallest RC product (ff_hot at 1.62 V, -20 C).

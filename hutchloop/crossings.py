@@ -158,8 +158,10 @@ def write_report(path, results, started, finished):
     out.append("Each block's shortest bench ran once, on the schematic and its extracted")
     out.append("leaves as signoff/hutchloop.toml lists them, at each crossing of the")
     out.append("specification's ranges, outside CI, from {} to {} (UTC).".format(started, finished))
-    out.append("Rows and their status are signoff's own, from each run's table;")
-    out.append("a run that failed is listed with its message.")
+    out.append("Rows and their status are signoff's own, from each run's table; a row")
+    out.append("that is only reported says 'measured'. A run that failed is listed with")
+    out.append("its message. A bench runs every row that reads it at the crossing's corner,")
+    out.append("so rows that CI holds at tt alone appear here too.")
     out.append("")
     out.append("## 1. Crossings")
     out.append("")
@@ -189,7 +191,7 @@ def write_report(path, results, started, finished):
                 out.append("| {} | {} | {} | {} | {} | {} | {} |".format(
                     bench, row["row"], row["value"], row["unit"], row["where"], row["limit"],
                     row["status"]))
-                if not row["status"].startswith("met"):
+                if not (row["status"].startswith("met") or row["status"].startswith("measured")):
                     misses.append((name, bench, row["row"]))
         out.append("")
         out.append("The figures that each bench printed:")

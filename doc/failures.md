@@ -235,3 +235,18 @@ threshold, where its own ramp was 425 mV.
 
 **Fix.** Reset gates of 8 um in two fingers in integ1_rc (drawn and extracted). Row tau1 holds it
 at every corner, and doc/crossings.md records the crossing.
+
+## 21. Calibration taps moved by the comparator
+
+**Failure.** With the differential threshold, the calibration at ss_cold ended at code 0 (tau1
+-2.6%, tau2 -4.9%) where code 1 was right. x1p - x1n was 445.36 mV at the last decision, 1.56 mV
+above tapp - tapn at its DC value, and the comparator answered shallow.
+
+**Cause.** Not the comparator's offset. Its PMOS pair (bp on x1n, bn on tapn) is steered fully
+while integrator 1 is reset and rebalances during the ramp; the gate charge that moves with it
+comes from tapn. Behind 38 kOhm and 5 pF, tapn swung by 38 mV each trial and was still 5 mV off
+at the decision, so tapp - tapn read 446.1 mV there instead of 443.8 mV.
+
+**Fix.** The string's units widened from 2 um to 8 um: 51 kOhm in all (17.6 uA from the bench
+reference, 16 uW), 9.7 kOhm at a tap. tapp - tapn then read 443.64 mV at every decision, and
+ss_cold ended at code 1 (tau1 +0.10%, tau2 -2.19%).
