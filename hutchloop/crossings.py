@@ -112,13 +112,15 @@ def read_table(spec_dir):
 
 
 def run_one(config, bench, corner, at):
-    """One run; its rows come from the table it leaves, which must be newer
-    than the run's start (runs of one bench share a folder)."""
-    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0"]
+    """One run, in a folder of its own under build/crossings; its rows come
+    from the table it leaves, which must be newer than the run's start."""
+    out = ROOT / "build" / "crossings" / config_name(config) / bench
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0",
+               "--out", str(out)]
     for setting in at or ():
         command += ["--at", setting]
     result = {"command": " ".join(command), "rows": [], "figures": "", "error": ""}
-    spec_dir = ROOT / "build" / "signoff" / "{}.sim.{}".format(config_name(config), bench) / "spec"
+    spec_dir = out / "spec"
     started = time.time()
     try:
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
