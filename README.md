@@ -63,46 +63,72 @@ error; the benches drive it from 50 Ohm a side.
 
 ## 3. Results
 
-The figures below come from one whole run of `signoff run signoff/hutchloop.toml` (the CI
-script, on a clean clone, 2026-12-21), at the corners tt, ss_cold, ss_hot and ff_hot. "Worst"
-is the figure nearest its limit over the corners, or over the 16 mismatch samples where the row
-says so. Every transistor figure is from the schematic; nothing is drawn or extracted yet.
-The last nine rows are the project's own.
+The figures below come from one whole run of `.ci/run` on a clean clone of commit 1c2f918
+(2026-12-22), which ran `signoff run` on both configurations at the corners tt, ss_cold, ss_hot
+and ff_hot. That run ended SIGNOFF FAIL on signoff/hutchloop.toml for row cmp_trip_mismatch,
+which was not yet on the pending list; it now stands there, so the same figures end SIGNOFF
+OPEN. signoff/integ1.toml ended SIGNOFF PASS. "Worst" is the figure nearest its limit over the
+corners, or over the mismatch samples where the row says so.
+
+In signoff/hutchloop.toml, ota1 and integ1_rc are simulated from their extracted layouts
+(Magic, capacitance only) in every bench that holds them, and every other block from its
+schematic: "extracted leaves" below. signoff/integ1.toml extracts the whole drawn core flat.
 
 | Row | Quantity | Limit | Worst | Where | From |
 |---|---|---|---|---|---|
-| dc_tt | DC error after calibration, +-FS/2, tt | -1 to 1 %FS | 0 and 0 %FS | tt | schematic |
-| dc | DC error after calibration, +-FS/2, every corner | -1 to 1 %FS | 0.146 %FS | ff_hot, +FS/2 | schematic |
-| offset | Modulator offset, 3 sigma of 8 samples (reported) | none | -0.30 to +0.35 %FS | tt | schematic |
-| tau1 | Calibrated tau1 error, every corner | -4 to 4 % | -1.48 % (range -1.48 to +1.17) | tt | schematic |
-| tau1_mismatch | Calibrated tau1 error, 16 mismatch samples | -4 to 4 % | -3.66 % (range -3.66 to +2.87) | tt, sample 11 | schematic |
-| tau2 | Calibrated tau2 error, every corner | -4 to 4 % | -2.27 % (range -2.27 to +0.40) | ss_cold | schematic |
-| tau2_mismatch | Calibrated tau2 error, 16 mismatch samples | -4 to 4 % | -3.87 % (range -3.87 to +2.61) | tt, sample 1 | schematic |
-| tau1_uncal | tau1 error at code 11, before calibration (reported) | none | -20.9 to +32.1 % | ff_hot, ss_hot | schematic |
-| ota1_gain | OTA1 DC gain with its integrator load | at least 60 dB | 71.1 dB | ff_hot | schematic |
-| ota1_pm | OTA1 differential phase margin | at least 55 deg | 59.2 deg | ff_hot | schematic |
-| ota1_cmfb_pm | OTA1 CMFB phase margin | at least 45 deg | 64.7 deg | ff_hot | schematic |
-| ota2_pm | OTA2 differential phase margin | at least 55 deg | 78.3 deg | ff_hot | schematic |
-| ota2_cmfb_pm | OTA2 CMFB phase margin | at least 45 deg | 61.9 deg | ff_hot | schematic |
-| noise | Input-referred noise, 20 Hz to 10 kHz (.noise estimate) | at most 12 uV | 7.26 uV | ss_hot | schematic |
-| power | Power while converting, 1.8 V, 27 C | at most 450 uW | 351.7 uW | tt | schematic |
-| sndr | SNDR at -6 dBFS, 10 kHz | at least 76 dB | not measured: model not built |  | model |
-| model_match | Model against transistors, DC average | at most 0.3 %FS | not measured: model not built |  | model |
+| dc_tt | DC error after calibration, +-FS/2, tt | -1 to 1 %FS | -0.049 %FS (0 at +FS/2) | tt, -FS/2 | extracted leaves |
+| dc | DC error after calibration, +-FS/2, every corner | -1 to 1 %FS | -0.049 %FS (range -0.049 to +0.049) | tt, -FS/2 | extracted leaves |
+| offset | Modulator offset, 3 sigma of 8 samples (reported) | none | -0.39 to +0.27 %FS | tt | extracted leaves |
+| tau1 | Calibrated tau1 error, every corner | -4 to 4 % | +2.65 % (range -0.96 to +2.65) | ss_hot, code 0 | extracted leaves |
+| tau1_mismatch | Calibrated tau1 error, 16 mismatch samples | -4 to 4 % | +1.16 % (range -1.06 to +1.16) | tt, sample 13 | extracted leaves |
+| tau2 | Calibrated tau2 error, every corner | -4 to 4 % | -2.19 % (range -2.19 to +1.17) | ss_cold | extracted leaves |
+| tau2_mismatch | Calibrated tau2 error, 16 mismatch samples | -4 to 4 % | -1.72 % (range -1.72 to +0.53) | tt, sample 14 | extracted leaves |
+| tau1_startup | Calibrated tau1 error from OTAs latched at vdd | -4 to 4 % | +2.65 % (range -0.96 to +2.65) | ss_hot | extracted leaves |
+| tau1_uncal | tau1 error at code 11, before calibration (reported) | none | -21.3 to +33.8 % | ff_hot, ss_hot | extracted leaves |
+| ota1_gain | OTA1 DC gain with its integrator load | at least 60 dB | 71.86 dB | ff_hot | extracted leaves |
+| ota1_pm | OTA1 differential phase margin | at least 55 deg | 64.86 deg | ff_hot | extracted leaves |
+| ota1_cmfb_pm | OTA1 CMFB phase margin | at least 45 deg | 58.9 deg | ff_hot | extracted leaves |
+| ota2_pm | OTA2 differential phase margin | at least 55 deg | 77.9 deg | ff_hot | schematic |
+| ota2_cmfb_pm | OTA2 CMFB phase margin | at least 45 deg | 61.8 deg | ff_hot | schematic |
+| noise | Input-referred noise, 20 Hz to 10 kHz (.noise estimate) | at most 12 uV | 7.26 uV | ss_hot | extracted leaves |
+| power | Power while converting, 1.8 V, 27 C | at most 450 uW | 414.9 uW | tt | extracted leaves |
+| sndr, sndr_stretch | SNDR at -6 dBFS, 10 kHz | at least 76 (82) dB | not measured: model not built | | model |
+| model_match | Model against transistors, DC average | at most 0.3 %FS | not measured: model not built | | model |
 | fsm_bench | FSM self-checking bench failures | 0 | 0 | Icarus | RTL |
 | fsm_reset | FSM outputs unknown after reset | 0 | 0 | Icarus | RTL |
-| flow_* | FSM through the OpenROAD flow | no violation, slack at least 0 | not measured: flow not built |  | layout |
-| ota1_startup | OTA1 recovery from every node at vdd | at most 10 us | 5.68 us | ss_cold | schematic |
-| ota2_startup | OTA2 recovery from every node at vdd | at most 10 us | 1.88 us | ss_cold | schematic |
-| tau1_startup | Calibrated tau1 error from OTAs latched at vdd | -4 to 4 % | -1.48 % (range -1.48 to +1.17) | tt | schematic |
+| flow_* | FSM through the OpenROAD flow | no violation, slack at least 0 | not measured: flow not built | | layout |
+| ota1_gain (integ1) | OTA1 DC gain in the whole drawn core | at least 60 dB | 71.86 dB | ff_hot | extracted core |
+| drc, lvs (integ1) | Magic and KLayout DRC, netgen LVS of the drawn core | clean, match | clean, match (176,070 um2) | | layout |
+
+The project's own rows follow.
+
+| Row | Quantity | Limit | Worst | Where | From |
+|---|---|---|---|---|---|
+| ota1_startup | OTA1 recovery from every node at vdd | at most 9 us | 6.39 us | ss_cold | extracted leaves |
+| ota2_startup | OTA2 recovery from every node at vdd | at most 9 us | 1.89 us | ss_cold | schematic |
+| tau1_low_rc | Calibrated tau1 error, ff_hot at 1.62 V, -20 C | -4 to 4 % | -0.04 % (code 27) | ff_hot | extracted leaves |
+| ota1_offset | OTA1 input offset, sigma of 16 samples | at most 0.7 mV | 0.36 mV | tt | extracted leaves |
+| ota1_cmfb_offset | OTA1 output common mode less vcm, sigma of 16 samples | at most 0.5 mV | 2.62 mV: missed, pending | tt | extracted leaves |
+| tau1_slow_clock | Calibrated tau1 error, 45% and 55% duty, 5 ns edges | -4 to 4 % | -0.96 % | tt | extracted leaves |
 | fsm_cosim_code | FSM code through d_cosim, decisions 10110 | 22 | 22 | tt | schematic |
-| sum_rc | Summing-node RC with its real load | at most 2 % of T | 1.91 % of T | ss_hot | schematic |
-| cmp_delay | Comparator delay at 1 mV | at most 3 ns | 0.97 ns | ss_cold | schematic |
+| sum_rc | Summing-node RC with its real load | at most 2 % of T | 1.79 % of T | ss_hot | schematic |
+| cmp_delay | Comparator delay at 1 mV | at most 3 ns | 1.57 ns | ss_cold | schematic |
+| cmp_trip | Calibration trip point less tapp - tapn, x1 common mode 10 mV off | -1 to 1 mV | 0.47 mV | ss_hot | schematic |
+| cmp_trip_mismatch | The same, 16 mismatch samples | -1 to 1 mV | -2.98 mV (range -2.98 to +1.45): missed, pending | tt, sample 16 | schematic |
+| cmp_errors_slow_clock | Comparator wrong decisions, 45% and 55% duty, 5 ns edges | 0 | 0 | every corner | schematic |
 | cmp_errors | Comparator wrong decisions at 1 mV | 0 | 0 | every corner | schematic |
-| dac_skew | DAC rise-fall skew | -50 to 50 ps | -0.04 ps | ss_hot | schematic |
+| dac_skew | DAC rise-fall skew | -50 to 50 ps | -0.08 ps | ss_cold | schematic |
 | dac_ron | DAC output-device on-resistance | at most 80 Ohm | 63.0 Ohm | ss_hot | schematic |
 
-The calibration ends at code 10 at tt (tau1 -1.48%, tau2 -1.60%) and converts +FS/2 and
--FS/2 with zero sinc-squared error at tt (`make demo`, schematic).
+The calibration ends at code 10 at tt (tau1 -0.96%, tau2 -1.58%), at code 1 at ss_cold, at 0 at
+ss_hot (the bank's lower end) and at 24 at ff_hot. The planted faults (the FSM's inverted
+decision, the summing node's kickback capacitor, an unstrapped bank unit in the layout) each
+fail their row or LVS. The dc and tau benches note an operating point that converged only
+through ngspice's transient fallback: the comparator's latch starts from its defined state.
+
+The sign-off of signoff/hutchloop.toml took 3,656 s in that run, on 8 cores shared with the
+crossing runs; the dc bench's 16 runs of 86 us at a 1 ns step take most of it. CI as a whole
+then runs over the 30 minutes it aims at, within its two-hour limit.
 
 ## 4. Departures from the first architecture
 
@@ -120,6 +146,8 @@ The design moved away from its first architecture where simulation showed a bett
 | C1 banks | Cfix of 0.77 Cnom and binary units | 36 + 31 unit capacitors of 416 fF a side (0.767 to 1.427 Cnom) | a common-centroid array needs whole units |
 | bias | 10 uA to each OTA | 5 uA to ota1, 2 uA to ota2 | each OTA scales its own reference |
 | Whole-circuit benches | 4 ns maximum step (dc) | 1 ns | the solver flipped a latched comparator state at a clock breakpoint (doc/failures.md, entry 17) |
+| Reference string | 146 units of 1.4 kOhm, 4.4 uA from the bench | 146 units of 350 Ohm, 17.6 uA | the comparator's PMOS pair pulls charge from tapn; at 38 kOhm the tap had not recovered by the decision (doc/failures.md, entry 21) |
+| Reset gates of integrator 1 | 2 um | 8 um in two fingers | a 28 pF bank kept 27 mV of the last ramp through the half-period reset at slow devices and low passives (entry 20) |
 
 The extracted resistors of the kit's res_high_po generators came out at their drawn length, not
 0.16 um longer as the project's tool notes had it, so the leaves draw each resistor at its
@@ -135,7 +163,7 @@ the averages) and pass the tests:
     python3 -m pip install -r requirements.txt && make demo
     make test
 
-`make signoff` runs the whole sign-off of both configurations; `.ci/run` is what CI runs.
+`make signoff` runs the whole sign-off of both configurations (about an hour on 8 cores); `.ci/run` is what CI runs.
 `make layout` draws the core into build/gds/ and `make layout-plot` redraws
 doc/integ1_layout.png from it. `make crossings` runs each block's shortest bench at the crossings
 of the specification's ranges and writes doc/crossings.md. `make tables` rebuilds the gm/ID and
