@@ -94,8 +94,8 @@ drawn; the current figures at every corner are in the README's results table.
      - major
      - Differential threshold: (x1p - x1n) against tapp - tapn, taps symmetric about vcm
        (string units 37/36/36/37).
-     - ``tau`` with 16 samples (rows tau1_mismatch, tau2_mismatch, at least 1.5% left); see the
-       README's results table.
+     - ``tau`` with 16 samples in the clean-clone CI run: tau1 -1.06 to +1.16%, tau2 -1.72 to
+       +0.53% (2.28% left at worst; the first circuit left 0.13%).
    * - DR11
      - Taken as pairs (x1p, x1n) and (tapp, tapn), each pair sees 0.45 V and switches fully, so
        the decision follows the tails' mismatch and the search ends at 00000 or 11111 on nearly
@@ -103,8 +103,10 @@ drawn; the current figures at every corner are in the README's results table.
      - fatal
      - Pair A compares x1p with tapp (NMOS), pair B x1n with tapn (PMOS), folded onto shared
        loads; each pair sees a few mV at the decision.
-     - ``cmp``: rows cmp_trip (every corner) and cmp_trip_mismatch (16 samples), the trip point
-       within 1 mV of tapp - tapn with x1's common mode 10 mV off.
+     - ``cmp``: row cmp_trip, the trip point within 1 mV of tapp - tapn with x1's common mode
+       10 mV off, 0.47 mV at worst over the corners. Over 16 mismatch samples (row
+       cmp_trip_mismatch) it spreads from -2.98 to +1.45 mV, the pair offset, not the common
+       mode: pending, while the tau mismatch rows keep 2.28%.
    * - DR12
      - With the CMFB sense network inside an integrator parent, the OTA rows need a 0 V source in
        the IP (which LVS refuses) or a bench that rebuilds the integrator, so a wrong sense
