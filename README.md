@@ -126,6 +126,11 @@ decision, the summing node's kickback capacitor, an unstrapped bank unit in the 
 fail their row or LVS. The dc and tau benches note an operating point that converged only
 through ngspice's transient fallback: the comparator's latch starts from its defined state.
 
+`make crossings` ran every block's shortest bench at the five crossings of the ranges on the
+same circuit (doc/crossings.md, extracted leaves): no row missed. The largest RC product with
+fast devices (1.98 V, 85 C, passives high) ends at code 0 with tau1 at +3.41%, the least margin
+of any calibration; slow devices with low passives reach code 27 (-0.67%).
+
 The sign-off of signoff/hutchloop.toml took 3,656 s in that run, on 8 cores shared with the
 crossing runs; the dc bench's 16 runs of 86 us at a 1 ns step take most of it. CI as a whole
 then runs over the 30 minutes it aims at, within its two-hour limit.
