@@ -8,7 +8,7 @@ VVP      := vvp -n
 FSM_RTL   := rtl/cal_fsm.sv
 FSM_BENCH := tests/fsm/tb_cal_fsm.sv
 
-.PHONY: all fsm fsm-bench layout layout-plot tables test demo signoff crossings clean
+.PHONY: all fsm fsm-bench flow flow-bench layout layout-plot tables test demo signoff crossings sweeps plots clean
 
 all: fsm layout
 
@@ -32,6 +32,53 @@ fsm-bench:
 	test $$status -eq 0 \
 	&& grep -Eq '^failures = [0-9]+$$' build/tb_cal_fsm.log \
 	&& grep -Eq '^unknown = [0-9]+$$' build/tb_cal_fsm.log
+
+# ----------------------------------------------------------------------------
+# Calibration FSM through the stock OpenROAD flow, sky130hd
+# ----------------------------------------------------------------------------
+include flow/corners.mk
+
+FLOW_WORK    := build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/cal_fsm/base
+FLOW_REPORTS := $(FLOW_WORK)/reports/sky130hd/cal_fsm/base
+FLOW_DONE    := $(FLOW_WORK)/flow.done
+FLOW_GATE    := $(FLOW_WORK)/gate
+FLOW_CELLS   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+FLOW_SOURCES := $(FSM_RTL) flow/config.mk flow/corners.mk flow/constraint.sdc flow/post_cts.tcl flow/pad_conb.tcl
+
+# One thread: the machine's cores are shared. ORFS runs from the work folder,
+# so that nothing lands in $(FLOW_HOME).
+ORFS := $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(FLOW_WORK) NUM_CORES=1
+
+flow:
+	rm -rf $(FLOW_WORK)
+	$(MAKE) --no-print-directory $(FLOW_DONE)
+
+# Every run starts from an empty folder, so that a changed source never meets
+# an old stage. The flow's log stays out of the bench's output.
+$(FLOW_DONE): $(FLOW_SOURCES)
+	rm -rf $(FLOW_WORK)
+	mkdir -p $(FLOW_WORK)
+	start=$$(date +%s); \
+	cd $(FLOW_WORK) && $(ORFS) finish > flow.log 2>&1; status=$$?; \
+	echo "flow: status $$status after $$(( $$(date +%s) - start )) s" >> flow.log; \
+	if [ $$status -ne 0 ]; then tail -n 40 flow.log >&2; exit 1; fi
+	touch $@
+
+# The routed netlist in the FSM's own bench, with the kit's functional cell
+# models. Only registers carry UNIT_DELAY in them, and the bench checks 1 ns
+# after each edge: 0.1 ns keeps every output ahead of that check. The bench is
+# compiled on every run, as in fsm-bench.
+flow-bench: $(FLOW_DONE)
+	@mkdir -p $(FLOW_GATE)
+	python3 -m flow.netlist $(FLOW_RESULTS)/6_final.v $(FLOW_GATE)/cal_fsm.v
+	$(IVERILOG) -DFUNCTIONAL -DUNIT_DELAY=\#0.1 -s tb_cal_fsm -o $(FLOW_GATE)/tb_cal_fsm.vvp \
+		$(FLOW_CELLS)/primitives.v $(FLOW_CELLS)/sky130_fd_sc_hd.v $(FLOW_GATE)/cal_fsm.v $(FSM_BENCH)
+	$(VVP) $(FLOW_GATE)/tb_cal_fsm.vvp > $(FLOW_GATE)/tb_cal_fsm.log
+	python3 -m flow.figures --results $(FLOW_RESULTS) --reports $(FLOW_REPORTS) \
+		--sdc flow/constraint.sdc --slow-lib $(FLOW_SLOW_LIB) --fast-lib $(FLOW_FAST_LIB) \
+		--gate-log $(FLOW_GATE)/tb_cal_fsm.log --out $(FLOW_WORK)/figures
 
 # ----------------------------------------------------------------------------
 # Drawn core: the kit's Magic generators draw the devices, gdstk the cells
@@ -68,5 +115,15 @@ signoff: all
 crossings: all
 	python3 -m hutchloop.crossings
 
+# The loop model over input amplitude at every corner, from the block tables
+# of the last sign-off run (build/signoff/hutchloop/spec/model): doc/sweeps.md
+# and doc/sweeps.csv. A corner without its table is written down as failed.
+sweeps:
+	python3 -m hutchloop.sweeps
+
+# The datasheet's curves from the last sign-off run and doc/sweeps.csv
+plots: sweeps layout-plot
+	python3 -m hutchloop.plots
+
 clean:
-	rm -rf build/cal_fsm.vvp build/tb_cal_fsm.vvp build/tb_cal_fsm.log build/gds
+	rm -rf build/cal_fsm.vvp build/tb_cal_fsm.vvp build/tb_cal_fsm.log build/gds build/flow

@@ -4,6 +4,7 @@ Hutch-Loop dc: calibrate, then convert a DC input
 * ----------------------------------------------------------------------------
 .param vin_fs=0.5
 .include $ROOT/benches/modulator.inc
+vpar  pvin  0     {vin_fs}
 
 .save v(xdut.clk) v(q) v(done) v(pvin) i(vdd) i(vrefp) i(vrefn)
 + v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(vdd) v(vrefp) v(vrefn)

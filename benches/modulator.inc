@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 * The input comes from 50 Ohm a side, so its 40 kOhm input resistors see a
 * 0.125% gain error from the source. vin_fs is the differential input in
-* units of full scale (0.9 V).
+* units of full scale (0.9 V), from node pvin.
 
 .include $ROOT/cells/fsm_cosim.spice
 .include $ROOT/cells/integ1.spice
@@ -14,11 +14,12 @@
 vdd   vdd   0     {vdd}
 
 * -- input --------------------------------------------------------------------
-vsinp sinp  0     {0.75 + 0.45*vin_fs}
+* The deck sets node pvin to the input in units of full scale: a DC source
+* of value vin_fs, or the model's steps.
+bsinp sinp  0     v = 0.75 + 0.45*v(pvin)
 rsinp sinp  inp   50
-vsinn sinn  0     {0.75 - 0.45*vin_fs}
+bsinn sinn  0     v = 0.75 - 0.45*v(pvin)
 rsinn sinn  inn   50
-vpar  pvin  0     {vin_fs}
 
 * -- references and bias ------------------------------------------------------
 vrefp svrp  0     1.20

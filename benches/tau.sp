@@ -4,5 +4,6 @@ Hutch-Loop tau: the calibration path and its verify window
 * ----------------------------------------------------------------------------
 .param vin_fs=0
 .include $ROOT/benches/modulator.inc
+vpar  pvin  0     {vin_fs}
 .include $ROOT/benches/tau_probe.inc
 .end

@@ -137,9 +137,12 @@ module cal_fsm (
     // ------------------------------------------------------------------------
     // Outputs across both edges
     // ------------------------------------------------------------------------
-    // Each gate below mixes rising-edge and falling-edge registers. At any edge
-    // either one input moves, or all that move push the output the same way,
-    // so the switch gates see no glitch.
+    // Each gate below mixes rising-edge and falling-edge registers. At any clock
+    // edge either one input moves, or all that move push the output the same
+    // way, so the switch gates see no glitch. rst_n's fall is not such an
+    // edge: started and search_code clear together, and code[3] (1 in the
+    // nominal code, 0 in the first trial) may pulse once on gates, while both
+    // integrators are being reset.
     assign rst1 = !open1 || (deciding && decided);
     assign rst2 = !open2 || (deciding && decided);
     assign code = started ? search_code : NOMINAL_CODE;

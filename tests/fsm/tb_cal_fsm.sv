@@ -49,32 +49,42 @@ module tb_cal_fsm;
         .done   (done)
     );
 
-    wire [10:0] outputs = {code, rst1, rst2, dsw, hold, sel, dac_force, done};
+    localparam int OUTPUTS = 12;
+    wire [OUTPUTS - 1:0] outputs = {code, rst1, rst2, dsw, hold, sel, dac_force, done};
 
     function automatic string output_name(input int index);
         case (index)
-            10, 9, 8, 7, 6: return $sformatf("code[%0d]", index - 6);
-            5:              return "rst1";
-            4:              return "rst2";
-            3:              return "dsw";
-            2:              return "hold";
-            1:              return "sel";
-            0:              return "force";
-            default:        return "?";
+            11, 10, 9, 8, 7: return $sformatf("code[%0d]", index - 7);
+            6:               return "rst1";
+            5:               return "rst2";
+            4:               return "dsw";
+            3:               return "hold";
+            2:               return "sel";
+            1:               return "force";
+            0:               return "done";
+            default:         return "?";
         endcase
     endfunction
 
     // ------------------------------------------------------------------------
     // Bookkeeping
     // ------------------------------------------------------------------------
-    int          failures       = 0;
-    logic [10:0] unknown_seen   = '0;
+    // The cases that drive q to x or z are counted apart as well: in RTL the
+    // code must take 0 for an unresolved q; on gates an x on q is a value
+    // that no silicon carries, and the gates pass it on.
+    int                  failures            = 0;
+    int                  unresolved_failures = 0;
+    bit                  unresolved_case     = 1'b0;
+    logic [OUTPUTS - 1:0] unknown_seen       = '0;   // outside those cases
+    logic [OUTPUTS - 1:0] unknown_unresolved = '0;   // in them
     bit          reset_asserted = 1'b0;
     int          edges          = 0;
     int          done_edge      = 0;   // rising edge after release that raised done
 
     task automatic fail(input string what);
         failures++;
+        if (unresolved_case)
+            unresolved_failures++;
         if (failures <= MESSAGES)
             $display("FAIL at %0.3f ns: %s", $realtime, what);
     endtask
@@ -163,7 +173,7 @@ module tb_cal_fsm;
         end
     end
 
-    function automatic logic [10:0] reference_outputs();
+    function automatic logic [OUTPUTS - 1:0] reference_outputs();
         logic rst1_e, rst2_e, dsw_e, hold_e, sel_e, force_e, done_e;
         int   step, window, phase;
         bit   decided;
@@ -190,15 +200,19 @@ module tb_cal_fsm;
     endfunction
 
     task automatic check_outputs(input string when);
-        logic [10:0] expected;
+        logic [OUTPUTS - 1:0] expected;
         expected = reference_outputs();
 
         if (reset_asserted)
-            for (int i = 0; i < 11; i++)
-                if ($isunknown(outputs[i]))
-                    unknown_seen[i] = 1'b1;
+            for (int i = 0; i < OUTPUTS; i++)
+                if ($isunknown(outputs[i])) begin
+                    if (unresolved_case)
+                        unknown_unresolved[i] = 1'b1;
+                    else
+                        unknown_seen[i] = 1'b1;
+                end
 
-        for (int i = 10; i >= 0; i--)
+        for (int i = OUTPUTS - 1; i >= 0; i--)
             if (outputs[i] !== expected[i])
                 fail($sformatf("%s %s is %b, reference %b (edge %0d after release, k %0.3f)",
                                when, output_name(i), outputs[i], expected[i], ref_edges, k));
@@ -298,8 +312,14 @@ module tb_cal_fsm;
     endtask
 
     task automatic report_and_finish();
+        // masks first: Icarus miscounts $countones of an expression
+        logic [OUTPUTS - 1:0] unknown_any, unknown_only_unresolved;
+        unknown_any = unknown_seen | unknown_unresolved;
+        unknown_only_unresolved = unknown_unresolved & ~unknown_seen;
         $display("failures = %0d", failures);
-        $display("unknown = %0d", $countones(unknown_seen));
+        $display("unknown = %0d", $countones(unknown_any));
+        $display("unresolved_q_failures = %0d", unresolved_failures);
+        $display("unresolved_q_unknown = %0d", $countones(unknown_only_unresolved));
         $finish(0);
     endtask
 
@@ -364,6 +384,7 @@ module tb_cal_fsm;
         wait_noise = 1'b0;
 
         // unresolved latch while bit 3 is read (step 7), then bit 1 (step 13)
+        unresolved_case = 1'b1;
         inject_step  = 7;
         inject_value = 1'bx;
         run_case(1.00, "q x at bit 3");
@@ -376,6 +397,7 @@ module tb_cal_fsm;
         if (code !== 5'b11101)
             fail($sformatf("q z at bit 1: code %b, expected 11101", code));
         inject_step = -1;
+        unresolved_case = 1'b0;
 
         report_and_finish();
     end

@@ -1,0 +1,320 @@
+# ----------------------------------------------------------------------------
+# modelbench.py  the model bench: one corner's block simulations, then the model
+# ----------------------------------------------------------------------------
+# Run by signoff once a corner, in $SIGNOFF_DIR, with the corner's models in
+# $SIGNOFF_HEADER and the cells in $SIGNOFF_NETLIST. Every figure comes from
+# this run's own simulations; nothing is read from another bench's results.
+#   model_dc     the whole circuit calibrates, then converts +FS/2, -FS/2 and
+#                0.3 FS for 160 bits each: the code and the circuit's averages
+#   model_integ  both integrators at that code: AC transfers and DC sweeps
+#   dac          clock edge to the DAC's crossing at 1, 10 and 100 mV
+#   cmp_lag      the preamplifier's tracking lag
+#   sumrc        the summing node's RC
+#   noise        integrator 1's input-referred noise density
+# It prints sndr_db (2^15 bits at -6 dBFS, Hann window, 10 kHz) and
+# match_pct (model against circuit, worst of the three inputs, %FS), and
+# exits non-zero when a simulation or a measurement fails.
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from . import bits, model
+from .waves import MeasureError, crossings, read_table
+
+ROOT = Path(__file__).resolve().parent.parent
+DC_LEVELS = [0.5, -0.5, 0.3]   # in the order model_dc steps through them
+DONE_EDGE = 46                 # the rising clock edge on which done rises
+OVERDRIVES = [1e-3, 10e-3, 100e-3]
+R_IN = 40e3               # Rin = Rdac, the DC sweep's feedback resistor
+R2 = 200e3
+FIT_TOLERANCE = 0.05        # largest |log ratio| or phase (rad) of fit to AC
+FIT_TOLERANCE_2 = 0.25      # integrator 2: its errors reach the input divided by integrator 1's gain
+FIT_TOP = 5e6               # Hz: twice the clock; the loop sees little above
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+# -- decks ---------------------------------------------------------------------
+def inline(text, seen=()):
+    """The project's own includes ($ROOT/...) written out in place, $ROOT
+    resolved in every line: ngspice reads $ROOT in an include's path but not
+    inside a model's string (the FSM's d_cosim names its compiled RTL so)."""
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"\s*\.include\s+\$ROOT/(\S+)\s*$", line, re.I)
+        if match:
+            path = ROOT / match.group(1)
+            if path in seen:
+                raise MeasureError(f"{path} includes itself")
+            if not path.is_file():
+                raise MeasureError(f"{path}: no such file")
+            lines.append(f"* -- {match.group(1)} --")
+            lines.extend(inline(path.read_text(), seen + (path,)))
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return lines
+
+
+def compose(deck, folder, name, params=None):
+    """A runnable copy of a bench deck: its title, the corner's header and cells,
+    then its body with the project's includes written out and the named
+    .param values replaced."""
+    params = dict(params or {})
+    lines = (ROOT / deck).read_text().splitlines()
+    body = []
+    for line in inline("\n".join(lines[1:])):
+        if line.lower().startswith(".param"):
+            for key in list(params):
+                pattern = re.compile(rf"(\b{re.escape(key)}\s*=\s*)([^\s]+)")
+                if pattern.search(line):
+                    line = pattern.sub(lambda m: m.group(1) + f"{params[key]:.10g}", line)
+                    params.pop(key)
+        body.append(line)
+    if params:
+        raise MeasureError(f"{deck} has no .param {', '.join(params)}")
+    header = [lines[0],
+              f".include {os.environ['SIGNOFF_HEADER']}",
+              f".include {os.environ['SIGNOFF_NETLIST']}"]
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(header + body) + "\n")
+    return path
+
+
+def start(deck, folder, name, params=None):
+    path = compose(deck, folder, name, params)
+    log = open(folder / f"{name}.log", "w")
+    return subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=log,
+                            stderr=subprocess.STDOUT), folder / f"{name}.log"
+
+
+def finish(job, limit_s=3600):
+    process, log = job
+    try:
+        status = process.wait(timeout=limit_s)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        raise MeasureError(f"{log.name}: no end after {limit_s} s") from None
+    text = log.read_text()
+    if status != 0 or re.search(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|doAnalyses: TRAN", text, re.M):
+        raise MeasureError(f"{log.name}: ngspice failed (exit {status})")
+    return text
+
+
+def run(deck, folder, name, params=None):
+    return finish(start(deck, folder, name, params))
+
+
+def printed(text, name):
+    """The value of 'name = number' in an ngspice log; one and only one."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise MeasureError(f"{name} printed {len(found)} times, once needed")
+    value = float(found[0])
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    return value
+
+
+# -- whole circuit ----------------------------------------------------------------
+def circuit_dc(folder, vdd):
+    """Code after calibration and the circuit's averages at DC_LEVELS."""
+    table = read_table(folder / "model_dc_wave.txt",
+                       ["time", "clk", "q", "done", "vin", "code0", "code1", "code2", "code3", "code4"])
+    per = bits.SETTLE_BITS + bits.AVERAGE_BITS
+    done = crossings(table["time"], table["done"], vdd / 2, +1)
+    if done.size == 0 or abs(done[0] / model.PERIOD - DONE_EDGE) > 0.5:
+        raise MeasureError(f"done does not rise on clock edge {DONE_EDGE}, where the input steps count from")
+    for index, level in enumerate(DC_LEVELS):
+        at = done[0] + (index * per + per / 2) * model.PERIOD
+        if abs(float(np.interp(at, table["time"], table["vin"])) - level) > 1e-6:
+            raise MeasureError(f"the input is not {level} FS in bits {index * per + 1} to {(index + 1) * per}")
+    stream = bits.bits_after(table["time"], table["clk"], table["q"], table["done"], vdd,
+                             per * len(DC_LEVELS))
+    averages = [bits.sinc2_average(stream[i * per + bits.SETTLE_BITS:(i + 1) * per])
+                for i in range(len(DC_LEVELS))]
+    code = 0
+    for index in range(5):
+        level = float(np.interp(table["time"][-1], table["time"], table[f"code{index}"]))
+        code |= int(level > vdd / 2) << index
+    return code, averages
+
+
+# -- fits ----------------------------------------------------------------------------
+def integrator_response(freq, tau, w, pole, k, slope, other=None):
+    """x/u of integrator 1's equations alone (states x, y, g), other being 1/tau
+    of the second resistor into its virtual ground."""
+    p = model.Params(tau_in=tau, tau_dac=1 / other if other else 1e9, w1=w, p1=pole, k1=k,
+                     slope1=slope)
+    a, b = model.system(p)
+    a, b = a[:3, :3], b[:3, 0]
+    return np.array([np.linalg.solve(2j * np.pi * f * np.eye(3) - a, b)[0] for f in freq])
+
+
+def fit_integrator(freq, measured, slope, tau_guess, other=None, tolerance=None):
+    """tau, the OTA's unity-gain frequency and second pole, the virtual
+    ground's capacitance ratio and the OTA's small-signal 1/gain, from an AC
+    transfer x/u over 1 kHz to 10 MHz. slope starts the search."""
+    keep = (freq >= 1e3) & (freq <= FIT_TOP)
+    f, h = freq[keep], measured[keep]
+    if f.size < 20:
+        raise MeasureError(f"the AC sweep does not span 1 kHz to {FIT_TOP:g} Hz")
+
+    def error(x):
+        r = integrator_response(f, *np.exp(x[:3]), x[3], math.exp(x[4]), other) / h
+        return np.concatenate([np.log(np.abs(r)), np.angle(r)])
+
+    start_x = [math.log(tau_guess), math.log(2 * math.pi * 30e6), math.log(2 * math.pi * 60e6),
+               0.05, math.log(slope)]
+    fit = least_squares(error, start_x, bounds=([-30, 10, 10, 0.0, -20], [0, 25, 25, 5.0, 0]))
+    worst = float(np.max(np.abs(fit.fun)))
+    if not fit.success or worst > (tolerance or FIT_TOLERANCE):
+        raise MeasureError(f"the integrator fit misses its AC transfer by {worst:.3g}")
+    tau, w, pole = np.exp(fit.x[:3])
+    return float(tau), float(w), float(pole), float(fit.x[3]), math.exp(fit.x[4])
+
+
+def dc_table(x, h, slope):
+    """h(x) of a DC sweep, scaled so that its slope at 0 is the small-signal one:
+    the sweep's feedback resistor loads the OTA more than the loop does, and
+    its shape, not its gain, is what the sweep adds."""
+    x, h = np.asarray(x, dtype=float), np.asarray(h, dtype=float)
+    order = np.argsort(x)
+    x, h = x[order], h[order]
+    if x.size < 10 or not x[0] < 0 < x[-1] or np.any(np.diff(x) <= 0):
+        raise MeasureError("the DC sweep does not cross zero output in rising steps")
+    near = np.abs(x) <= 0.1 * max(-x[0], x[-1])
+    if near.sum() < 3:
+        raise MeasureError("the DC sweep has too few points near zero output")
+    sweep_slope = np.polyfit(x[near], h[near], 1)[0]
+    if sweep_slope <= 0:
+        raise MeasureError("the DC sweep's OTA gain is not positive")
+    return [float(v) for v in x], [float(v) for v in h * slope / sweep_slope]
+
+
+def summing_weights(freq, ac):
+    """a1 and a2 of s = a2 x2 - a1 x1: each half of the summing network over its
+    integrator's output, 1 kHz to 100 kHz, where its RC is not seen."""
+    band = (freq >= 1e3) & (freq <= 100e3)
+    if band.sum() < 5:
+        raise MeasureError("the AC sweep does not span 1 kHz to 100 kHz")
+    a1 = -np.median((ac["s1"][band] / ac["x1"][band]).real)
+    a2 = np.median((ac["s2"][band] / ac["x2"][band]).real)
+    return float(a1), float(a2)
+
+
+def complex_columns(path, names):
+    table = read_table(path, ["frequency"] + [f"{n}_{part}" for n in names for part in ("re", "im")])
+    return table["frequency"], {n: table[f"{n}_re"] + 1j * table[f"{n}_im"] for n in names}
+
+
+def worst_mismatch_pct(model_averages, circuit_averages):
+    """The largest |model - circuit| of paired averages, in %FS."""
+    if len(model_averages) != len(circuit_averages) or not model_averages:
+        raise MeasureError("model and circuit averages do not pair up")
+    return 100 * max(abs(a - b) for a, b in zip(model_averages, circuit_averages))
+
+
+# -- the bench -------------------------------------------------------------------
+def blocks(folder, vdd):
+    """Every block simulation of this corner; returns the parameters, the code
+    and the circuit's DC averages."""
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    whole = start("benches/model_dc.sp", folder, "model_dc")
+    try:
+        delays = {}
+        ron = 0.0
+        for ov in OVERDRIVES:
+            text = run("benches/dac.sp", folder, f"dac_{ov * 1e3:g}mv", {"overdrive": ov})
+            delay = printed(text, "delay_ns") * 1e-9
+            skew = printed(text, "skew_ps") * 1e-12
+            rise, fall = (delay, delay - skew) if skew >= 0 else (delay + skew, delay)
+            delays[ov] = (rise, fall)
+            ron = max(ron, printed(text, "ron_ohm"))
+        lag = printed(run("benches/cmp_lag.sp", folder, "cmp_lag"), "lag_ns") * 1e-9
+        rc = printed(run("benches/sumrc.sp", folder, "sumrc"), "rc_ns") * 1e-9
+        run("benches/noise.sp", folder, "noise")
+        spectrum = read_table(folder / "noise_spectrum.txt", ["frequency", "inoise_spectrum"])
+        finish(whole)
+    except BaseException:
+        whole[0].kill()
+        raise
+    code, averages = circuit_dc(folder, vdd)
+
+    bits_of = {f"c{i}": float((code >> i) & 1) for i in range(5)}
+    run("benches/model_integ.sp", folder, "model_integ", bits_of)
+    sweep = read_table(folder / "dc_sweep.txt", ["v-sweep", "x1", "g1", "x2", "g2"])
+    freq, ac_in = complex_columns(folder / "ac_in.txt", ["x1", "x2", "s1", "s2"])
+    _, ac_dac = complex_columns(folder / "ac_dac.txt", ["x1"])
+    slope1 = abs(np.polyfit(sweep["x1"], sweep["g1"], 1)[0])
+    slope2 = abs(np.polyfit(sweep["x2"], sweep["g2"], 1)[0])
+    # The deck's DAC drive is dacp - dacn; integrator 1's vga takes dacn, so
+    # the model's d is its negative. tau_in is read with the DAC resistor at
+    # its nominal value, tau_dac with the fitted input resistor, then tau_in
+    # again with the fitted DAC resistor.
+    tau_in = fit_integrator(freq, ac_in["x1"], slope1, 2 * model.PERIOD, 1 / (2 * model.PERIOD))[0]
+    tau_dac = fit_integrator(freq, -ac_dac["x1"], slope1, 2 * model.PERIOD, 1 / tau_in)[0]
+    tau_in, w1, p1, k1, slope1 = fit_integrator(freq, ac_in["x1"], slope1, tau_in, 1 / tau_dac)
+    tau2, w2, p2, k2, slope2 = fit_integrator(freq, ac_in["x2"] / ac_in["x1"], slope2, 3 * model.PERIOD,
+                                              tolerance=FIT_TOLERANCE_2)
+    h1_x, h1_v = dc_table(sweep["x1"], sweep["g1"], slope1)
+    h2_x, h2_v = dc_table(sweep["x2"], sweep["g2"], slope2)
+    a1, a2 = summing_weights(freq, ac_in)
+
+    # the DAC's output devices add to Rdac
+    tau_dac *= (R_IN + ron) / R_IN
+    params = model.Params(
+        tau_in=tau_in, tau_dac=tau_dac, tau2=tau2, w1=w1, w2=w2, p1=p1, p2=p2, k1=k1, k2=k2,
+        slope1=slope1, slope2=slope2, h1_x=h1_x, h1_v=h1_v, h2_x=h2_x, h2_v=h2_v, a1=a1, a2=a2,
+        tau_s=rc, tau_p=lag / math.log(2),
+        delay_ov=OVERDRIVES,
+        delay_rise=[delays[ov][0] for ov in OVERDRIVES],
+        delay_fall=[delays[ov][1] for ov in OVERDRIVES],
+        noise_f=[float(f) for f in spectrum["frequency"]],
+        noise_v=[float(v) for v in spectrum["inoise_spectrum"]])
+    return params, code, averages
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            if not Path(os.environ[name]).is_file():
+                raise MeasureError(f"{name} names no file")
+    except (KeyError, ValueError, MeasureError) as error:
+        print(f"model: the bench's environment is incomplete: {error}", file=sys.stderr)
+        return 2
+    try:
+        params, code, circuit = blocks(folder, vdd)
+        model.write_table(params, folder / "model_blocks.json")
+        params = model.read_table(folder / "model_blocks.json")
+        sndr, stream = model.sndr_at(params, 0.5, model.TONE_BIN, seed)
+        np.savetxt(folder / "model_bits.txt", stream, fmt="%d")
+        averages = model.dc_averages(params, DC_LEVELS, seed)
+        match = worst_mismatch_pct(averages, circuit)
+    except MeasureError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    print(f"code = {code}")
+    print(f"tau1_rc_pct = {100 * (params.tau_in / (2 * model.PERIOD) - 1):.4g}")
+    print(f"tau2_rc_pct = {100 * (params.tau2 / (3 * model.PERIOD) - 1):.4g}")
+    for level, a, b in zip(DC_LEVELS, averages, circuit):
+        print(f"average at {level:+g} FS: model {a:.6f}, circuit {b:.6f}")
+    print(f"sndr_db = {sndr:.4g}")
+    print(f"match_pct = {match:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
