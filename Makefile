@@ -121,9 +121,10 @@ crossings: all
 sweeps:
 	python3 -m hutchloop.sweeps
 
-# The datasheet's curves from the last sign-off run and doc/sweeps.csv
+# The datasheet's curves and results table from the last sign-off run and doc/sweeps.csv
 plots: sweeps layout-plot
 	python3 -m hutchloop.plots
+	python3 -m hutchloop.results
 
 clean:
 	rm -rf build/cal_fsm.vvp build/tb_cal_fsm.vvp build/tb_cal_fsm.log build/gds build/flow

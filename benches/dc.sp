@@ -32,6 +32,9 @@ let code3 = v(xdut.code3)
 let code4 = v(xdut.code4)
 set wr_singlescale
 set wr_vecnames
+* 15 digits: wrdata's default 9 digits cannot tell time points under 1 ps
+* apart at 200 us
+set numdgt=15
 wrdata dc_wave.txt clk q done vin code0 code1 code2 code3 code4
 .endc
 .end

@@ -71,6 +71,9 @@ xcmp  ap an bp bn clk q qb vdd 0 cmp
 .control
 set wr_singlescale
 set wr_vecnames
+* 15 digits: wrdata's default 9 digits cannot tell time points under 1 ps
+* apart at 200 us
+set numdgt=15
 
 * -- transfers from the input ---------------------------------------------------
 alter vud acmag = 1

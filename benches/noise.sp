@@ -45,10 +45,15 @@ csp   sp    0     0.25p
 csn   sn    0     0.25p
 
 .control
+* ngspice's .noise runs only on the sparse solver, not on KLU
+option sparse
 noise v(x1p,x1n) vnin dec 20 10 20k
 setplot noise1
 set wr_singlescale
 set wr_vecnames
+* 15 digits: wrdata's default 9 digits cannot tell time points under 1 ps
+* apart at 200 us
+set numdgt=15
 wrdata noise_spectrum.txt inoise_spectrum
 .endc
 .end

@@ -59,6 +59,9 @@ print tail_vds idd_ua
 
 set wr_singlescale
 set wr_vecnames
+* 15 digits: wrdata's default 9 digits cannot tell time points under 1 ps
+* apart at 200 us
+set numdgt=15
 
 * differential loop: voltage, then current injection
 alter @vbkp[acmag] = 0.5

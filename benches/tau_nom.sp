@@ -48,6 +48,9 @@ let vga = v(xint1.vga)
 let vgb = v(xint1.vgb)
 set wr_singlescale
 set wr_vecnames
+* 15 digits: wrdata's default 9 digits cannot tell time points under 1 ps
+* apart at 200 us
+set numdgt=15
 wrdata tau_nom_wave.txt dsw x1p x1n vga vgb dacp dacn vcm
 .endc
 .end

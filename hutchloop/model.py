@@ -316,10 +316,12 @@ def sndr_at(p, amplitude_fs=0.5, tone_bin=TONE_BIN, seed=1):
 
 
 def dc_averages(p, levels_fs, seed=1):
-    """Sinc-squared averages after each step of a DC input held for 160 bits, in
-    order, from rest: as the whole-circuit deck model_dc converts them."""
+    """Sinc-squared average of bits 33 to 160 of a DC input held from rest, one
+    run a level: as the whole circuit converts each after its own calibration."""
     per = SETTLE_BITS + AVERAGE_BITS
-    inputs = np.repeat(np.asarray(levels_fs, dtype=float) * FS, per)
-    noise = noise_sequence(p, inputs.size, seed)
-    bits = simulate(p, inputs, noise)
-    return [sinc2_average(bits[i * per + SETTLE_BITS:(i + 1) * per]) for i in range(len(levels_fs))]
+    averages = []
+    for level in levels_fs:
+        inputs = np.full(per, float(level) * FS)
+        bits = simulate(p, inputs, noise_sequence(p, per, seed))
+        averages.append(sinc2_average(bits[SETTLE_BITS:]))
+    return averages

@@ -4,8 +4,9 @@
 # Run by signoff once a corner, in $SIGNOFF_DIR, with the corner's models in
 # $SIGNOFF_HEADER and the cells in $SIGNOFF_NETLIST. Every figure comes from
 # this run's own simulations; nothing is read from another bench's results.
-#   model_dc     the whole circuit calibrates, then converts +FS/2, -FS/2 and
-#                0.3 FS for 160 bits each: the code and the circuit's averages
+#   dc           the whole circuit calibrates, then converts +FS/2, -FS/2 or
+#                0.3 FS: three runs side by side, giving the code and the
+#                circuit's averages
 #   model_integ  both integrators at that code: AC transfers and DC sweeps
 #   dac          clock edge to the DAC's crossing at 1, 10 and 100 mV
 #   cmp_lag      the preamplifier's tracking lag
@@ -28,7 +29,7 @@ from . import bits, model
 from .waves import MeasureError, crossings, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
-DC_LEVELS = [0.5, -0.5, 0.3]   # in the order model_dc steps through them
+DC_LEVELS = {"dc_p": 0.5, "dc_n": -0.5, "dc_m": 0.3}   # run folder: input in FS
 DONE_EDGE = 46                 # the rising clock edge on which done rises
 OVERDRIVES = [1e-3, 10e-3, 100e-3]
 R_IN = 40e3               # Rin = Rdac, the DC sweep's feedback resistor
@@ -126,27 +127,24 @@ def printed(text, name):
 
 
 # -- whole circuit ----------------------------------------------------------------
-def circuit_dc(folder, vdd):
-    """Code after calibration and the circuit's averages at DC_LEVELS."""
-    table = read_table(folder / "model_dc_wave.txt",
+def circuit_dc(folder, vdd, level):
+    """Code after calibration and the circuit's average of bits 33 to 160 at a
+    DC input of level FS, from one run of the dc deck."""
+    table = read_table(folder / "dc_wave.txt",
                        ["time", "clk", "q", "done", "vin", "code0", "code1", "code2", "code3", "code4"])
     per = bits.SETTLE_BITS + bits.AVERAGE_BITS
     done = crossings(table["time"], table["done"], vdd / 2, +1)
     if done.size == 0 or abs(done[0] / model.PERIOD - DONE_EDGE) > 0.5:
-        raise MeasureError(f"done does not rise on clock edge {DONE_EDGE}, where the input steps count from")
-    for index, level in enumerate(DC_LEVELS):
-        at = done[0] + (index * per + per / 2) * model.PERIOD
-        if abs(float(np.interp(at, table["time"], table["vin"])) - level) > 1e-6:
-            raise MeasureError(f"the input is not {level} FS in bits {index * per + 1} to {(index + 1) * per}")
-    stream = bits.bits_after(table["time"], table["clk"], table["q"], table["done"], vdd,
-                             per * len(DC_LEVELS))
-    averages = [bits.sinc2_average(stream[i * per + bits.SETTLE_BITS:(i + 1) * per])
-                for i in range(len(DC_LEVELS))]
+        raise MeasureError(f"{folder.name}: done does not rise on clock edge {DONE_EDGE}")
+    if np.max(np.abs(table["vin"] - level)) > 1e-6:
+        raise MeasureError(f"{folder.name}: the input is not {level} FS")
+    stream = bits.bits_after(table["time"], table["clk"], table["q"], table["done"], vdd, per)
+    average = bits.sinc2_average(stream[bits.SETTLE_BITS:])
     code = 0
     for index in range(5):
-        level = float(np.interp(table["time"][-1], table["time"], table[f"code{index}"]))
-        code |= int(level > vdd / 2) << index
-    return code, averages
+        level_v = float(np.interp(table["time"][-1], table["time"], table[f"code{index}"]))
+        code |= int(level_v > vdd / 2) << index
+    return code, average
 
 
 # -- fits ----------------------------------------------------------------------------
@@ -226,10 +224,16 @@ def worst_mismatch_pct(model_averages, circuit_averages):
 
 # -- the bench -------------------------------------------------------------------
 def blocks(folder, vdd):
-    """Every block simulation of this corner; returns the parameters, the code
+    """Every block simulation of this corner; returns the parameters, the codes
     and the circuit's DC averages."""
     (folder / ".spiceinit").write_text(SPICEINIT)
-    whole = start("benches/model_dc.sp", folder, "model_dc")
+    # The three whole-circuit runs are the bench's longest, so they run side
+    # by side, each in a folder of its own, while the blocks run in turn.
+    whole = {}
+    for name, level in DC_LEVELS.items():
+        (folder / name).mkdir(exist_ok=True)
+        (folder / name / ".spiceinit").write_text(SPICEINIT)
+        whole[name] = start("benches/dc.sp", folder / name, "dc", {"vin_fs": level})
     try:
         delays = {}
         ron = 0.0
@@ -244,11 +248,18 @@ def blocks(folder, vdd):
         rc = printed(run("benches/sumrc.sp", folder, "sumrc"), "rc_ns") * 1e-9
         run("benches/noise.sp", folder, "noise")
         spectrum = read_table(folder / "noise_spectrum.txt", ["frequency", "inoise_spectrum"])
-        finish(whole)
+        for job in whole.values():
+            finish(job)
     except BaseException:
-        whole[0].kill()
+        for job in whole.values():
+            job[0].kill()
         raise
-    code, averages = circuit_dc(folder, vdd)
+    codes, averages = [], []
+    for name, level in DC_LEVELS.items():
+        code, average = circuit_dc(folder / name, vdd, level)
+        codes.append(code)
+        averages.append(average)
+    code = codes[0]
 
     bits_of = {f"c{i}": float((code >> i) & 1) for i in range(5)}
     run("benches/model_integ.sp", folder, "model_integ", bits_of)
@@ -281,7 +292,7 @@ def blocks(folder, vdd):
         delay_fall=[delays[ov][1] for ov in OVERDRIVES],
         noise_f=[float(f) for f in spectrum["frequency"]],
         noise_v=[float(v) for v in spectrum["inoise_spectrum"]])
-    return params, code, averages
+    return params, codes, averages
 
 
 def main():
@@ -296,20 +307,22 @@ def main():
         print(f"model: the bench's environment is incomplete: {error}", file=sys.stderr)
         return 2
     try:
-        params, code, circuit = blocks(folder, vdd)
+        params, codes, circuit = blocks(folder, vdd)
         model.write_table(params, folder / "model_blocks.json")
         params = model.read_table(folder / "model_blocks.json")
         sndr, stream = model.sndr_at(params, 0.5, model.TONE_BIN, seed)
         np.savetxt(folder / "model_bits.txt", stream, fmt="%d")
-        averages = model.dc_averages(params, DC_LEVELS, seed)
+        averages = model.dc_averages(params, list(DC_LEVELS.values()), seed)
         match = worst_mismatch_pct(averages, circuit)
     except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    print(f"code = {code}")
+    # the model takes the code of the first run; the others are shown beside it
+    print(f"code = {codes[0]}")
+    print("codes of the runs at " + ", ".join(f"{v:+g} FS: {c}" for v, c in zip(DC_LEVELS.values(), codes)))
     print(f"tau1_rc_pct = {100 * (params.tau_in / (2 * model.PERIOD) - 1):.4g}")
     print(f"tau2_rc_pct = {100 * (params.tau2 / (3 * model.PERIOD) - 1):.4g}")
-    for level, a, b in zip(DC_LEVELS, averages, circuit):
+    for level, a, b in zip(DC_LEVELS.values(), averages, circuit):
         print(f"average at {level:+g} FS: model {a:.6f}, circuit {b:.6f}")
     print(f"sndr_db = {sndr:.4g}")
     print(f"match_pct = {match:.4g}")

@@ -17,8 +17,10 @@ SNDR falls 10 dB under the best, or whose loop diverges.
 import argparse
 import csv
 import math
+import os
 import pathlib
 import sys
+from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
@@ -32,16 +34,13 @@ AMPLITUDES_DB = (-60, -40, -20, -12, -9, -6, -4, -3, -2, -1.5, -1, -0.5)
 COLLAPSE_DB = 10.0
 
 
-def sweep(params, tone_bin):
-    """(amplitude dBFS, SNDR dB or None where the loop diverged) for each amplitude."""
-    points = []
-    for level in AMPLITUDES_DB:
-        try:
-            sndr, _ = model.sndr_at(params, 10 ** (level / 20), tone_bin)
-        except MeasureError:
-            sndr = None
-        points.append((level, sndr))
-    return points
+def point(params, tone_bin, level):
+    """SNDR in dB at one amplitude, or None where the loop diverged."""
+    try:
+        sndr, _ = model.sndr_at(params, 10 ** (level / 20), tone_bin)
+    except MeasureError:
+        sndr = None
+    return sndr
 
 
 def max_stable(points):
@@ -64,20 +63,25 @@ def main(argv=None):
     args = parser.parse_args(argv)
     tables = ROOT / args.tables
     rows, failures, summary = [], [], []
+    tables_of = {}
     for corner in CORNERS:
         try:
-            params = model.read_table(tables / corner / "model_blocks.json")
+            tables_of[corner] = model.read_table(tables / corner / "model_blocks.json")
         except MeasureError as error:
             failures.append(f"{corner}: {error}")
-            continue
-        for tone_bin, label in TONES:
-            points = sweep(params, tone_bin)
-            frequency = tone_bin / (model.N_FFT * model.PERIOD)
-            for level, sndr in points:
-                rows.append((corner, f"{frequency:.1f}", level, "" if sndr is None else f"{sndr:.2f}"))
-            peak = max((s for _, s in points if s is not None), default=None)
-            summary.append((corner, label, frequency, peak, max_stable(points),
-                            dict(points).get(-6)))
+    with ProcessPoolExecutor(max_workers=os.cpu_count()) as pool:
+        runs = {(corner, tone_bin): [(level, pool.submit(point, params, tone_bin, level))
+                                     for level in AMPLITUDES_DB]
+                for corner, params in tables_of.items() for tone_bin, _ in TONES}
+        for corner in tables_of:
+            for tone_bin, label in TONES:
+                points = [(level, job.result()) for level, job in runs[(corner, tone_bin)]]
+                frequency = tone_bin / (model.N_FFT * model.PERIOD)
+                for level, sndr in points:
+                    rows.append((corner, f"{frequency:.1f}", level, "" if sndr is None else f"{sndr:.2f}"))
+                peak = max((s for _, s in points if s is not None), default=None)
+                summary.append((corner, label, frequency, peak, max_stable(points),
+                                dict(points).get(-6)))
 
     out = ROOT / args.out
     with open(out.with_suffix(".csv"), "w", newline="") as handle:

@@ -203,3 +203,42 @@ def test_compose_replaces_params_and_refuses_unknown(tmp_path, monkeypatch):
     assert any(line.startswith(".param overdrive = 0.002") for line in text)
     with pytest.raises(MeasureError):
         modelbench.compose("benches/dac.sp", tmp_path, "dac", {"nothing": 1})
+
+
+# -- the whole circuit's dc runs ---------------------------------------------------
+def dc_wave(folder, pattern, level=0.5, code=10, vdd=1.8, done_edge=46):
+    """A dc_wave.txt whose clock rises at whole periods, done on done_edge,
+    and q holding each bit of pattern (repeated) from its rising edge."""
+    step = T / 20
+    time = np.arange(0, (done_edge + 170) * T, step)
+    phase = (time / T) % 1.0
+    clk = np.where(phase < 0.5, vdd, 0.0)
+    bit_index = np.floor(time / T + 1e-9).astype(int) - done_edge
+    stream = np.resize(np.asarray(pattern), 200)
+    q = np.where(bit_index >= 0, vdd * stream[np.clip(bit_index, 0, 199)], 0.0)
+    done = np.where(time >= done_edge * T - step / 2, vdd, 0.0)
+    codes = [np.full(time.size, vdd * ((code >> i) & 1)) for i in range(5)]
+    columns = [time, clk, q, done, np.full(time.size, level)] + codes
+    header = "time clk q done vin code0 code1 code2 code3 code4"
+    np.savetxt(folder / "dc_wave.txt", np.column_stack(columns), header=header, comments="")
+
+
+def test_circuit_dc_reads_code_and_average(tmp_path):
+    dc_wave(tmp_path, [1, 1, 1, 0], code=10)
+    assert modelbench.circuit_dc(tmp_path, 1.8, 0.5) == (10, pytest.approx(0.5))
+    dc_wave(tmp_path, [0, 0, 0, 1], level=-0.5, code=21)
+    assert modelbench.circuit_dc(tmp_path, 1.8, -0.5) == (21, pytest.approx(-0.5))
+
+
+def test_circuit_dc_fails_on_the_wrong_input_or_done_edge(tmp_path):
+    dc_wave(tmp_path, [1, 1, 1, 0])
+    with pytest.raises(MeasureError, match="input"):
+        modelbench.circuit_dc(tmp_path, 1.8, 0.3)
+    dc_wave(tmp_path, [1, 1, 1, 0], done_edge=47)
+    with pytest.raises(MeasureError, match="edge"):
+        modelbench.circuit_dc(tmp_path, 1.8, 0.5)
+
+
+def test_circuit_dc_fails_without_its_wave(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        modelbench.circuit_dc(tmp_path, 1.8, 0.5)

@@ -250,3 +250,65 @@ at the decision, so tapp - tapn read 446.1 mV there instead of 443.8 mV.
 **Fix.** The string's units widened from 2 um to 8 um: 51 kOhm in all (17.6 uA from the bench
 reference, 16 uW), 9.7 kOhm at a tap. tapp - tapn then read 443.64 mV at every decision, and
 ss_cold ended at code 1 (tau1 +0.10%, tau2 -2.19%).
+
+## 22. The model bench's FSM not found
+
+**Failure.** The model bench's first whole-circuit run at tt stopped at once: d_cosim could not
+load the compiled calibration FSM.
+
+**Cause.** The bench writes its own decks from the project's benches. ngspice resolves $ROOT
+in an include's path but not inside a model's string, and cells/fsm_cosim.spice names the
+compiled RTL in d_cosim's sim_args so.
+
+**Fix.** The bench writes the project's includes into its decks in place, with $ROOT resolved
+in every line (hutchloop/modelbench.py, inline).
+
+## 23. Integrator fits that missed their AC transfer
+
+**Failure.** With a one-pole OTA in the model's equations, the fit of integrator 1's x1/u over
+1 kHz to 5 MHz missed the AC transfer by more than its 5% tolerance above a few hundred kHz, and
+integrator 2's fit missed by more again.
+
+**Cause.** OTA1's second pole and the virtual ground's capacitance to the output shape the
+transfer near the clock frequency, and with both integrators joined the summing network loaded
+each integrator by the other's output.
+
+**Fix.** Each OTA in the model has a unity-gain frequency, a second pole and a virtual-ground
+capacitance ratio k, and benches/model_integ.sp holds the far end of each summing half at
+0.75 V, so that each integrator is fitted with its own load alone. Integrator 2's tolerance is
+25%, because its errors reach the input divided by integrator 1's gain.
+
+## 24. A planted fault too weak to catch
+
+**Failure.** The first planted model fault swapped sumnet's Rs1 and Rs2. With tt's block table,
+the model gave 76.3 dB at the datasheet's tone (bin 93), 0.3 dB over row sndr's limit.
+
+**Cause.** Swapping the two resistors moves the weights from 1/3 and 2/3 to 2/3 and 1/3, which
+moves the loop's zero but leaves a stable loop with most of its noise shaping.
+
+**Fix.** The fault draws Rs2 at half its length (tests/faults/sumnet_rs2_half.patch), as if one
+of two series halves had been taken for the whole: a1 0.2, a2 0.8, and 58.7 dB from the model
+with tt's other block figures.
+
+## 25. The FSM bench checked eleven of twelve outputs
+
+**Failure.** The routed netlist of the calibration FSM was first run against tests/fsm/tb_cal_fsm.sv
+with a bench that compared 11 bits of the FSM's 12 outputs, so one output could have been wrong
+without a failure.
+
+**Cause.** The bench's vector of the outputs was declared 11 bits wide, so the concatenation
+of the 12 outputs lost its top bit, code[4].
+
+**Fix.** The bench compares all 12 output bits, on the RTL and on the routed gates, and counts
+apart the cases that drive q to x or z (flow.gate_unresolved_q_*).
+
+## 26. A time column that did not increase
+
+**Failure.** In CI the model bench at ss_hot failed: its 206 us whole-circuit wave held two rows
+of equal time.
+
+**Cause.** ngspice's wrdata writes 9 significant digits by default, 1 ps at 200 us, and at
+ss_hot the solver took steps shorter than that.
+
+**Fix.** Every deck that writes a table with wrdata sets numdgt to 15. The model bench's
+whole-circuit runs now take one input each (86 us), side by side.
