@@ -55,5 +55,9 @@ set wr_vecnames
 * apart at 200 us
 set numdgt=15
 wrdata noise_spectrum.txt inoise_spectrum
+
+* -- each device's share over the band, for the datasheet --------------------
+noise v(x1p,x1n) vnin dec 20 20 10k 1
+print all > noise_parts.txt
 .endc
 .end

@@ -26,3 +26,55 @@ def integrated_rms(frequency, density, low=BAND[0], high=BAND[1]):
     grid = np.geomspace(low, high, 4000)
     power = np.interp(np.log(grid), np.log(frequency), density ** 2)
     return float(np.sqrt(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(grid))))
+
+
+# -- shares of the band's noise ------------------------------------------------------
+# ngspice prints each device's integrated input noise, then its parts: a MOS
+# device as inoise_total.m.PATH and .PART, a resistor as inoise_total_r.PATH
+# and _thermal, _1overf.
+MOS_PARTS = {"1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs"}
+RESISTOR_PARTS = {"thermal", "1overf"}
+GROUPS = (("rc1_resistors", "r.xint1.xrc."), ("rc1_switches", "m.xint1.xrc."),
+          ("ota1_resistors", "r.xint1.xota."), ("ota1_mos", "m.xint1.xota."))
+
+
+def breakdown(path):
+    """rms input noise (V) of each group of devices, flicker apart for ota1's
+    transistors, from ngspice's 'print all' of an integrated noise plot."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    total, devices, flicker = None, {}, {}
+    for line in lines:
+        words = line.split()
+        if len(words) != 3 or words[1] != "=" or not words[0].startswith("inoise_total"):
+            continue
+        try:
+            value = float(words[2])
+        except ValueError:
+            raise MeasureError(f"{path}: unreadable line {line!r}") from None
+        name = words[0][len("inoise_total"):]
+        if not name:
+            total = value
+            continue
+        separator, name = name[0], name[1:]
+        head, _, part = name.rpartition("." if separator == "." else "_")
+        if part in (MOS_PARTS if separator == "." else RESISTOR_PARTS):
+            if part == "1overf":
+                flicker[head] = value
+        else:
+            devices[name] = value
+    if total is None or not devices:
+        raise MeasureError(f"{path}: no integrated noise")
+    shares = dict.fromkeys([g for g, _ in GROUPS] + ["ota1_flicker", "other"], 0.0)
+    for name, value in devices.items():
+        group = next((g for g, prefix in GROUPS if name.startswith(prefix)), "other")
+        power = value ** 2
+        if group == "ota1_mos":
+            shares["ota1_flicker"] += flicker.get(name, 0.0) ** 2
+            power -= flicker.get(name, 0.0) ** 2
+        shares[group] += power
+    if abs(sum(shares.values()) - total ** 2) > 1e-3 * total ** 2:
+        raise MeasureError(f"{path}: the devices' noise does not add up to the total")
+    return {name: float(np.sqrt(max(power, 0.0))) for name, power in shares.items()}, total

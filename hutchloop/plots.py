@@ -28,6 +28,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from . import loopgain, model  # noqa: E402
+from .results import read_values  # noqa: E402
 from .waves import MeasureError  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -35,24 +36,9 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 SIZE = (5.6, 3.4)
 
 
-def read_values(path):
-    """Rows of signoff's spec/values.csv: row -> list of (where, value, netlist)."""
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    rows = {}
-    with open(path, newline="") as handle:
-        for record in csv.DictReader(handle):
-            try:
-                value = float(record["value"])
-            except (KeyError, TypeError, ValueError):
-                raise MeasureError(f"{path}: unreadable row {record}") from None
-            rows.setdefault(record["row"], []).append((record["where"], value, record.get("netlist", "")))
-    return rows
-
-
 def at_corner(entries, corner):
-    """The values of a row whose place starts with corner's name (and nothing longer)."""
-    return [value for where, value, _ in entries if where.split()[0] == corner]
+    """The values of a row at one corner."""
+    return [value for where, value, _ in entries if where == corner]
 
 
 def worst_corner(rows, row, lowest=True):
@@ -60,8 +46,8 @@ def worst_corner(rows, row, lowest=True):
     if not entries:
         raise MeasureError(f"row {row} has no values in the run")
     pick = min if lowest else max
-    where, _, _ = pick(entries, key=lambda e: e[1])
-    return where.split()[0]
+    corner, _, _ = pick(entries, key=lambda e: e[1])
+    return corner
 
 
 def spectrum(run, rows, out):

@@ -97,7 +97,10 @@ def tau_nominal(folder, vdd):
 # -- noise ---------------------------------------------------------------------
 def noise_figure(folder, vdd):
     table = read_table(folder / "noise_spectrum.txt", ["frequency", "inoise_spectrum"])
-    return {"vn_uv": 1e6 * noise.integrated_rms(table["frequency"], table["inoise_spectrum"])}
+    figures = {"vn_uv": 1e6 * noise.integrated_rms(table["frequency"], table["inoise_spectrum"])}
+    shares, _ = noise.breakdown(folder / "noise_parts.txt")
+    figures.update({f"vn_{group}_uv": 1e6 * value for group, value in shares.items()})
+    return figures
 
 
 BENCHES = {"dc": dc, "tau": tau_full, "tau_nom": tau_nominal, "noise": noise_figure}

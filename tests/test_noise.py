@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from hutchloop.noise import integrated_rms
+from hutchloop.noise import breakdown, integrated_rms
 from hutchloop.waves import MeasureError
 
 FREQUENCY = np.geomspace(10, 20e3, 67)
@@ -38,3 +38,44 @@ def test_bad_sweeps_fail():
         integrated_rms(FREQUENCY, np.ones(3))
     with pytest.raises(MeasureError):
         integrated_rms(FREQUENCY[::-1], np.ones_like(FREQUENCY))
+
+
+# -- shares of the band's noise --------------------------------------------------
+def parts_file(tmp_path, total=5e-6):
+    lines = [f"inoise_total = {total:e}",
+             "inoise_total.m.xint1.xota.x5.msky130_fd_pr__pfet_01v8 = 2e-06",
+             "inoise_total.m.xint1.xota.x5.msky130_fd_pr__pfet_01v8.1overf = 1.2e-06",
+             "inoise_total.m.xint1.xota.x5.msky130_fd_pr__pfet_01v8.id = 1.6e-06",
+             "inoise_total_r.xint1.xrc.x4.rbody = 4e-06",
+             "inoise_total_r.xint1.xrc.x4.rbody_thermal = 4e-06",
+             "inoise_total_r.xint1.xrc.x4.rbody_1overf = 0",
+             "inoise_total_rsinp = 1e-06",
+             "inoise_total_rsinp_thermal = 1e-06",
+             "onoise_total = 3e-04"]
+    path = tmp_path / "noise_parts.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_breakdown_groups_and_splits_flicker(tmp_path):
+    total = (4e-6 ** 2 + 2e-6 ** 2 + 1e-6 ** 2) ** 0.5
+    shares, printed_total = breakdown(parts_file(tmp_path, total))
+    assert printed_total == pytest.approx(total)
+    assert shares["rc1_resistors"] == pytest.approx(4e-6)
+    assert shares["ota1_flicker"] == pytest.approx(1.2e-6)
+    assert shares["ota1_mos"] == pytest.approx(1.6e-6)
+    assert shares["other"] == pytest.approx(1e-6)
+    assert shares["rc1_switches"] == 0.0
+
+
+def test_breakdown_that_does_not_add_up_fails(tmp_path):
+    with pytest.raises(MeasureError, match="add up"):
+        breakdown(parts_file(tmp_path, total=10e-6))
+
+
+def test_breakdown_without_its_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        breakdown(tmp_path / "none.txt")
+    (tmp_path / "garbled.txt").write_text("inoise_total = abc\n")
+    with pytest.raises(MeasureError, match="unreadable"):
+        breakdown(tmp_path / "garbled.txt")

@@ -168,11 +168,15 @@ the averages) and pass the tests:
     python3 -m pip install -r requirements.txt && make demo
     make test
 
-`make signoff` runs the whole sign-off of both configurations (about an hour on 8 cores); `.ci/run` is what CI runs.
+`make signoff` runs the whole sign-off of both configurations; `.ci/run` is what CI runs.
 `make layout` draws the core into build/gds/ and `make layout-plot` redraws
 doc/integ1_layout.png from it. `make crossings` runs each block's shortest bench at the crossings
 of the specification's ranges and writes doc/crossings.md. `make tables` rebuilds the gm/ID and
-delay tables in tables/ from ngspice sweeps.
+delay tables in tables/ from ngspice sweeps. `make flow` runs the calibration FSM through the
+OpenROAD flow (flow/), and `make flow-bench` runs the FSM's bench on the routed netlist. After a
+sign-off run, `make sweeps` runs the loop model over input amplitude at every corner
+(doc/sweeps.md, doc/sweeps.csv) and `make plots` draws the datasheet's curves and writes its
+results table from that run.
 
 ## 6. Tree
 
@@ -182,8 +186,9 @@ delay tables in tables/ from ngspice sweeps.
 | benches/ | ngspice decks of the sign-off benches |
 | layout/ | gdstk scripts of the drawn core (ota1, integ1_rc, their assembly integ1) and the Magic device lists they place |
 | rtl/ | the calibration FSM |
-| hutchloop/ | Python: sizing sweeps, measurements of the benches (bits, slopes, loop gain, noise), the crossing runs |
+| flow/ | the FSM through OpenROAD-flow-scripts (sky130hd): configuration, constraints, the figures of the flow bench |
+| hutchloop/ | Python: sizing sweeps, measurements of the benches (bits, slopes, loop gain, noise), the crossing runs, the loop model (model.py) and its bench (modelbench.py), the datasheet's sweeps, curves and results table |
 | signoff/ | sign-off configurations (hutchloop, kind models; integ1, kind analog), the locked limits and the pending list |
 | crossings/ | the configuration of passives against transistors, for the crossing runs only |
 | tests/ | pytest tests, the FSM bench (tests/fsm), planted faults (tests/faults), cases and fixtures |
-| doc/ | design review (design_review.rst), design failures (failures.md), crossing runs (crossings.md), layout picture |
+| doc/ | datasheet (datasheet.md) with its curves, SNDR sweeps (sweeps.md), design review (design_review.rst), design failures (failures.md), crossing runs (crossings.md), layout picture |
