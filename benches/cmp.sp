@@ -128,6 +128,10 @@ xcmp_l   ap_l an_l bp_l bn_l 0 q_l qb_l vdd 0  cmp
 * 1 mV decisions need a tolerance well under 1 mV: at the default reltol
 * every decision at ff_hot came out inverted
 option reltol=1e-4
+* The sparse solver, not KLU: with KLU the trip search's operating point at
+* ss_cold failed gmin and source stepping, and its fallback started the
+* search 104 mV off
+option sparse
 
 * -- operating point: the taps and vcm that the sources refer to -----------------
 op

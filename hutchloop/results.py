@@ -21,6 +21,17 @@ from .waves import MeasureError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+# Where each bench's figures come from: ota1 and integ1_rc, the drawn core, are
+# extracted wherever a bench holds them (signoff/hutchloop.toml, [[cell]]).
+SOURCES = {
+    "dc": "extracted leaves", "tau": "extracted leaves", "tau_startup": "extracted leaves",
+    "tau_nom": "extracted leaves", "ota1": "extracted leaves", "ota1_offset": "extracted leaves",
+    "ota1_startup": "extracted leaves", "noise": "extracted leaves",
+    "model": "model, blocks on the extracted leaves",
+    "ota2": "schematic", "ota2_startup": "schematic", "cmp": "schematic", "dac": "schematic",
+    "sumrc": "schematic", "fsm_cosim": "schematic, FSM in d_cosim",
+    "fsm": "RTL in Icarus", "flow": "routed netlist (OpenROAD), Icarus for the bench",
+}
 BEGIN = "<!-- results: written by `make plots` (hutchloop/results.py) from the run's spec/values.csv -->"
 END = "<!-- end of results -->"
 
@@ -46,7 +57,7 @@ def read_values(path):
         for record in csv.DictReader(handle):
             try:
                 value = float(record["value"])
-                corner = record["where"].split()[0]
+                corner = record["where"].split()[0].rstrip(",")
                 entry = (corner, value, record["netlist"])
             except (KeyError, TypeError, ValueError, IndexError, AttributeError):
                 raise MeasureError(f"{path}: unreadable line {record}") from None
@@ -89,14 +100,18 @@ def cell(values, spec):
         text = f"{min(values):.4g} to {max(values):.4g}" if len(values) > 1 else f"{values[0]:.4g}"
     else:
         text = f"{pick:.4g}"
-    if len(values) > 1 and spec.get("samples"):
+    if spec.get("statistic"):
+        text += f" ({spec['statistic']} of {spec['samples']} samples)"
+    elif len(values) > 1 and spec.get("samples"):
         text += f" ({len(values)} samples)"
     return text
 
 
-def source(spec, netlists):
-    kind = "extracted leaves" if "extracted" in netlists else "schematic"
-    return f"model, blocks on the {kind}" if spec["figure"].startswith("model.") else kind
+def source(spec):
+    bench = spec["figure"].split(".")[0]
+    if bench not in SOURCES:
+        raise MeasureError(f"row {spec['name']}: no source is known for bench {bench}")
+    return SOURCES[bench]
 
 
 def table(rows, values):
@@ -107,10 +122,9 @@ def table(rows, values):
         if not entries:
             continue
         cells = [cell([v for c, v, _ in entries if c == corner], spec) for corner in CORNERS]
-        netlists = {n for _, _, n in entries}
         stretch = " (stretch)" if spec.get("stretch") else ""
         lines.append(f"| {name}{stretch} | {spec.get('unit', '')} | {limit_text(spec)} | "
-                     + " | ".join(cells) + f" | {source(spec, netlists)} |")
+                     + " | ".join(cells) + f" | {source(spec)} |")
     missing = sorted(set(values) - set(rows))
     if missing:
         raise MeasureError(f"values of rows that no configuration holds: {', '.join(missing)}")

@@ -63,12 +63,15 @@ error; the benches drive it from 50 Ohm a side.
 
 ## 3. Results
 
-The figures below come from one whole run of `.ci/run` on a clean clone of commit 1c2f918
+The figures below come from one whole run of `.ci/run` on a clean clone of commit dd22b7c
 (2026-12-22), which ran `signoff run` on both configurations at the corners tt, ss_cold, ss_hot
-and ff_hot. That run ended SIGNOFF FAIL on signoff/hutchloop.toml for row cmp_trip_mismatch,
-which was not yet on the pending list; it now stands there, so the same figures end SIGNOFF
-OPEN. signoff/integ1.toml ended SIGNOFF PASS. "Worst" is the figure nearest its limit over the
-corners, or over the mismatch samples where the row says so.
+and ff_hot. That run failed on signoff/hutchloop.toml for row cmp_trip at ss_cold (-104.2 mV):
+the commit had moved every bench to the KLU solver, and the cmp bench's operating point then
+failed to converge at ss_cold, so its trip search started far off. The cmp bench runs on the
+sparse solver again; its rerun with `signoff sim` gave the figures of rows cmp_trip below, and
+the whole CI has not been run again since. Apart from that row, the run met every row but the two
+on the pending list. "Worst" is the figure nearest its limit over the corners, or over the
+mismatch samples where the row says so. doc/datasheet.md gives every row at every corner.
 
 In signoff/hutchloop.toml, ota1 and integ1_rc are simulated from their extracted layouts
 (Magic, capacitance only) in every bench that holds them, and every other block from its
@@ -81,8 +84,8 @@ schematic: "extracted leaves" below. signoff/integ1.toml extracts the whole draw
 | offset | Modulator offset, 3 sigma of 8 samples (reported) | none | -0.39 to +0.27 %FS | tt | extracted leaves |
 | tau1 | Calibrated tau1 error, every corner | -4 to 4 % | +2.65 % (range -0.96 to +2.65) | ss_hot, code 0 | extracted leaves |
 | tau1_mismatch | Calibrated tau1 error, 16 mismatch samples | -4 to 4 % | +1.16 % (range -1.06 to +1.16) | tt, sample 13 | extracted leaves |
-| tau2 | Calibrated tau2 error, every corner | -4 to 4 % | -2.19 % (range -2.19 to +1.17) | ss_cold | extracted leaves |
-| tau2_mismatch | Calibrated tau2 error, 16 mismatch samples | -4 to 4 % | -1.72 % (range -1.72 to +0.53) | tt, sample 14 | extracted leaves |
+| tau2 | Calibrated tau2 error, every corner | -4 to 4 % | -2.20 % (range -2.20 to +1.17) | ss_cold | extracted leaves |
+| tau2_mismatch | Calibrated tau2 error, 16 mismatch samples | -4 to 4 % | -1.72 % (range -1.72 to +0.51) | tt, sample 14 | extracted leaves |
 | tau1_startup | Calibrated tau1 error from OTAs latched at vdd | -4 to 4 % | +2.65 % (range -0.96 to +2.65) | ss_hot | extracted leaves |
 | tau1_uncal | tau1 error at code 11, before calibration (reported) | none | -21.3 to +33.8 % | ff_hot, ss_hot | extracted leaves |
 | ota1_gain | OTA1 DC gain with its integrator load | at least 60 dB | 71.86 dB | ff_hot | extracted leaves |
@@ -92,11 +95,14 @@ schematic: "extracted leaves" below. signoff/integ1.toml extracts the whole draw
 | ota2_cmfb_pm | OTA2 CMFB phase margin | at least 45 deg | 61.8 deg | ff_hot | schematic |
 | noise | Input-referred noise, 20 Hz to 10 kHz (.noise estimate) | at most 12 uV | 7.26 uV | ss_hot | extracted leaves |
 | power | Power while converting, 1.8 V, 27 C | at most 450 uW | 414.9 uW | tt | extracted leaves |
-| sndr, sndr_stretch | SNDR at -6 dBFS, 10 kHz | at least 76 (82) dB | not measured: model not built | | model |
-| model_match | Model against transistors, DC average | at most 0.3 %FS | not measured: model not built | | model |
+| sndr | SNDR at -6 dBFS, 10 kHz, 2^15 bits | at least 76 dB | 81.01 dB (range 81.01 to 83.84) | ss_hot | model, blocks on extracted leaves |
+| sndr_stretch | The same, stretch | at least 82 dB | 81.01 dB: missed at ss_hot and ss_cold (81.65); a stretch row gates nothing | ss_hot | model, blocks on extracted leaves |
+| model_match | Model against transistors, sinc-squared average at +FS/2, -FS/2, 0.3 FS | at most 0.3 %FS | 0.098 %FS (range 0.049 to 0.098) | ss_cold, ss_hot, ff_hot | model and extracted leaves |
 | fsm_bench | FSM self-checking bench failures | 0 | 0 | Icarus | RTL |
 | fsm_reset | FSM outputs unknown after reset | 0 | 0 | Icarus | RTL |
-| flow_* | FSM through the OpenROAD flow | no violation, slack at least 0 | not measured: flow not built | | layout |
+| flow_violations | Routing and antenna violations of the FSM, stock OpenROAD flow, sky130hd | 0 | 0 | | routed FSM |
+| flow_slack_slow | Worst setup or hold slack, slow corner (ss, 100 C, 1.60 V), 5% derate | at least 0 ns | 0.771 ns (hold) | | routed FSM |
+| flow_slack_fast | Worst setup or hold slack, fast corner (ff, -40 C, 1.95 V), 5% derate | at least 0 ns | 0.212 ns | | routed FSM |
 | ota1_gain (integ1) | OTA1 DC gain in the whole drawn core | at least 60 dB | 71.86 dB | ff_hot | extracted core |
 | drc, lvs (integ1) | Magic and KLayout DRC, netgen LVS of the drawn core | clean, match | clean, match (176,070 um2) | | layout |
 
@@ -111,29 +117,41 @@ The project's own rows follow.
 | ota1_cmfb_offset | OTA1 output common mode less vcm, sigma of 16 samples | at most 0.5 mV | 2.62 mV: missed, pending | tt | extracted leaves |
 | tau1_slow_clock | Calibrated tau1 error, 45% and 55% duty, 5 ns edges | -4 to 4 % | -0.96 % | tt | extracted leaves |
 | fsm_cosim_code | FSM code through d_cosim, decisions 10110 | 22 | 22 | tt | schematic |
+| flow_gate_bench | FSM bench on the routed netlist, cases with a resolved q | 0 | 0 | Icarus | routed FSM |
+| flow_gate_unknown | Outputs of the routed netlist unknown after reset, cases with a resolved q | 0 | 0 | Icarus | routed FSM |
 | sum_rc | Summing-node RC with its real load | at most 2 % of T | 1.79 % of T | ss_hot | schematic |
 | cmp_delay | Comparator delay at 1 mV | at most 3 ns | 1.57 ns | ss_cold | schematic |
-| cmp_trip | Calibration trip point less tapp - tapn, x1 common mode 10 mV off | -1 to 1 mV | 0.47 mV | ss_hot | schematic |
+| cmp_trip | Calibration trip point less tapp - tapn, x1 common mode 10 mV off | -1 to 1 mV | 0.47 mV (rerun on the sparse solver; -104.2 mV at ss_cold in the CI run on KLU) | ss_hot | schematic |
 | cmp_trip_mismatch | The same, 16 mismatch samples | -1 to 1 mV | -2.98 mV (range -2.98 to +1.45): missed, pending | tt, sample 16 | schematic |
 | cmp_errors_slow_clock | Comparator wrong decisions, 45% and 55% duty, 5 ns edges | 0 | 0 | every corner | schematic |
 | cmp_errors | Comparator wrong decisions at 1 mV | 0 | 0 | every corner | schematic |
 | dac_skew | DAC rise-fall skew | -50 to 50 ps | -0.08 ps | ss_cold | schematic |
 | dac_ron | DAC output-device on-resistance | at most 80 Ohm | 63.0 Ohm | ss_hot | schematic |
 
-The calibration ends at code 10 at tt (tau1 -0.96%, tau2 -1.58%), at code 1 at ss_cold, at 0 at
-ss_hot (the bank's lower end) and at 24 at ff_hot. The planted faults (the FSM's inverted
-decision, the summing node's kickback capacitor, an unstrapped bank unit in the layout) each
-fail their row or LVS. The dc and tau benches note an operating point that converged only
+The calibration ends at code 10 at tt (tau1 -0.96%, tau2 -1.59%), at code 1 at ss_cold, at 0 at
+ss_hot (the bank's lower end) and at 24 at ff_hot, where the model bench's three runs ended at
+23, 24 and 23. The planted faults (the FSM's inverted decision, the summing node's kickback
+capacitor, sumnet's Rs2 drawn at half length for row sndr, an unstrapped bank unit in the layout)
+each fail their row or LVS. The dc and tau benches note an operating point that converged only
 through ngspice's transient fallback: the comparator's latch starts from its defined state.
+
+The FSM's bench on the routed netlist is a listed miss in two of its cases, which drive q to x
+or z in mid-search: the RTL writes such a decision as 0, while the gates in Icarus carry the x
+into the code (133 mismatched and 2 unknown outputs, printed as flow.gate_unresolved_q_*, with
+no row). Rows flow_gate_bench and flow_gate_unknown hold every case with a resolved q.
 
 `make crossings` ran every block's shortest bench at the five crossings of the ranges on the
 same circuit (doc/crossings.md, extracted leaves): no row missed. The largest RC product with
 fast devices (1.98 V, 85 C, passives high) ends at code 0 with tau1 at +3.41%, the least margin
 of any calibration; slow devices with low passives reach code 27 (-0.67%).
 
-The sign-off of signoff/hutchloop.toml took 3,656 s in that run, on 8 cores shared with the
-crossing runs; the dc bench's 16 runs of 86 us at a 1 ns step take most of it. CI as a whole
-then runs over the 30 minutes it aims at, within its two-hour limit.
+CI runs well over the 30 minutes it aims at. The clean-clone run above took about three hours
+on an 8-core machine that ran other simulations beside it (the sign-off's spec check alone
+7,315 s); the run of the previous commit on the CI machine took 3,085 s before the model
+bench's three side-by-side runs and the model fault were added. The whole-circuit transients
+(dc, tau and the model bench's dc runs) step at most 1 ns (doc/failures.md, entry 17), and two
+thirds of each step goes to evaluating the transistors, 144 of them the extracted OTA1's
+fingers. The KLU solver cut each such run by about a sixth.
 
 ## 4. Departures from the first architecture
 

@@ -287,8 +287,9 @@ the model gave 76.3 dB at the datasheet's tone (bin 93), 0.3 dB over row sndr's 
 moves the loop's zero but leaves a stable loop with most of its noise shaping.
 
 **Fix.** The fault draws Rs2 at half its length (tests/faults/sumnet_rs2_half.patch), as if one
-of two series halves had been taken for the whole: a1 0.2, a2 0.8, and 58.7 dB from the model
-with tt's other block figures.
+of two series halves had been taken for the whole. On the patched summing network the AC fit
+gives a1 0.201 and a2 0.799, and the model with those weights and the rest of tt's block table
+(the model bench at tt on commit dd22b7c, extracted leaves) gives 65.0 dB.
 
 ## 25. The FSM bench checked eleven of twelve outputs
 

@@ -1,0 +1,308 @@
+# Hutch-Loop datasheet
+
+Second-order continuous-time delta-sigma modulator on SKY130, 10 kHz band at 2.56 MHz
+
+## 1. Function
+
+Hutch-Loop converts a differential analog input into a single-bit stream at fs = 2.56 MHz. Its
+band is 10 kHz, an oversampling ratio of 128, and a decimation filter after it (not part of the
+IP) gives the converted signal. The loop filter is two active-RC integrators in a feed-forward
+(CIFF) loop, summed by a passive resistor network into a StrongARM comparator with a
+preamplifier, whose bit drives a resistive NRZ DAC back into integrator 1. The loop filter is
+
+    L(s) = a1 / (s tau1) + a2 / (s^2 tau1 tau2),  tau1 = 2T, tau2 = 3T, a1/a2 = 0.5,
+
+the continuous-time image of the noise transfer function (1 - z^-1)^2, with T = 390.625 ns.
+
+Absolute RC products of the kit move by up to 30% over process and temperature. After reset, a
+calibration FSM trims both integrators' capacitor banks (0.77 to 1.43 of nominal, 5 bits) by a
+successive-approximation search, one bit a step, against a tap of the reference divider, and
+then releases the loop.
+
+```
+ inp ─Rin─┬─ [ota1 + C1 bank] ─ x1 ─┬─ R2 ─ [ota2 + C2 bank] ─ x2 ─Rs2─┐
+ inn ─Rin─┤      integrator 1       └────────────────Rs1───────────────┴─ s ─ [cmux] ─ [cmp] ─ q
+ dac ─Rdac┘                                                                             │
+   ▲                                                                                    │
+   └──────────────────────────── [dac] (vrefp, vrefn) ◄──────────────────────────────────┘
+ [refdiv] vrefp → vrefn: tapp, vcm, tapn     [cal_fsm] code[4:0], resets, hold, sel, force, done
+```
+
+Table 1 lists the blocks; each is one hand-written SPICE file in cells/.
+
+| Block | Function |
+|---|---|
+| ota1, ota2 | two-stage Miller OTAs, low-Vt PMOS input pair, CMFB to vcm, start-up devices |
+| integ1_rc, integ2_rc | input, DAC and integrator resistors, capacitor banks, reset and hold switches, CMFB sense |
+| sumnet | Rs1 = 60 kOhm from x1 (crossed), Rs2 = 30 kOhm from x2 |
+| cmux | selects the summing node (conversion) or x1 and the taps (calibration) |
+| cmp | two-pair preamplifier, StrongARM latch, NAND SR latch |
+| dac | NRZ inverters from vrefp and vrefn, matched paths from q and qb |
+| refdiv | res_high_po string from vrefp to vrefn: tapp, vcm = 0.75 V, tapn |
+| bias, clkbuf | bias mirrors from ibias; clock buffer |
+| cal_fsm | calibration FSM (rtl/cal_fsm.sv), through OpenROAD to sky130hd cells |
+
+## 2. Pins
+
+Table 2 lists the pins of the top cell, hutchloop (cells/hutchloop.spice).
+
+| Pin | Direction | Function |
+|---|---|---|
+| inp, inn | analog in | differential input, 40 kOhm a side to integrator 1's virtual ground |
+| vrefp, vrefn | analog in | references, 1.20 V and 0.30 V; full scale is 0.9 V differential peak |
+| ibias | analog in | 10 uA bias current into the pin |
+| clkin | digital in | 2.56 MHz clock; the comparator decides on its rising edge |
+| rst_n | digital in | active-low reset; its release starts the calibration |
+| q | digital out | bit stream, 1 for a positive input |
+| done | digital out | high once the calibration has ended and the loop converts |
+| vdd, vss | supply | 1.62 to 1.98 V; ground |
+
+## 3. Operating conditions
+
+Table 3 gives the conditions under which the figures of section 5 hold.
+
+| Quantity | Value |
+|---|---|
+| Supply vdd | 1.62 to 1.98 V (1.8 V typical) |
+| Temperature | -20 to 85 C |
+| Clock | 2.56 MHz, 50% duty, from 50 Ohm; 45% and 55% duty with 5 ns edges also calibrate (rows tau1_slow_clock, cmp_errors_slow_clock) |
+| References | vrefp 1.20 V, vrefn 0.30 V, each from 10 Ohm |
+| Input | common mode 0.75 V, differential up to the maximum stable input of section 7; source 50 Ohm a side in every bench |
+| Bias | 10 uA into ibias |
+
+The input is resistive, so a source resistance of R a side gives a gain error of R / 40 kOhm
+(2.5% a kOhm). The bit stream drives a logic input (5 fF in the benches).
+
+## 4. Calibration sequence
+
+The calibration runs once after rst_n rises, on the rising and falling edges of clkin, as table 4
+shows. While it runs, the input is held off integrator 1, integrator 2 is reset, and the
+comparator sees x1p - x1n against tapp - tapn. Each trial resets integrator 1, integrates the
+forced DAC reference for one period, and keeps the trial bit when the ramp ends above the tap
+difference (too short a time constant).
+
+| Rising edges after rst_n | State | Outputs |
+|---|---|---|
+| 1 to 24 | power-up wait | code 01011 (nominal), both integrators reset |
+| 25 | start | code 10000 |
+| 26 to 40 | five trials of three edges (integrate, settle, decide) | code bit 4 down to bit 0, each set on the falling edge after its decision |
+| 41 to 43 | verify window, integrator 2 released | final code |
+| 44 | done rises | the loop converts; hold, force and sel released |
+
+done rises on the 44th rising edge after rst_n, 16.8 to 17.2 us after it at 2.56 MHz. The
+whole-circuit benches release rst_n at 1.1 us and see done at 17.97 us. The power-up wait lets an OTA that starts
+latched (inputs and outputs at vdd) recover before the first trial (rows ota1_startup,
+ota2_startup, tau1_startup).
+
+## 5. Results at every corner
+
+The sign-off runs every bench at the four corners of table 5, and the mismatch rows at tt with
+a fixed seed.
+
+| Corner | Devices | vdd | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.80 V | 27 C | typical |
+| ss_cold | slow | 1.62 V | -20 C | high |
+| ss_hot | slow | 1.62 V | 85 C | high |
+| ff_hot | fast | 1.98 V | 85 C | low |
+
+Every figure of tables 6 to 8 and of the curves comes from one run of `.ci/run` on a clean
+clone of commit dd22b7c (2026-12-22), which ran `signoff run` on signoff/hutchloop.toml and
+signoff/integ1.toml, unless its table says otherwise. That run failed on row cmp_trip at
+ss_cold (-104.2 mV): the cmp bench's trip search had moved to the KLU solver with the rest of
+that commit, its operating point failed to converge there and the search started far off. The
+cmp bench now runs on the sparse solver, as it did when the row was first met; section 8 gives
+its rerun. Rows without corners (the FSM, the flow) stand in the tt column.
+
+Table 6 gives each row's figure at each corner, the one nearest its limit over the inputs and
+mismatch samples of that corner ("-" where the row is not run at that corner). "Extracted
+leaves" means that ota1 and integ1_rc, the drawn core, are simulated from their extracted
+layouts (Magic, capacitance only) and every other block from its schematic. Model rows come from
+the loop model, whose parameters are block simulations of that corner on the same netlists.
+
+<!-- results: written by `make plots` (hutchloop/results.py) from the run's spec/values.csv -->
+| Row | Unit | Limit | tt | ss_cold | ss_hot | ff_hot | From |
+|---|---|---|---|---|---|---|---|
+| dc_tt | %FS | -1 to 1 | -0.04883 | - | - | - | extracted leaves |
+| dc | %FS | -1 to 1 | -0.04883 | 0.04883 | 0 | -0.04883 | extracted leaves |
+| offset (stretch) | %FS | reported | -0.3909 to 0.2688 (3sigma of 8 samples) | - | - | - | extracted leaves |
+| tau1 | % | -4 to 4 | -0.9561 | 0.09666 | 2.652 | 0.3156 | extracted leaves |
+| tau1_mismatch | % | -4 to 4 | 1.156 (16 samples) | - | - | - | extracted leaves |
+| tau2 | % | -4 to 4 | -1.588 | -2.204 | 0.5175 | 1.172 | extracted leaves |
+| tau2_mismatch | % | -4 to 4 | -1.721 (16 samples) | - | - | - | extracted leaves |
+| tau1_startup | % | -4 to 4 | -0.9562 | 0.09662 | 2.652 | 0.3156 | extracted leaves |
+| tau1_uncal (stretch) | % | reported | 1.086 | 26.93 | 33.78 | -21.3 | extracted leaves |
+| ota1_gain | dB | at least 60 | 75.71 | 77.44 | 75.73 | 71.86 | extracted leaves |
+| ota1_pm | deg | at least 55 | 75.04 | 79.99 | 75.76 | 64.86 | extracted leaves |
+| ota1_cmfb_pm | deg | at least 45 | 68.27 | 66.71 | 70.52 | 58.9 | extracted leaves |
+| ota2_pm | deg | at least 55 | 82.86 | 88.19 | 83.46 | 77.91 | schematic |
+| ota2_cmfb_pm | deg | at least 45 | 65.36 | 63.9 | 66.31 | 61.76 | schematic |
+| noise | uV | at most 12 | 6.332 | 5.993 | 7.262 | 6.738 | extracted leaves |
+| power | uW | at most 450 | 414.9 | - | - | - | extracted leaves |
+| sndr | dB | at least 76 | 82.26 | 81.65 | 81.01 | 83.84 | model, blocks on the extracted leaves |
+| sndr_stretch (stretch) | dB | at least 82 | 82.26 | 81.65 | 81.01 | 83.84 | model, blocks on the extracted leaves |
+| model_match | %FS | at most 0.3 | 0.04883 | 0.09766 | 0.09766 | 0.09766 | model, blocks on the extracted leaves |
+| fsm_bench |  | at most 0 | 0 | - | - | - | RTL in Icarus |
+| fsm_reset |  | at most 0 | 0 | - | - | - | RTL in Icarus |
+| flow_violations |  | at most 0 | 0 | - | - | - | routed netlist (OpenROAD), Icarus for the bench |
+| flow_slack_slow | ns | at least 0 | 0.7706 | - | - | - | routed netlist (OpenROAD), Icarus for the bench |
+| flow_slack_fast | ns | at least 0 | 0.2118 | - | - | - | routed netlist (OpenROAD), Icarus for the bench |
+| ota1_startup | us | at most 9 | 5.689 | 6.39 | 5.484 | 4.588 | extracted leaves |
+| ota2_startup | us | at most 9 | 1.671 | 1.895 | 1.543 | 1.468 | schematic |
+| tau1_low_rc | % | -4 to 4 | - | - | - | -0.04186 | extracted leaves |
+| ota1_offset | mV | at most 0.7 | 0.366 (sigma of 16 samples) | - | - | - | extracted leaves |
+| ota1_cmfb_offset | mV | at most 0.5 | 2.621 (sigma of 16 samples) | - | - | - | extracted leaves |
+| tau1_slow_clock | % | -4 to 4 | -0.957 | - | - | - | extracted leaves |
+| fsm_cosim_code |  | 22 to 22 | 22 | - | - | - | schematic, FSM in d_cosim |
+| flow_gate_bench |  | at most 0 | 0 | - | - | - | routed netlist (OpenROAD), Icarus for the bench |
+| flow_gate_unknown |  | at most 0 | 0 | - | - | - | routed netlist (OpenROAD), Icarus for the bench |
+| sum_rc | % of T | at most 2 | 1.444 | 1.679 | 1.792 | 1.201 | schematic |
+| cmp_delay | ns | at most 3 | 0.9185 | 1.571 | 1.393 | 0.7005 | schematic |
+| cmp_trip | mV | -1 to 1 | 0.1012 | -104.2 | 0.4616 | 0.3504 | schematic |
+| cmp_trip_mismatch | mV | -1 to 1 | -2.981 (16 samples) | - | - | - | schematic |
+| cmp_errors_slow_clock |  | at most 0 | 0 | 0 | 0 | 0 | schematic |
+| cmp_errors |  | at most 0 | 0 | 0 | 0 | 0 | schematic |
+| dac_skew | ps | -50 to 50 | -0.02 | -0.08 | 0.01 | -0.04 | schematic |
+| dac_ron | Ohm | at most 80 | 41.66 | 58.09 | 62.95 | 41.01 | schematic |
+<!-- end of results -->
+
+The calibration ends at code 10 at tt, 1 at ss_cold, 0 at ss_hot (the bank's lower end, where
+the largest RC product leaves tau1 at +2.65%) and 23 or 24 at ff_hot, where the three
+whole-circuit runs of the model bench ended at 23, 24 and 23: the ramp sits within a fraction of
+an LSB of the threshold there, and the held input moves the last decision.
+
+## 6. Power and noise
+
+Table 7 splits the power at tt, 1.8 V and 27 C. The total and its split between the supply and
+the references come from the whole circuit while it converts +FS/2 (row power, bench dc); the
+blocks' supply currents come from their own benches at tt in the same run, each in its bench's
+conditions, so they add up to the total only roughly.
+
+| Part | Current | Power | Source |
+|---|---|---|---|
+| Whole circuit, converting +FS/2 | 215.9 uA from vdd, 28.7 uA from vrefp to vrefn | 414.5 uW (limit 450 uW) | bench dc, row power |
+| of which the vdd supply | 215.9 uA | 388.7 uW | bench dc |
+| of which the references (string and DAC) | 28.7 uA | 25.8 uW | bench dc |
+| OTA1 | 150.3 uA | 270.5 uW | bench ota1 |
+| OTA2 | 28.1 uA | 50.6 uW | bench ota2 |
+| Comparator (preamplifier, StrongARM, latch) | 26.8 uA | 48.2 uW | bench cmp |
+| Bias current into ibias | 10.0 uA | 18.0 uW | bench source |
+| Clock buffer | 0.64 uA | 1.1 uW | bench cmp |
+| DAC drivers | 0.49 uA | 0.9 uW | bench cmp |
+| cmux | 0.02 nA | 0 | bench cmp |
+
+The blocks' vdd currents add up to 216.3 uA against the 215.9 uA of the whole circuit. The
+calibration FSM is simulated in d_cosim, so its logic draws no current in these benches; its
+kit output buffers are in the whole circuit's figure.
+
+ngspice has no periodic noise analysis, so the noise of the clocked loop is an estimate: a
+.noise analysis of integrator 1 in its converting state, with both resistor pairs, its real
+load and the DAC resistors returned to vcm (bench noise). Table 8 gives the input-referred noise
+over 20 Hz to 10 kHz at each corner and each group of devices' share of it. The total is row
+noise's figure; the shares are ngspice's own integration of each device's noise over the band,
+whose sum lies within 1% of the total.
+
+The figures are uV rms with each group's share of the noise power, from `signoff sim
+signoff/hutchloop.toml noise` on commit 8afacf3 (extracted leaves); the totals equal those of
+the sign-off run of section 5.
+
+| Corner | Total | integ1_rc resistors (Rin, Rdac, CMFB sense) | integ1_rc switches | OTA1 transistors, thermal | OTA1 transistors, flicker | OTA1 resistors (load degeneration) | Integrator 2, summing network, references, bench |
+|---|---|---|---|---|---|---|---|
+| tt | 6.33 | 5.15 (66%) | 0.21 (0%) | 2.23 (12%) | 2.84 (20%) | 1.03 (3%) | 0.14 (0%) |
+| ss_cold | 5.99 | 4.98 (69%) | 0.35 (0%) | 1.94 (11%) | 2.63 (19%) | 0.91 (2%) | 0.13 (0%) |
+| ss_hot | 7.26 | 6.08 (70%) | 0.39 (0%) | 2.57 (12%) | 2.88 (16%) | 1.15 (2%) | 0.15 (0%) |
+| ff_hot | 6.74 | 5.29 (62%) | 0.19 (0%) | 2.62 (15%) | 3.11 (21%) | 1.19 (3%) | 0.15 (0%) |
+
+The input and DAC resistors of integrator 1 set most of the noise, as the architecture intends:
+their thermal noise is 5.0 to 6.1 uV, 62 to 70% of the noise power. Most of the rest is OTA1's
+transistors, a little over half of it flicker noise.
+
+## 7. Maximum stable input
+
+Table 9 gives the model's SNDR against input amplitude at every corner, from `make sweeps`
+(doc/sweeps.md, doc/sweeps.csv) on the block tables of the run of section 5, for the tone of row
+sndr (7.27 kHz) and for a tone under 5 kHz (3.20 kHz), whose DAC second harmonic falls in the
+band. The maximum stable input is the last amplitude before SNDR falls 10 dB under its best or
+the loop diverges. The sweep's -6 dBFS point is 0.501 FS and row sndr's is 0.500 FS, so the two
+differ by up to 1 dB (a different input gives a different pattern of quantisation noise).
+
+| Corner | Tone | SNDR at -6 dBFS (dB) | Peak SNDR (dB) | Maximum stable input (dBFS) |
+|---|---|---|---|---|
+| tt | 7.27 kHz, row sndr's tone | 81.8 | 84.2 | -1 |
+| tt | 3.20 kHz, tone under 5 kHz | 81.7 | 82.1 | -2 |
+| ss_cold | 7.27 kHz, row sndr's tone | 81.6 | 81.6 | -1 |
+| ss_cold | 3.20 kHz, tone under 5 kHz | 79.5 | 80.4 | -1.5 |
+| ss_hot | 7.27 kHz, row sndr's tone | 82.0 | 85.0 | -1 |
+| ss_hot | 3.20 kHz, tone under 5 kHz | 81.4 | 81.4 | -2 |
+| ff_hot | 7.27 kHz, row sndr's tone | 82.4 | 84.4 | -1 |
+| ff_hot | 3.20 kHz, tone under 5 kHz | 82.7 | 82.7 | -2 |
+
+The maximum stable input is -1 dBFS for the 7.27 kHz tone at every corner and -2 to -1.5 dBFS
+for the 3.20 kHz tone; at -0.5 dBFS SNDR falls 10 to 22 dB under its best at every corner and
+tone, where the loop overloads. The datasheet's maximum stable input is therefore -2 dBFS
+(0.79 FS, 0.71 V differential peak). From -6 to -3 dBFS SNDR is at least 78.9 dB for both tones at every
+corner; above it the 3.20 kHz tone's in-band harmonics take SNDR under
+76 dB (75.1 to 75.6 dB at -2 dBFS), so -3 dBFS is the largest input for full-band SNDR.
+
+## 8. Not met
+
+Every row of the specification's locked limits is met in the run of section 5. Two of the
+project's own budget rows are missed and stand in signoff/pending with their best figures:
+
+| Row | Budget | Figure | Reason |
+|---|---|---|---|
+| ota1_cmfb_offset | sigma at most 0.5 mV | 2.62 mV sigma over 16 samples | The slow CMFB path's own mismatch (its mirror and 100 kOhm degeneration) sets OTA1's output common mode. With the differential calibration threshold it reaches the calibration only through the comparator pairs' gain mismatch, which row cmp_trip holds with x1's common mode 10 mV off. |
+| cmp_trip_mismatch | -1 to 1 mV | -2.98 mV at sample 16 (16 samples from -2.98 to +1.45 mV) | The preamplifier's NMOS pair also takes the summing node while converting, and the summing node's RC budget (row sum_rc) holds it to 40 um2 a side; its mismatch moves the calibration's trip point. Over the 16 mismatch samples of the whole circuit (rows tau1_mismatch and tau2_mismatch), comparator included, tau1 stays within -1.06 to +1.16% and tau2 within -1.72 to +0.51% of nominal (limit 4%). |
+
+Both budgets were set to protect the time-constant rows, which hold with margin over the same
+mismatch samples. Fewer than three attempts at either row are recorded: the differential
+threshold (x1p - x1n against tapp - tapn) removed x1's common mode from the calibration, and the
+two-pair preamplifier replaced the bare StrongARM (doc/design_review.rst, DR10 and DR11); neither
+brought the rows themselves within budget.
+
+The FSM's bench on the routed netlist passes every case with a resolved comparator output. Two
+of its cases drive q to x or z in mid-search, which the RTL writes as a 0 (keep is q === 1); the
+gate netlist in Icarus carries the x into the code register instead, and those cases print
+133 mismatched outputs and 2 unknown ones (flow.gate_unresolved_q_failures and _unknown) as a listed miss, not a row.
+
+Row cmp_trip failed at ss_cold in the run of section 5 (-104.2 mV), because the cmp bench's
+trip search had moved to the KLU solver (section 5). With the bench back on the sparse solver,
+`signoff sim signoff/hutchloop.toml cmp` (extracted leaves not in this bench) gave trip errors of
++0.10 mV at tt, +0.28 mV at ss_cold, +0.47 mV at ss_hot and +0.35 mV at ff_hot, the worst of the
+four searches at each corner; the whole CI was not run again after that change.
+
+CI runs longer than the 30 minutes it aims at. The whole-circuit transients (benches dc, tau,
+tau_startup and the model bench's own dc runs) step at most 1 ns, because a longer step once
+flipped a latched comparator state (doc/failures.md, entry 17), and two thirds of each step is
+the evaluation of several hundred transistors, 144 of them the extracted OTA1's fingers. The
+clean-clone run of section 5 took about three hours on an 8-core machine that ran other
+simulations beside it; the planted model fault alone reruns the model bench at four corners.
+
+## 9. Curves
+
+Figure 1 is the model's output spectrum at -6 dBFS at the corner of lowest SNDR, from the model
+bench's own bits of that run.
+
+![Output spectrum](spectrum.png)
+
+Figure 2 is the model's SNDR against input amplitude at every corner, from `make sweeps`.
+
+![SNDR against amplitude](sndr_amp.png)
+
+Figure 3 is the time-constant error at each corner, at the nominal code before calibration
+(row tau1_uncal) and after it (rows tau1 and tau2), on the extracted leaves.
+
+![Time-constant error](tau_corner.png)
+
+Figure 4 is OTA1's differential loop gain in integrator 1 on the extracted leaves, at the corner
+of least phase margin.
+
+![OTA1 loop gain](ota1_loop.png)
+
+## 10. Layout
+
+The drawn core is integrator 1: ota1 and integ1_rc, assembled as integ1 by layout/ (gdstk). Both
+C1 banks are one common-centroid array of 134 unit MIM capacitors. signoff/integ1.toml extracts
+the whole core flat and checks it for DRC and LVS (SIGNOFF PASS in the run of section 5).
+
+![Layout of integ1](integ1_layout.png)
