@@ -145,9 +145,11 @@ same circuit (doc/crossings.md, extracted leaves): no row missed. The largest RC
 fast devices (1.98 V, 85 C, passives high) ends at code 0 with tau1 at +3.41%, the least margin
 of any calibration; slow devices with low passives reach code 27 (-0.67%).
 
-CI runs well over the 30 minutes it aims at. The clean-clone run above took about three hours
-on an 8-core machine that ran other simulations beside it (the sign-off's spec check alone
-7,315 s); the run of the previous commit on the CI machine took 3,085 s before the model
+CI runs well over the 30 minutes it aims at. In the clean-clone run above, on an 8-core
+machine that ran other simulations beside it, `signoff run signoff/hutchloop.toml` took
+10,588 s: 7,315 s for the spec check and 3,273 s for the faults check, nearly all of it the
+model fault's four model runs (61.1 dB at tt and 59.2 dB at ss_cold with Rs2 at half length,
+so row sndr failed and the fault was caught); the run of the previous commit on the CI machine took 3,085 s before the model
 bench's three side-by-side runs and the model fault were added. The whole-circuit transients
 (dc, tau and the model bench's dc runs) step at most 1 ns (doc/failures.md, entry 17), and two
 thirds of each step goes to evaluating the transistors, 144 of them the extracted OTA1's

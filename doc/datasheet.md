@@ -274,9 +274,10 @@ four searches at each corner; the whole CI was not run again after that change.
 CI runs longer than the 30 minutes it aims at. The whole-circuit transients (benches dc, tau,
 tau_startup and the model bench's own dc runs) step at most 1 ns, because a longer step once
 flipped a latched comparator state (doc/failures.md, entry 17), and two thirds of each step is
-the evaluation of several hundred transistors, 144 of them the extracted OTA1's fingers. The
-clean-clone run of section 5 took about three hours on an 8-core machine that ran other
-simulations beside it; the planted model fault alone reruns the model bench at four corners.
+the evaluation of several hundred transistors, 144 of them the extracted OTA1's fingers. In the
+clean-clone run of section 5, on an 8-core machine that ran other simulations beside it, the
+sign-off of signoff/hutchloop.toml took 10,588 s, of which 3,273 s were the planted faults,
+nearly all the model fault's rerun of the model bench at four corners.
 
 ## 9. Curves
 
