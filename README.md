@@ -121,7 +121,7 @@ The project's own rows follow.
 | flow_gate_unknown | Outputs of the routed netlist unknown after reset, cases with a resolved q | 0 | 0 | Icarus | routed FSM |
 | sum_rc | Summing-node RC with its real load | at most 2 % of T | 1.79 % of T | ss_hot | schematic |
 | cmp_delay | Comparator delay at 1 mV | at most 3 ns | 1.57 ns | ss_cold | schematic |
-| cmp_trip | Calibration trip point less tapp - tapn, x1 common mode 10 mV off | -1 to 1 mV | 0.47 mV (rerun on the sparse solver; -104.2 mV at ss_cold in the CI run on KLU) | ss_hot | schematic |
+| cmp_trip | Calibration trip point less tapp - tapn, x1 common mode 10 mV off | -1 to 1 mV | 0.47 mV (`signoff sim` rerun with the deck of commit 67c1a4e, sparse solver; -104.2 mV at ss_cold in the CI run on KLU) | ss_hot | schematic |
 | cmp_trip_mismatch | The same, 16 mismatch samples | -1 to 1 mV | -2.98 mV (range -2.98 to +1.45): missed, pending | tt, sample 16 | schematic |
 | cmp_errors_slow_clock | Comparator wrong decisions, 45% and 55% duty, 5 ns edges | 0 | 0 | every corner | schematic |
 | cmp_errors | Comparator wrong decisions at 1 mV | 0 | 0 | every corner | schematic |

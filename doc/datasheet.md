@@ -267,7 +267,7 @@ gate netlist in Icarus carries the x into the code register instead, and those c
 
 Row cmp_trip failed at ss_cold in the run of section 5 (-104.2 mV), because the cmp bench's
 trip search had moved to the KLU solver (section 5). With the bench back on the sparse solver,
-`signoff sim signoff/hutchloop.toml cmp` (extracted leaves not in this bench) gave trip errors of
+`signoff sim signoff/hutchloop.toml cmp` with the deck of commit 67c1a4e (schematic: the cmp bench holds no drawn block) gave trip errors of
 +0.10 mV at tt, +0.28 mV at ss_cold, +0.47 mV at ss_hot and +0.35 mV at ff_hot, the worst of the
 four searches at each corner; the whole CI was not run again after that change.
 
