@@ -8,9 +8,9 @@ VVP      := vvp -n
 FSM_RTL   := rtl/cal_fsm.sv
 FSM_BENCH := tests/fsm/tb_cal_fsm.sv
 
-.PHONY: all fsm fsm-bench flow flow-bench layout layout-plot tables test demo signoff crossings sweeps plots clean
+.PHONY: all fsm fsm-bench flow flow-bench layout extract layout-plot tables test demo signoff crossings sweeps plots clean
 
-all: fsm layout
+all: fsm layout extract
 
 # ----------------------------------------------------------------------------
 # Calibration FSM
@@ -88,6 +88,19 @@ layout:
 	rm -rf build/gds
 	python3 -m layout.integ1
 
+# The drawn leaves as the sign-off simulates them: Magic's extraction
+# (through signoff extract), with each transistor's fingers joined again as
+# one device (layout/fingers.py). The benches spend their time in device
+# evaluation, and Magic writes the OTA's 29 transistors as 144.
+EXTRACTED := ota1 integ1_rc
+
+extract: layout
+	rm -rf build/extracted
+	signoff extract signoff/leaves.toml $(EXTRACTED)
+	for cell in $(EXTRACTED); do \
+		python3 -m layout.fingers build/extracted/$$cell.spice build/extracted/$$cell.fingers.spice || exit 1; \
+	done
+
 layout-plot: layout
 	python3 -m layout.plot build/gds/integ1.gds doc/integ1_layout.png
 
@@ -127,4 +140,4 @@ plots: sweeps layout-plot
 	python3 -m hutchloop.results
 
 clean:
-	rm -rf build/cal_fsm.vvp build/tb_cal_fsm.vvp build/tb_cal_fsm.log build/gds build/flow
+	rm -rf build/cal_fsm.vvp build/tb_cal_fsm.vvp build/tb_cal_fsm.log build/gds build/extracted build/flow

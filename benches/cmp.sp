@@ -1,6 +1,6 @@
-cmp.sp  comparator delay, decisions, trip point, kickback and supply current
+cmp.sp  comparator delay, decisions, kickback and supply current
 * ----------------------------------------------------------------------------
-* cmp.sp  Comparator delay, decisions, trip point, kickback and supply current
+* cmp.sp  Comparator delay, decisions, kickback and supply current
 * ----------------------------------------------------------------------------
 * Two comparators, each with its own refdiv, cmux, clkbuf and dac load:
 *   a  conversion (sel = 0): sp and sn from 20 kOhm at vcm, pair B on vcm
@@ -14,15 +14,9 @@ cmp.sp  comparator delay, decisions, trip point, kickback and supply current
 * decision passes a strictly alternating input. Case b's overdrive is
 * (x1p - x1n) - (tapp - tapn), from the taps' operating point.
 *
-* Trip point (four more trans, case b, case a's clock stopped): a search of
-* 11 trials, each a clocked decision, moves x1p - x1n by 4, 2, 1 ... mV (the
-* last step 3.9 uV), up after a 0 and down after a 1, within 8 mV of the
-* nominal tap difference. Each trial follows a preset decision at +10 mV or
-* at -10 mV, so the last decision before every trial is known; the search
-* runs with both presets and with x1's common mode 10 mV above and below vcm.
-* trip_err_mv is the worst of the four, less (tapp - tapn). A comparator whose
-* decision does not follow the input (pairs taking x1p against x1n and tapp
-* against tapn) ends at an end of the range: 8 mV.
+* The trip point in the calibration connection, which the mismatch samples
+* judge, is benches/cmp_trip.sp: a bench of its own, so that the samples run
+* one comparator and its search alone.
 
 .param period    = 390.625n
 .param overdrive = 1m
@@ -49,15 +43,12 @@ vforce   force  0  0
 * -- bench clock: 50 Ohm; 8 periods each of the three shapes -------------------
 * 1 ns edges at 50% duty, then 5 ns edges at 45% and at 55% (high time
 * between the edges' midpoints). The selector switches while all three are
-* low; trip (1 V) holds the 50% clock, run_a (0 V) stops case a's.
+* low.
 vck50    ck50   0  pulse(0 {vdd} {tdelay} 1n 1n {0.50*period-1n} {period})
 vck45    ck45   0  pulse(0 {vdd} {tdelay-2n} 5n 5n {0.45*period-5n} {period})
 vck55    ck55   0  pulse(0 {vdd} {tdelay-2n} 5n 5n {0.55*period-5n} {period})
-vtrip    trip   0  0
-vruna    run_a  0  1
-bck      ck     0  v = v(trip) > 0.5 ? v(ck50) : (time < ({tdelay+7.75*period}) ? v(ck50) :
-+                       (time < ({tdelay+15.75*period}) ? v(ck45) : v(ck55)))
-bck_a    ck_a   0  v = v(run_a)*v(ck)
+bck      ck     0  v = time < ({tdelay+7.75*period}) ? v(ck50) :
++                       (time < ({tdelay+15.75*period}) ? v(ck45) : v(ck55))
 
 * -- overdrive pattern: +-1, changing half a period before each decision ------
 vpat     pat    0  pwl(0 1 {tdelay+1.5*period} 1 {tdelay+1.5*period+1n} -1 {tdelay+3.5*period} -1
@@ -68,10 +59,9 @@ vpat     pat    0  pwl(0 1 {tdelay+1.5*period} 1 {tdelay+1.5*period+1n} -1 {tdel
 vcm_a    lcm_a  0  0.75
 vtp_b    ltp_b  0  0.9719
 vtn_b    ltn_b  0  0.5281
-vcm_b    lcm_b  0  0.75
 
 * -- case a: conversion --------------------------------------------------------
-rck_a    ck_a   clkin_a 50
+rck_a    ck     clkin_a 50
 xclk_a   clkin_a clk_a clkb_a vclk_a 0  clkbuf
 cclk_a   clk_a  0  100f
 xref_a   vrefp vrefn vcm_a tapp_a tapn_a 0  refdiv
@@ -87,27 +77,13 @@ xdac_a   q_a qb_a force vrefp vrefn dacp_a dacn_a vdac_a 0  dac
 xrp_a    dacp_a vgx 0  sky130_fd_pr__res_high_po w=1.41 l=172.5
 xrn_a    dacn_a vgx 0  sky130_fd_pr__res_high_po w=1.41 l=172.5
 
-* -- case b: calibration, decisions and trip search ----------------------------
-* In the trip search dd holds x1p - x1n: after each trial decision a 40 ns
-* window adds 4 mV/2^k up after a 0 and down after a 1. 1e15 Ohm gives the
-* op a DC path and leaks under 1e-8 V over a search.
+* -- case b: calibration decisions ---------------------------------------------
 rck_b    ck     clkin_b 50
 xclk_b   clkin_b clk_b clkb_b vdd 0  clkbuf
 cclk_b   clk_b  0  100f
 xref_b   vrefp vrefn vcm_b tapp_b tapn_b 0  refdiv
-vdcm     dcm    0  0.01
-vps      ps     0  1
-vpre     pre    0  pulse(0 10m {tdelay+0.5*period} 1n 1n {0.5*period+19n} {2*period})
-vwin     win    0  pulse(0 1 {tdelay+2*period+19.5n} 1n 1n 39n {2*period})
-cdd      dd     0  1p
-rdd      dd     0  1e15
-.ic v(dd)=0.443836
-bup      0 dd   i = 1p*4m*pow(0.5, floor((time - ({tdelay+2*period}))/({2*period})))
-+                   *(1 - 2*v(q_b)/({vdd}))*v(win)/40n
-bxp_b    srcp_b 0  v = v(trip) > 0.5 ? v(lcm_b) + v(dcm) + (v(dd) + v(ps)*v(pre))/2 :
-+                                      v(ltp_b) + v(pat)*({overdrive/2})
-bxn_b    srcn_b 0  v = v(trip) > 0.5 ? v(lcm_b) + v(dcm) - (v(dd) + v(ps)*v(pre))/2 :
-+                                      v(ltn_b) - v(pat)*({overdrive/2})
+bxp_b    srcp_b 0  v = v(ltp_b) + v(pat)*({overdrive/2})
+bxn_b    srcn_b 0  v = v(ltn_b) - v(pat)*({overdrive/2})
 rxp_b    srcp_b x1p_b 20k
 rxn_b    srcn_b x1n_b 20k
 xmux_b   vg vg x1p_b x1n_b vcm_b tapp_b tapn_b sel1 ap_b an_b bp_b bn_b vdd 0  cmux
@@ -128,27 +104,22 @@ xcmp_l   ap_l an_l bp_l bn_l 0 q_l qb_l vdd 0  cmp
 * 1 mV decisions need a tolerance well under 1 mV: at the default reltol
 * every decision at ff_hot came out inverted
 option reltol=1e-4
-* The sparse solver, not KLU: with KLU the trip search's operating point at
-* ss_cold failed gmin and source stepping, and its fallback started the
-* search 104 mV off
+* The sparse solver, not KLU, as in cmp_trip.sp: with KLU that bench's
+* operating point failed at ss_cold
 option sparse
 
-* -- operating point: the taps and vcm that the sources refer to -----------------
+* -- operating point: the taps and vcm that the sources refer to ---------------
 op
 let v_cm_a = v(vcm_a)
-let v_cm_b = v(vcm_b)
 let v_tp_b = v(tapp_b)
 let v_tn_b = v(tapn_b)
-let taps_b = v(tapp_b) - v(tapn_b)
-set taps_b = $&taps_b
 alter vcm_a dc = $&v_cm_a
-alter vcm_b dc = $&v_cm_b
 alter vtp_b dc = $&v_tp_b
 alter vtn_b dc = $&v_tn_b
 
 * -- decisions -------------------------------------------------------------------
 save v(vdd) v(clk_a) v(q_a) v(qb_a) v(sp_a) v(srcp_a) v(clk_b) v(q_b) v(qb_b) v(x1p_b) v(srcp_b)
-+ v(xcmp_l.pa) v(xcmp_l.pb) v(dd) i(vddclk_a) i(vddcmp_a) i(vdddac_a) i(vddmux_a)
++ v(xcmp_l.pa) v(xcmp_l.pb) i(vddclk_a) i(vddcmp_a) i(vdddac_a) i(vddmux_a)
 * Steps of at most 0.5 ns: with the preamplifier's gain ahead of the latch,
 * runs at 0.25 ns gave the same decisions and delays within 2 ps (the bare
 * StrongARM once needed 0.05 ns).
@@ -220,32 +191,6 @@ let idd_cmux_na       = -imux*1e9
 print delay_ns errors errors_slow_clock lag_ns kick_mv kick_tap_mv
 print idd_clkbuf_ua idd_cmp_ua idd_dac_ua idd_cmux_na
 
-* -- trip point ------------------------------------------------------------------
-* Steps of at most 1 ns, as in the whole-circuit benches (a longer step
-* once flipped a latched state at a clock breakpoint); searches at 4 ns,
-* 1 ns and 0.05 ns agreed to within 1 uV. Each tran starts a new plot, so the worst error so
-* far is kept in a control variable. The last window closes 22 periods and
-* 61 ns after the first rising edge (8.665 us).
-alter vtrip dc = 1
-alter vruna dc = 0
-save v(dd)
-set trip_err = 0
-foreach cm 0.01 -0.01
-  alter vdcm dc = $cm
-  foreach pre 1 -1
-    alter vps dc = $pre
-    tran 0.5n 8.7u 0 1n
-    meas tran dfin find v(dd) at=8.69u
-    let err  = dfin - $taps_b
-    let prev = $trip_err
-    echo "trip search: common mode $cm, preset $pre: $&err"
-    if abs(err) gt abs(prev)
-      set trip_err = $&err
-    end
-  end
-end
-let trip_err_mv = $trip_err*1e3
-print trip_err_mv
 .endc
 
 .end

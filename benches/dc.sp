@@ -10,15 +10,17 @@ vpar  pvin  0     {vin_fs}
 + v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(vdd) v(vrefp) v(vrefn)
 
 .control
-tran 1n 86u 0 1n
+* done rises at 17.97 us, a fixed count of clock periods after rst_n; bit
+* 160 after it is read at 80.47 us
+tran 1n 81.5u 0 1n
 
 * -- power while converting ---------------------------------------------------
 let half = v(vdd)[0]/2
 meas tran tdone when v(done)=$&half rise=1
 let tfrom = tdone + 32*390.625n
-meas tran idd avg i(vdd) from=$&tfrom to=85.9u
-meas tran irp avg i(vrefp) from=$&tfrom to=85.9u
-meas tran irn avg i(vrefn) from=$&tfrom to=85.9u
+meas tran idd avg i(vdd) from=$&tfrom to=81.4u
+meas tran irp avg i(vrefp) from=$&tfrom to=81.4u
+meas tran irn avg i(vrefn) from=$&tfrom to=81.4u
 let power_uw = -1e6*(idd*v(vdd)[0] + irp*1.2 + irn*0.3)
 echo "power_uw = $&power_uw"
 

@@ -28,7 +28,8 @@ SOURCES = {
     "tau_nom": "extracted leaves", "ota1": "extracted leaves", "ota1_offset": "extracted leaves",
     "ota1_startup": "extracted leaves", "noise": "extracted leaves",
     "model": "model, blocks on the extracted leaves",
-    "ota2": "schematic", "ota2_startup": "schematic", "cmp": "schematic", "dac": "schematic",
+    "ota2": "schematic", "ota2_startup": "schematic", "cmp": "schematic", "cmp_trip": "schematic",
+    "dac": "schematic",
     "sumrc": "schematic", "fsm_cosim": "schematic, FSM in d_cosim",
     "fsm": "RTL in Icarus", "flow": "routed netlist (OpenROAD), Icarus for the bench",
 }

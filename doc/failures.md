@@ -313,3 +313,34 @@ ss_hot the solver took steps shorter than that.
 
 **Fix.** Every deck that writes a table with wrdata sets numdgt to 15. The model bench's
 whole-circuit runs now take one input each (86 us), side by side.
+
+## 27. A sign-off longer than CI's two hours
+
+**Failure.** CI stopped the run of commit e7bb80e at its 7,200 s limit: `signoff run` of
+hutchloop spent 6,786 s on its spec check alone, and the faults check (3,273 s in a local run)
+had not finished.
+
+**Cause.** Device evaluation at the 1 ns step of the whole-circuit benches (dc, tau,
+tau_startup and the model bench's runs), and a comparator bench that ran all of its cases for
+every mismatch sample. A 6 us piece of the dc bench at tt, run alone with ngspice's rusage:
+36.5 s, 70% of it in loading the matrix, for 7,467 time points. Magic writes each finger of a
+drawn transistor and each MIM unit as its own instance: the drawn OTA1 has 144 transistors
+where its schematic has 29, and integrator 1's banks 198 MIM units, 62 of them dummies with both
+plates on vss. Removing the 570 wiring capacitances alone took the load time from 9.9 to 7.8 s
+over 3 us, so capacitors cost as much as transistors. The cmp bench ran three comparators
+through 24 decisions and four 8.7 us trip searches at every one of its 20 runs (457 to
+1,710 s each under load); only the trip point has mismatch rows. The model bench ran three
+whole-circuit runs side by side, one more than row model_match reads, in one worker's slot.
+
+**Fix.** `make extract` writes the drawn leaves' netlists with each transistor's fingers as one
+device (w = n w, nf = n, junction areas and perimeters summed on each net) and parallel MIM
+units as one instance (m = n, mult = n, so the kit's mismatch goes as for n units), drops
+shorted dummies, and keeps every wiring capacitance (layout/fingers.py); signoff checks that
+each matches its schematic. The 6 us piece then took 28.8 s with the fingers joined, and a
+3 us piece 12.8 s against 14.5 s once the MIM units were joined too. At tt the ota1 bench gave
+the same gain and CMFB margin (75.71 dB, 68.27 deg) and 75.14 against 75.04 deg of
+differential margin; the dc bench gave the same errors (-0.0488 and 0 %FS) and 414.51 and
+414.91 uW; the tau bench -0.956 and -1.594% against -0.956 and -1.588%. The trip search is
+its own bench (benches/cmp_trip.sp) with one comparator: 57 s a run, 0.0994 mV at tt and
+0.2824 mV at ss_cold against 0.10 and 0.28 mV. The model bench runs +FS/2 and -FS/2, the two
+inputs of model_match. The dc deck ends at 81.5 us: bit 160 after done is read at 80.47 us.
