@@ -90,9 +90,11 @@ layout:
 
 # The drawn leaves as the sign-off simulates them: Magic's extraction
 # (through signoff extract), with each transistor's fingers joined again as
-# one device (layout/fingers.py). The benches spend their time in device
-# evaluation, and Magic writes the OTA's 29 transistors as 144.
-EXTRACTED := ota1 integ1_rc
+# one device and parallel MIM units as one instance (layout/fingers.py). The
+# benches spend their time in device evaluation, and Magic writes the OTA's
+# 29 transistors as 144. The kit's buffers at the FSM's outputs, extracted
+# from the kit's layout, are joined the same way.
+EXTRACTED := ota1 integ1_rc sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4
 
 extract: layout
 	rm -rf build/extracted

@@ -8,7 +8,9 @@
 + v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4)
 
 .control
-tran 0.5n 20u 0 1n
+* The verify window (integrator 2 released) ends 44 periods after rst_n, at
+* 17.78 us; two more periods close the run
+tran 0.5n 18.5u 0 1n
 
 let clk  = v(xdut.clk)
 let dsw  = v(xdut.dsw)

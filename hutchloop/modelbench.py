@@ -4,16 +4,16 @@
 # Run by signoff once a corner, in $SIGNOFF_DIR, with the corner's models in
 # $SIGNOFF_HEADER and the cells in $SIGNOFF_NETLIST. Every figure comes from
 # this run's own simulations; nothing is read from another bench's results.
-#   dc           the whole circuit calibrates, then converts +FS/2 or -FS/2:
-#                two runs side by side, giving the code and the circuit's
-#                averages at the two inputs of row model_match
+#   dc           the whole circuit calibrates, then converts +FS/2, -FS/2 or
+#                0.3 FS: three runs side by side, giving the code and the
+#                circuit's averages
 #   model_integ  both integrators at that code: AC transfers and DC sweeps
 #   dac          clock edge to the DAC's crossing at 1, 10 and 100 mV
 #   cmp_lag      the preamplifier's tracking lag
 #   sumrc        the summing node's RC
 #   noise        integrator 1's input-referred noise density
 # It prints sndr_db (2^15 bits at -6 dBFS, Hann window, 10 kHz) and
-# match_pct (model against circuit, worst of the two inputs, %FS), and
+# match_pct (model against circuit, worst of the three inputs, %FS), and
 # exits non-zero when a simulation or a measurement fails.
 import math
 import os
@@ -29,7 +29,7 @@ from . import bits, model
 from .waves import MeasureError, crossings, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
-DC_LEVELS = {"dc_p": 0.5, "dc_n": -0.5}   # run folder: input in FS
+DC_LEVELS = {"dc_p": 0.5, "dc_n": -0.5, "dc_m": 0.3}   # run folder: input in FS
 DONE_EDGE = 46                 # the rising clock edge on which done rises
 OVERDRIVES = [1e-3, 10e-3, 100e-3]
 R_IN = 40e3               # Rin = Rdac, the DC sweep's feedback resistor
@@ -227,7 +227,7 @@ def blocks(folder, vdd):
     """Every block simulation of this corner; returns the parameters, the codes
     and the circuit's DC averages."""
     (folder / ".spiceinit").write_text(SPICEINIT)
-    # The two whole-circuit runs are the bench's longest, so they run side
+    # The three whole-circuit runs are the bench's longest, so they run side
     # by side, each in a folder of its own, while the blocks run in turn.
     whole = {}
     for name, level in DC_LEVELS.items():

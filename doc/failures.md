@@ -327,20 +327,23 @@ every mismatch sample. A 6 us piece of the dc bench at tt, run alone with ngspic
 drawn transistor and each MIM unit as its own instance: the drawn OTA1 has 144 transistors
 where its schematic has 29, and integrator 1's banks 198 MIM units, 62 of them dummies with both
 plates on vss. Removing the 570 wiring capacitances alone took the load time from 9.9 to 7.8 s
-over 3 us, so capacitors cost as much as transistors. The cmp bench ran three comparators
-through 24 decisions and four 8.7 us trip searches at every one of its 20 runs (457 to
-1,710 s each under load); only the trip point has mismatch rows. The model bench ran three
-whole-circuit runs side by side, one more than row model_match reads, in one worker's slot.
+over 3 us, so capacitors cost as much as transistors; taking out the twelve kit buffers at the
+FSM's outputs (100 transistors, each finger apart in the kit's netlist) cut a 3 us piece by a
+fifth. The cmp bench ran three comparators through 24 decisions and four 8.7 us trip searches at
+every one of its 20 runs (457 to 1,710 s each under load); only the trip point has mismatch rows.
 
 **Fix.** `make extract` writes the drawn leaves' netlists with each transistor's fingers as one
 device (w = n w, nf = n, junction areas and perimeters summed on each net) and parallel MIM
 units as one instance (m = n, mult = n, so the kit's mismatch goes as for n units), drops
 shorted dummies, and keeps every wiring capacitance (layout/fingers.py); signoff checks that
-each matches its schematic. The 6 us piece then took 28.8 s with the fingers joined, and a
-3 us piece 12.8 s against 14.5 s once the MIM units were joined too. At tt the ota1 bench gave
-the same gain and CMFB margin (75.71 dB, 68.27 deg) and 75.14 against 75.04 deg of
-differential margin; the dc bench gave the same errors (-0.0488 and 0 %FS) and 414.51 and
-414.91 uW; the tau bench -0.956 and -1.594% against -0.956 and -1.588%. The trip search is
-its own bench (benches/cmp_trip.sp) with one comparator: 57 s a run, 0.0994 mV at tt and
-0.2824 mV at ss_cold against 0.10 and 0.28 mV. The model bench runs +FS/2 and -FS/2, the two
-inputs of model_match. The dc deck ends at 81.5 us: bit 160 after done is read at 80.47 us.
+each matches its schematic. The kit's buf_2 and buf_4 are simulated the same way, extracted
+from the kit's layout with their fingers joined: 8 transistors where there were 16, with the
+cells' wiring capacitance added. The 6 us piece took 28.8 s with the leaves' fingers joined;
+a 3 us piece 14.5 s before the MIM units were joined and 12.8 s after, and with the buffers
+29.8 s against 31.7 s when run three at a time. At tt the ota1 bench gave the same gain and
+CMFB margin (75.71 dB, 68.27 deg) and 75.14 against 75.04 deg of differential margin; the dc
+bench the same errors (-0.0488 and 0 %FS) and 414.51 and 414.91 uW; the tau bench tau1
+-0.956% and tau2 -1.567% against -0.956 and -1.588%, code 10 in both. The trip search is its
+own bench (benches/cmp_trip.sp) with one comparator: 57 s a run, 0.0994 mV at tt and 0.2824 mV
+at ss_cold against 0.10 and 0.28 mV. The dc deck ends at 81.5 us (bit 160 after done is read
+at 80.47 us) and the tau decks at 18.5 us (the verify window closes at 17.78 us).
