@@ -63,41 +63,41 @@ error; the benches drive it from 50 Ohm a side.
 
 ## 3. Results
 
-The figures below come from one whole run of `.ci/run` on a clean clone of commit dd22b7c
-(2026-12-22), which ran `signoff run` on both configurations at the corners tt, ss_cold, ss_hot
-and ff_hot. That run failed on signoff/hutchloop.toml for row cmp_trip at ss_cold (-104.2 mV):
-the commit had moved every bench to the KLU solver, and the cmp bench's operating point then
-failed to converge at ss_cold, so its trip search started far off. The cmp bench runs on the
-sparse solver again; its rerun with `signoff sim` gave the figures of rows cmp_trip below, and
-the whole CI has not been run again since. Apart from that row, the run met every row but the two
-on the pending list. "Worst" is the figure nearest its limit over the corners, or over the
-mismatch samples where the row says so. doc/datasheet.md gives every row at every corner.
+The figures below come from one whole run of `.ci/run` on a clean clone of commit 91345e4
+(2026-12-22, an empty HOME), which ran `signoff run` on both configurations at the corners tt,
+ss_cold, ss_hot and ff_hot. It met every row but the two on the pending list. "Worst" is the
+figure nearest its limit over the corners, or over the mismatch samples where the row says so.
+doc/datasheet.md gives every row at every corner.
 
 In signoff/hutchloop.toml, ota1 and integ1_rc are simulated from their extracted layouts
 (Magic, capacitance only) in every bench that holds them, and every other block from its
-schematic: "extracted leaves" below. signoff/integ1.toml extracts the whole drawn core flat.
+schematic: "extracted leaves" below. `make extract` writes those netlists with each
+transistor's fingers joined as one device and parallel MIM units as one instance, every wiring
+capacitance kept (layout/fingers.py), and signoff matches each against its schematic. The
+kit's buffers at the FSM's outputs are simulated the same way, from the kit's layout.
+signoff/integ1.toml extracts the whole drawn core flat.
 
 | Row | Quantity | Limit | Worst | Where | From |
 |---|---|---|---|---|---|
 | dc_tt | DC error after calibration, +-FS/2, tt | -1 to 1 %FS | -0.049 %FS (0 at +FS/2) | tt, -FS/2 | extracted leaves |
 | dc | DC error after calibration, +-FS/2, every corner | -1 to 1 %FS | -0.049 %FS (range -0.049 to +0.049) | tt, -FS/2 | extracted leaves |
-| offset | Modulator offset, 3 sigma of 8 samples (reported) | none | -0.39 to +0.27 %FS | tt | extracted leaves |
-| tau1 | Calibrated tau1 error, every corner | -4 to 4 % | +2.65 % (range -0.96 to +2.65) | ss_hot, code 0 | extracted leaves |
-| tau1_mismatch | Calibrated tau1 error, 16 mismatch samples | -4 to 4 % | +1.16 % (range -1.06 to +1.16) | tt, sample 13 | extracted leaves |
-| tau2 | Calibrated tau2 error, every corner | -4 to 4 % | -2.20 % (range -2.20 to +1.17) | ss_cold | extracted leaves |
-| tau2_mismatch | Calibrated tau2 error, 16 mismatch samples | -4 to 4 % | -1.72 % (range -1.72 to +0.51) | tt, sample 14 | extracted leaves |
-| tau1_startup | Calibrated tau1 error from OTAs latched at vdd | -4 to 4 % | +2.65 % (range -0.96 to +2.65) | ss_hot | extracted leaves |
+| offset | Modulator offset, 3 sigma of 8 samples (reported) | none | -0.31 to +0.31 %FS | tt | extracted leaves |
+| tau1 | Calibrated tau1 error, every corner | -4 to 4 % | +2.64 % (range -0.96 to +2.64) | ss_hot, code 0 | extracted leaves |
+| tau1_mismatch | Calibrated tau1 error, 16 mismatch samples | -4 to 4 % | +1.10 % (range -1.10 to +1.10) | tt, sample 7 | extracted leaves |
+| tau2 | Calibrated tau2 error, every corner | -4 to 4 % | -2.25 % (range -2.25 to +1.17) | ss_cold | extracted leaves |
+| tau2_mismatch | Calibrated tau2 error, 16 mismatch samples | -4 to 4 % | -1.70 % (range -1.70 to +0.54) | tt, sample 13 | extracted leaves |
+| tau1_startup | Calibrated tau1 error from OTAs latched at vdd | -4 to 4 % | +2.64 % (range -0.96 to +2.64) | ss_hot | extracted leaves |
 | tau1_uncal | tau1 error at code 11, before calibration (reported) | none | -21.3 to +33.8 % | ff_hot, ss_hot | extracted leaves |
-| ota1_gain | OTA1 DC gain with its integrator load | at least 60 dB | 71.86 dB | ff_hot | extracted leaves |
-| ota1_pm | OTA1 differential phase margin | at least 55 deg | 64.86 deg | ff_hot | extracted leaves |
-| ota1_cmfb_pm | OTA1 CMFB phase margin | at least 45 deg | 58.9 deg | ff_hot | extracted leaves |
+| ota1_gain | OTA1 DC gain with its integrator load | at least 60 dB | 71.85 dB | ff_hot | extracted leaves |
+| ota1_pm | OTA1 differential phase margin | at least 55 deg | 65.09 deg | ff_hot | extracted leaves |
+| ota1_cmfb_pm | OTA1 CMFB phase margin | at least 45 deg | 58.78 deg | ff_hot | extracted leaves |
 | ota2_pm | OTA2 differential phase margin | at least 55 deg | 77.9 deg | ff_hot | schematic |
 | ota2_cmfb_pm | OTA2 CMFB phase margin | at least 45 deg | 61.8 deg | ff_hot | schematic |
 | noise | Input-referred noise, 20 Hz to 10 kHz (.noise estimate) | at most 12 uV | 7.26 uV | ss_hot | extracted leaves |
 | power | Power while converting, 1.8 V, 27 C | at most 450 uW | 414.9 uW | tt | extracted leaves |
-| sndr | SNDR at -6 dBFS, 10 kHz, 2^15 bits | at least 76 dB | 81.01 dB (range 81.01 to 83.84) | ss_hot | model, blocks on extracted leaves |
-| sndr_stretch | The same, stretch | at least 82 dB | 81.01 dB: missed at ss_hot and ss_cold (81.65); a stretch row gates nothing | ss_hot | model, blocks on extracted leaves |
-| model_match | Model against transistors, sinc-squared average at +FS/2, -FS/2, 0.3 FS | at most 0.3 %FS | 0.098 %FS (range 0.049 to 0.098) | ss_cold, ss_hot, ff_hot | model and extracted leaves |
+| sndr | SNDR at -6 dBFS, 10 kHz, 2^15 bits | at least 76 dB | 80.27 dB (range 80.27 to 82.94) | ss_cold | model, blocks on extracted leaves |
+| sndr_stretch | The same, stretch | at least 82 dB | 80.27 dB: missed at ss_cold; a stretch row gates nothing | ss_cold | model, blocks on extracted leaves |
+| model_match | Model against transistors, sinc-squared average at +FS/2, -FS/2, 0.3 FS | at most 0.3 %FS | 0.098 %FS (range 0.049 to 0.098) | tt, ss_hot, ff_hot | model and extracted leaves |
 | fsm_bench | FSM self-checking bench failures | 0 | 0 | Icarus | RTL |
 | fsm_reset | FSM outputs unknown after reset | 0 | 0 | Icarus | RTL |
 | flow_violations | Routing and antenna violations of the FSM, stock OpenROAD flow, sky130hd | 0 | 0 | | routed FSM |
@@ -110,30 +110,29 @@ The project's own rows follow.
 
 | Row | Quantity | Limit | Worst | Where | From |
 |---|---|---|---|---|---|
-| ota1_startup | OTA1 recovery from every node at vdd | at most 9 us | 6.39 us | ss_cold | extracted leaves |
+| ota1_startup | OTA1 recovery from every node at vdd | at most 9 us | 6.40 us | ss_cold | extracted leaves |
 | ota2_startup | OTA2 recovery from every node at vdd | at most 9 us | 1.89 us | ss_cold | schematic |
 | tau1_low_rc | Calibrated tau1 error, ff_hot at 1.62 V, -20 C | -4 to 4 % | -0.04 % (code 27) | ff_hot | extracted leaves |
-| ota1_offset | OTA1 input offset, sigma of 16 samples | at most 0.7 mV | 0.36 mV | tt | extracted leaves |
-| ota1_cmfb_offset | OTA1 output common mode less vcm, sigma of 16 samples | at most 0.5 mV | 2.62 mV: missed, pending | tt | extracted leaves |
+| ota1_offset | OTA1 input offset, sigma of 16 samples | at most 0.7 mV | 0.40 mV | tt | extracted leaves |
+| ota1_cmfb_offset | OTA1 output common mode less vcm, sigma of 16 samples | at most 0.5 mV | 3.27 mV: missed, pending after three recorded attempts | tt | extracted leaves |
 | tau1_slow_clock | Calibrated tau1 error, 45% and 55% duty, 5 ns edges | -4 to 4 % | -0.96 % | tt | extracted leaves |
 | fsm_cosim_code | FSM code through d_cosim, decisions 10110 | 22 | 22 | tt | schematic |
 | flow_gate_bench | FSM bench on the routed netlist, cases with a resolved q | 0 | 0 | Icarus | routed FSM |
 | flow_gate_unknown | Outputs of the routed netlist unknown after reset, cases with a resolved q | 0 | 0 | Icarus | routed FSM |
 | sum_rc | Summing-node RC with its real load | at most 2 % of T | 1.79 % of T | ss_hot | schematic |
 | cmp_delay | Comparator delay at 1 mV | at most 3 ns | 1.57 ns | ss_cold | schematic |
-| cmp_trip | Calibration trip point less tapp - tapn, x1 common mode 10 mV off | -1 to 1 mV | 0.47 mV (`signoff sim` rerun with the deck of commit 67c1a4e, sparse solver; -104.2 mV at ss_cold in the CI run on KLU) | ss_hot | schematic |
-| cmp_trip_mismatch | The same, 16 mismatch samples | -1 to 1 mV | -2.98 mV (range -2.98 to +1.45): missed, pending | tt, sample 16 | schematic |
+| cmp_trip | Calibration trip point less tapp - tapn, x1 common mode 10 mV off | -1 to 1 mV | 0.47 mV | ss_hot | schematic |
+| cmp_trip_mismatch | The same, 16 mismatch samples | -1 to 1 mV | +5.27 mV (range -2.02 to +5.27): missed, pending after three recorded attempts | tt, sample 3 | schematic |
 | cmp_errors_slow_clock | Comparator wrong decisions, 45% and 55% duty, 5 ns edges | 0 | 0 | every corner | schematic |
 | cmp_errors | Comparator wrong decisions at 1 mV | 0 | 0 | every corner | schematic |
 | dac_skew | DAC rise-fall skew | -50 to 50 ps | -0.08 ps | ss_cold | schematic |
 | dac_ron | DAC output-device on-resistance | at most 80 Ohm | 63.0 Ohm | ss_hot | schematic |
 
 The calibration ends at code 10 at tt (tau1 -0.96%, tau2 -1.59%), at code 1 at ss_cold, at 0 at
-ss_hot (the bank's lower end) and at 24 at ff_hot, where the model bench's three runs ended at
-23, 24 and 23. The planted faults (the FSM's inverted decision, the summing node's kickback
+ss_hot (the bank's lower end) and at 24 at ff_hot, where the dc bench ended at 23 and the model
+bench's three runs at 23, 24 and 23. The planted faults (the FSM's inverted decision, the summing node's kickback
 capacitor, sumnet's Rs2 drawn at half length for row sndr, an unstrapped bank unit in the layout)
-each fail their row or LVS. The dc and tau benches note an operating point that converged only
-through ngspice's transient fallback: the comparator's latch starts from its defined state.
+each fail their row or LVS.
 
 The FSM's bench on the routed netlist is a listed miss in two of its cases, which drive q to x
 or z in mid-search: the RTL writes such a decision as 0, while the gates in Icarus carry the x
@@ -145,15 +144,20 @@ same circuit (doc/crossings.md, extracted leaves): no row missed. The largest RC
 fast devices (1.98 V, 85 C, passives high) ends at code 0 with tau1 at +3.41%, the least margin
 of any calibration; slow devices with low passives reach code 27 (-0.67%).
 
-CI runs well over the 30 minutes it aims at. In the clean-clone run above, on an 8-core
-machine that ran other simulations beside it, `signoff run signoff/hutchloop.toml` took
-10,588 s: 7,315 s for the spec check and 3,273 s for the faults check, nearly all of it the
-model fault's four model runs (61.1 dB at tt and 59.2 dB at ss_cold with Rs2 at half length,
-so row sndr failed and the fault was caught); the run of the previous commit on the CI machine took 3,085 s before the model
-bench's three side-by-side runs and the model fault were added. The whole-circuit transients
-(dc, tau and the model bench's dc runs) step at most 1 ns (doc/failures.md, entry 17), and two
-thirds of each step goes to evaluating the transistors, 144 of them the extracted OTA1's
-fingers. The KLU solver cut each such run by about a sixth.
+CI runs longer than the 30 minutes it aims at. In the clean-clone run of section 5, on an
+8-core machine that ran the project's own attempt simulations on three of its cores for most of
+the spec check (doc/failures.md, entries 28 and 29), `.ci/run` took 5,797 s: `signoff run
+signoff/hutchloop.toml` 5,749 s (4,087 s for the spec check, 1,661 s for the faults check,
+nearly all of it the model fault's model runs at four corners: 62.9, 56.0, 60.8 and 63.8 dB at
+tt, ss_cold, ss_hot and ff_hot with Rs2 at half length, so row sndr failed and the fault was
+caught) and signoff/integ1.toml 25 s. The run of commit e7bb80e had not finished within CI's
+7,200 s. The whole-circuit transients (dc, tau, tau_startup and the model bench's own runs)
+step at most 1 ns (doc/failures.md, entry 17), and most of each step is device evaluation;
+joining the extracted fingers and MIM units, the kit buffers' fingers, a trip-point bench with
+one comparator and shorter dc and tau records took the spec check from 6,786 s (CI) and
+7,315 s (a local run) to 4,087 s (doc/failures.md, entry 27). The 55 whole-circuit runs that the
+rows need (16 dc and 12 in the model bench of 81.5 us, 23 tau and 4 tau_startup of 18.5 us)
+took 3 to 14 minutes each in this run.
 
 ## 4. Departures from the first architecture
 

@@ -106,60 +106,61 @@ a fixed seed.
 | ss_hot | slow | 1.62 V | 85 C | high |
 | ff_hot | fast | 1.98 V | 85 C | low |
 
-Every figure of tables 6 to 8 and of the curves comes from one run of `.ci/run` on a clean
-clone of commit dd22b7c (2026-12-22), which ran `signoff run` on signoff/hutchloop.toml and
-signoff/integ1.toml, unless its table says otherwise. That run failed on row cmp_trip at
-ss_cold (-104.2 mV): the cmp bench's trip search had moved to the KLU solver with the rest of
-that commit, its operating point failed to converge there and the search started far off. The
-cmp bench now runs on the sparse solver, as it did when the row was first met; section 8 gives
-its rerun. Rows without corners (the FSM, the flow) stand in the tt column.
+Every figure of tables 6 to 9 and of the curves comes from one run of `.ci/run` on a clean
+clone of commit 91345e4 (2026-12-22, an empty HOME), which ran `signoff run` on
+signoff/hutchloop.toml and signoff/integ1.toml, unless its table says otherwise. Rows without
+corners (the FSM, the flow) stand in the tt column.
 
 Table 6 gives each row's figure at each corner, the one nearest its limit over the inputs and
 mismatch samples of that corner ("-" where the row is not run at that corner). "Extracted
 leaves" means that ota1 and integ1_rc, the drawn core, are simulated from their extracted
-layouts (Magic, capacitance only) and every other block from its schematic. Model rows come from
-the loop model, whose parameters are block simulations of that corner on the same netlists.
+layouts (Magic, capacitance only) and every other block from its schematic. Those netlists
+have each transistor's fingers joined as one device and parallel MIM units as one instance,
+every wiring capacitance kept (layout/fingers.py); signoff matches each against its schematic.
+The kit's buffers at the FSM's outputs are simulated the same way from the kit's layout. Model
+rows come from the loop model, whose parameters are block simulations of that corner on the
+same netlists.
 
 <!-- results: written by `make plots` (hutchloop/results.py) from the run's spec/values.csv -->
 | Row | Unit | Limit | tt | ss_cold | ss_hot | ff_hot | From |
 |---|---|---|---|---|---|---|---|
 | dc_tt | %FS | -1 to 1 | -0.04883 | - | - | - | extracted leaves |
 | dc | %FS | -1 to 1 | -0.04883 | 0.04883 | 0 | -0.04883 | extracted leaves |
-| offset (stretch) | %FS | reported | -0.3909 to 0.2688 (3sigma of 8 samples) | - | - | - | extracted leaves |
-| tau1 | % | -4 to 4 | -0.9561 | 0.09666 | 2.652 | 0.3156 | extracted leaves |
-| tau1_mismatch | % | -4 to 4 | 1.156 (16 samples) | - | - | - | extracted leaves |
-| tau2 | % | -4 to 4 | -1.588 | -2.204 | 0.5175 | 1.172 | extracted leaves |
-| tau2_mismatch | % | -4 to 4 | -1.721 (16 samples) | - | - | - | extracted leaves |
-| tau1_startup | % | -4 to 4 | -0.9562 | 0.09662 | 2.652 | 0.3156 | extracted leaves |
-| tau1_uncal (stretch) | % | reported | 1.086 | 26.93 | 33.78 | -21.3 | extracted leaves |
-| ota1_gain | dB | at least 60 | 75.71 | 77.44 | 75.73 | 71.86 | extracted leaves |
-| ota1_pm | deg | at least 55 | 75.04 | 79.99 | 75.76 | 64.86 | extracted leaves |
-| ota1_cmfb_pm | deg | at least 45 | 68.27 | 66.71 | 70.52 | 58.9 | extracted leaves |
+| offset (stretch) | %FS | reported | -0.3132 to 0.3132 (3sigma of 8 samples) | - | - | - | extracted leaves |
+| tau1 | % | -4 to 4 | -0.9562 | 0.08346 | 2.645 | 0.3162 | extracted leaves |
+| tau1_mismatch | % | -4 to 4 | 1.1 (16 samples) | - | - | - | extracted leaves |
+| tau2 | % | -4 to 4 | -1.567 | -2.246 | 0.5031 | 1.166 | extracted leaves |
+| tau2_mismatch | % | -4 to 4 | -1.704 (16 samples) | - | - | - | extracted leaves |
+| tau1_startup | % | -4 to 4 | -0.9563 | 0.0835 | 2.645 | 0.3162 | extracted leaves |
+| tau1_uncal (stretch) | % | reported | 1.086 | 26.91 | 33.77 | -21.3 | extracted leaves |
+| ota1_gain | dB | at least 60 | 75.71 | 77.45 | 75.73 | 71.85 | extracted leaves |
+| ota1_pm | deg | at least 55 | 75.14 | 79.71 | 75.6 | 65.09 | extracted leaves |
+| ota1_cmfb_pm | deg | at least 45 | 68.27 | 66.96 | 70.69 | 58.78 | extracted leaves |
 | ota2_pm | deg | at least 55 | 82.86 | 88.19 | 83.46 | 77.91 | schematic |
 | ota2_cmfb_pm | deg | at least 45 | 65.36 | 63.9 | 66.31 | 61.76 | schematic |
-| noise | uV | at most 12 | 6.332 | 5.993 | 7.262 | 6.738 | extracted leaves |
+| noise | uV | at most 12 | 6.332 | 5.987 | 7.257 | 6.745 | extracted leaves |
 | power | uW | at most 450 | 414.9 | - | - | - | extracted leaves |
-| sndr | dB | at least 76 | 82.26 | 81.65 | 81.01 | 83.84 | model, blocks on the extracted leaves |
-| sndr_stretch (stretch) | dB | at least 82 | 82.26 | 81.65 | 81.01 | 83.84 | model, blocks on the extracted leaves |
-| model_match | %FS | at most 0.3 | 0.04883 | 0.09766 | 0.09766 | 0.09766 | model, blocks on the extracted leaves |
+| sndr | dB | at least 76 | 82.94 | 80.27 | 82.37 | 82.86 | model, blocks on the extracted leaves |
+| sndr_stretch (stretch) | dB | at least 82 | 82.94 | 80.27 | 82.37 | 82.86 | model, blocks on the extracted leaves |
+| model_match | %FS | at most 0.3 | 0.09766 | 0.04883 | 0.09766 | 0.09766 | model, blocks on the extracted leaves |
 | fsm_bench |  | at most 0 | 0 | - | - | - | RTL in Icarus |
 | fsm_reset |  | at most 0 | 0 | - | - | - | RTL in Icarus |
 | flow_violations |  | at most 0 | 0 | - | - | - | routed netlist (OpenROAD), Icarus for the bench |
 | flow_slack_slow | ns | at least 0 | 0.7706 | - | - | - | routed netlist (OpenROAD), Icarus for the bench |
 | flow_slack_fast | ns | at least 0 | 0.2118 | - | - | - | routed netlist (OpenROAD), Icarus for the bench |
-| ota1_startup | us | at most 9 | 5.689 | 6.39 | 5.484 | 4.588 | extracted leaves |
+| ota1_startup | us | at most 9 | 5.689 | 6.401 | 5.496 | 4.592 | extracted leaves |
 | ota2_startup | us | at most 9 | 1.671 | 1.895 | 1.543 | 1.468 | schematic |
-| tau1_low_rc | % | -4 to 4 | - | - | - | -0.04186 | extracted leaves |
-| ota1_offset | mV | at most 0.7 | 0.366 (sigma of 16 samples) | - | - | - | extracted leaves |
-| ota1_cmfb_offset | mV | at most 0.5 | 2.621 (sigma of 16 samples) | - | - | - | extracted leaves |
+| tau1_low_rc | % | -4 to 4 | - | - | - | -0.03798 | extracted leaves |
+| ota1_offset | mV | at most 0.7 | 0.4015 (sigma of 16 samples) | - | - | - | extracted leaves |
+| ota1_cmfb_offset | mV | at most 0.5 | 3.275 (sigma of 16 samples) | - | - | - | extracted leaves |
 | tau1_slow_clock | % | -4 to 4 | -0.957 | - | - | - | extracted leaves |
 | fsm_cosim_code |  | 22 to 22 | 22 | - | - | - | schematic, FSM in d_cosim |
 | flow_gate_bench |  | at most 0 | 0 | - | - | - | routed netlist (OpenROAD), Icarus for the bench |
 | flow_gate_unknown |  | at most 0 | 0 | - | - | - | routed netlist (OpenROAD), Icarus for the bench |
 | sum_rc | % of T | at most 2 | 1.444 | 1.679 | 1.792 | 1.201 | schematic |
-| cmp_delay | ns | at most 3 | 0.9185 | 1.571 | 1.393 | 0.7005 | schematic |
-| cmp_trip | mV | -1 to 1 | 0.1012 | -104.2 | 0.4616 | 0.3504 | schematic |
-| cmp_trip_mismatch | mV | -1 to 1 | -2.981 (16 samples) | - | - | - | schematic |
+| cmp_delay | ns | at most 3 | 0.9186 | 1.571 | 1.393 | 0.7005 | schematic |
+| cmp_trip | mV | -1 to 1 | 0.0994 | 0.2824 | 0.4656 | 0.3555 | schematic |
+| cmp_trip_mismatch | mV | -1 to 1 | 5.27 (16 samples) | - | - | - | schematic |
 | cmp_errors_slow_clock |  | at most 0 | 0 | 0 | 0 | 0 | schematic |
 | cmp_errors |  | at most 0 | 0 | 0 | 0 | 0 | schematic |
 | dac_skew | ps | -50 to 50 | -0.02 | -0.08 | 0.01 | -0.04 | schematic |
@@ -167,7 +168,7 @@ the loop model, whose parameters are block simulations of that corner on the sam
 <!-- end of results -->
 
 The calibration ends at code 10 at tt, 1 at ss_cold, 0 at ss_hot (the bank's lower end, where
-the largest RC product leaves tau1 at +2.65%) and 23 or 24 at ff_hot, where the three
+the largest RC product leaves tau1 at +2.64%) and 23 or 24 at ff_hot, where the three
 whole-circuit runs of the model bench ended at 23, 24 and 23: the ramp sits within a fraction of
 an LSB of the threshold there, and the held input moves the last decision.
 
@@ -228,56 +229,60 @@ differ by up to 1 dB (a different input gives a different pattern of quantisatio
 
 | Corner | Tone | SNDR at -6 dBFS (dB) | Peak SNDR (dB) | Maximum stable input (dBFS) |
 |---|---|---|---|---|
-| tt | 7.27 kHz, row sndr's tone | 81.8 | 84.2 | -1 |
-| tt | 3.20 kHz, tone under 5 kHz | 81.7 | 82.1 | -2 |
-| ss_cold | 7.27 kHz, row sndr's tone | 81.6 | 81.6 | -1 |
-| ss_cold | 3.20 kHz, tone under 5 kHz | 79.5 | 80.4 | -1.5 |
-| ss_hot | 7.27 kHz, row sndr's tone | 82.0 | 85.0 | -1 |
-| ss_hot | 3.20 kHz, tone under 5 kHz | 81.4 | 81.4 | -2 |
-| ff_hot | 7.27 kHz, row sndr's tone | 82.4 | 84.4 | -1 |
-| ff_hot | 3.20 kHz, tone under 5 kHz | 82.7 | 82.7 | -2 |
+| tt | 7.27 kHz, row sndr's tone | 83.2 | 83.4 | -1 |
+| tt | 3.20 kHz, tone under 5 kHz | 83.0 | 83.0 | -2 |
+| ss_cold | 7.27 kHz, row sndr's tone | 81.8 | 82.1 | -0.5 |
+| ss_cold | 3.20 kHz, tone under 5 kHz | 80.8 | 80.8 | -1.5 |
+| ss_hot | 7.27 kHz, row sndr's tone | 82.4 | 82.7 | -1 |
+| ss_hot | 3.20 kHz, tone under 5 kHz | 81.8 | 82.0 | -2 |
+| ff_hot | 7.27 kHz, row sndr's tone | 83.7 | 85.0 | -1 |
+| ff_hot | 3.20 kHz, tone under 5 kHz | 83.5 | 83.5 | -2 |
 
-The maximum stable input is -1 dBFS for the 7.27 kHz tone at every corner and -2 to -1.5 dBFS
-for the 3.20 kHz tone; at -0.5 dBFS SNDR falls 10 to 22 dB under its best at every corner and
-tone, where the loop overloads. The datasheet's maximum stable input is therefore -2 dBFS
-(0.79 FS, 0.71 V differential peak). From -6 to -3 dBFS SNDR is at least 78.9 dB for both tones at every
-corner; above it the 3.20 kHz tone's in-band harmonics take SNDR under
-76 dB (75.1 to 75.6 dB at -2 dBFS), so -3 dBFS is the largest input for full-band SNDR.
+The maximum stable input is -1 dBFS for the 7.27 kHz tone at tt, ss_hot and ff_hot (-0.5 dBFS
+at ss_cold, where SNDR at -0.5 dBFS stays just within 10 dB of its best) and -2 to -1.5 dBFS
+for the 3.20 kHz tone. At -0.5 dBFS SNDR falls to 71.9 to 74.1 dB for the 7.27 kHz tone and
+60.1 to 61.0 dB for the 3.20 kHz tone, where the loop overloads. The datasheet's maximum stable
+input is therefore -2 dBFS (0.79 FS, 0.71 V differential peak). From -6 to -3 dBFS SNDR is at
+least 77.9 dB for both tones at every corner; above it the 3.20 kHz tone's in-band harmonics
+take SNDR under 76 dB (74.6 to 75.9 dB at -2 dBFS), so -3 dBFS is the largest input for
+full-band SNDR.
 
 ## 8. Not met
 
 Every row of the specification's locked limits is met in the run of section 5. Two of the
-project's own budget rows are missed and stand in signoff/pending with their best figures:
+project's own budget rows are missed and stand in signoff/pending with their figures, each
+after three recorded attempts (doc/failures.md, entries 28 and 29; the attempts are also the
+rows' out_of_reach records in signoff/hutchloop.toml):
 
 | Row | Budget | Figure | Reason |
 |---|---|---|---|
-| ota1_cmfb_offset | sigma at most 0.5 mV | 2.62 mV sigma over 16 samples | The slow CMFB path's own mismatch (its mirror and 100 kOhm degeneration) sets OTA1's output common mode. With the differential calibration threshold it reaches the calibration only through the comparator pairs' gain mismatch, which row cmp_trip holds with x1's common mode 10 mV off. |
-| cmp_trip_mismatch | -1 to 1 mV | -2.98 mV at sample 16 (16 samples from -2.98 to +1.45 mV) | The preamplifier's NMOS pair also takes the summing node while converting, and the summing node's RC budget (row sum_rc) holds it to 40 um2 a side; its mismatch moves the calibration's trip point. Over the 16 mismatch samples of the whole circuit (rows tau1_mismatch and tau2_mismatch), comparator included, tau1 stays within -1.06 to +1.16% and tau2 within -1.72 to +0.51% of nominal (limit 4%). |
+| ota1_cmfb_offset | sigma at most 0.5 mV | 3.27 mV sigma over 16 samples (extracted leaves) | The slow load-gate integrator sets OTA1's output common mode, and its mirror's mismatch, referred back through a pair degenerated by 100 kOhm, dominates. A longer mirror gave 1.29 mV on the schematic; a larger pair with less degeneration gave 0.75 and 0.64 mV but no longer recovered from a start with every node at vdd. |
+| cmp_trip_mismatch | -1 to 1 mV | +5.27 mV at sample 3 (16 samples from -2.02 to +5.27 mV, sigma 2.03 mV; schematic) | The comparator's static offset, set by its NMOS pair A, which also takes the summing node while converting and is held to 40 um2 a side by row sum_rc. Larger pairs B and StrongARM inputs left the spread as it was; pair A at 80 and 160 um2 narrowed it to -1.58 to +2.57 mV but missed sum_rc (2.44 and 3.62% of T). |
 
 Both budgets were set to protect the time-constant rows, which hold with margin over the same
-mismatch samples. Fewer than three attempts at either row are recorded: the differential
-threshold (x1p - x1n against tapp - tapn) removed x1's common mode from the calibration, and the
-two-pair preamplifier replaced the bare StrongARM (doc/design_review.rst, DR10 and DR11); neither
-brought the rows themselves within budget.
+mismatch samples: tau1 within -1.10 to +1.10% and tau2 within -1.70 to +0.54% of nominal (limit
+4%), comparator and OTA1 included. Meeting cmp_trip_mismatch would take a calibration pair of
+its own, switched off while converting.
 
 The FSM's bench on the routed netlist passes every case with a resolved comparator output. Two
 of its cases drive q to x or z in mid-search, which the RTL writes as a 0 (keep is q === 1); the
 gate netlist in Icarus carries the x into the code register instead, and those cases print
-133 mismatched outputs and 2 unknown ones (flow.gate_unresolved_q_failures and _unknown) as a listed miss, not a row.
+133 mismatched and 2 unknown outputs (flow.gate_unresolved_q_failures and _unknown) as a listed miss, not a row.
 
-Row cmp_trip failed at ss_cold in the run of section 5 (-104.2 mV), because the cmp bench's
-trip search had moved to the KLU solver (section 5). With the bench back on the sparse solver,
-`signoff sim signoff/hutchloop.toml cmp` with the deck of commit 67c1a4e (schematic: the cmp bench holds no drawn block) gave trip errors of
-+0.10 mV at tt, +0.28 mV at ss_cold, +0.47 mV at ss_hot and +0.35 mV at ff_hot, the worst of the
-four searches at each corner; the whole CI was not run again after that change.
-
-CI runs longer than the 30 minutes it aims at. The whole-circuit transients (benches dc, tau,
-tau_startup and the model bench's own dc runs) step at most 1 ns, because a longer step once
-flipped a latched comparator state (doc/failures.md, entry 17), and two thirds of each step is
-the evaluation of several hundred transistors, 144 of them the extracted OTA1's fingers. In the
-clean-clone run of section 5, on an 8-core machine that ran other simulations beside it, the
-sign-off of signoff/hutchloop.toml took 10,588 s, of which 3,273 s were the planted faults,
-nearly all the model fault's rerun of the model bench at four corners.
+CI runs longer than the 30 minutes it aims at. In the clean-clone run of section 5, on an
+8-core machine that ran the project's own attempt simulations on three of its cores for most of
+the spec check (doc/failures.md, entries 28 and 29), `.ci/run` took 5,797 s: `signoff run
+signoff/hutchloop.toml` 5,749 s (4,087 s for the spec check, 1,661 s for the faults check,
+nearly all of it the model fault's model runs at four corners: 62.9, 56.0, 60.8 and 63.8 dB at
+tt, ss_cold, ss_hot and ff_hot with Rs2 at half length, so row sndr failed and the fault was
+caught) and signoff/integ1.toml 25 s. The run of commit e7bb80e had not finished within CI's
+7,200 s. The whole-circuit transients (dc, tau, tau_startup and the model bench's own runs)
+step at most 1 ns (doc/failures.md, entry 17), and most of each step is device evaluation;
+joining the extracted fingers and MIM units, the kit buffers' fingers, a trip-point bench with
+one comparator and shorter dc and tau records took the spec check from 6,786 s (CI) and
+7,315 s (a local run) to 4,087 s (doc/failures.md, entry 27). The 55 whole-circuit runs that the
+rows need (16 dc and 12 in the model bench of 81.5 us, 23 tau and 4 tau_startup of 18.5 us)
+took 3 to 14 minutes each in this run.
 
 ## 9. Curves
 

@@ -8,11 +8,11 @@ falls 10 dB under its best or the loop diverges.
 
 | Corner | Tone | SNDR at -6 dBFS (dB) | Peak SNDR (dB) | Maximum stable input (dBFS) |
 |---|---|---|---|---|
-| tt | 7.27 kHz, row sndr's tone | 81.8 | 84.2 | -1 |
-| tt | 3.20 kHz, tone under 5 kHz | 81.7 | 82.1 | -2 |
-| ss_cold | 7.27 kHz, row sndr's tone | 81.6 | 81.6 | -1 |
-| ss_cold | 3.20 kHz, tone under 5 kHz | 79.5 | 80.4 | -1.5 |
-| ss_hot | 7.27 kHz, row sndr's tone | 82.0 | 85.0 | -1 |
-| ss_hot | 3.20 kHz, tone under 5 kHz | 81.4 | 81.4 | -2 |
-| ff_hot | 7.27 kHz, row sndr's tone | 82.4 | 84.4 | -1 |
-| ff_hot | 3.20 kHz, tone under 5 kHz | 82.7 | 82.7 | -2 |
+| tt | 7.27 kHz, row sndr's tone | 83.2 | 83.4 | -1 |
+| tt | 3.20 kHz, tone under 5 kHz | 83.0 | 83.0 | -2 |
+| ss_cold | 7.27 kHz, row sndr's tone | 81.8 | 82.1 | -0.5 |
+| ss_cold | 3.20 kHz, tone under 5 kHz | 80.8 | 80.8 | -1.5 |
+| ss_hot | 7.27 kHz, row sndr's tone | 82.4 | 82.7 | -1 |
+| ss_hot | 3.20 kHz, tone under 5 kHz | 81.8 | 82.0 | -2 |
+| ff_hot | 7.27 kHz, row sndr's tone | 83.7 | 85.0 | -1 |
+| ff_hot | 3.20 kHz, tone under 5 kHz | 83.5 | 83.5 | -2 |
