@@ -128,7 +128,7 @@ The project's own rows follow.
 | dac_skew | DAC rise-fall skew | -50 to 50 ps | -0.08 ps | ss_cold | schematic |
 | dac_ron | DAC output-device on-resistance | at most 80 Ohm | 63.0 Ohm | ss_hot | schematic |
 
-The calibration ends at code 10 at tt (tau1 -0.96%, tau2 -1.59%), at code 1 at ss_cold, at 0 at
+The calibration ends at code 10 at tt (tau1 -0.96%, tau2 -1.57%), at code 1 at ss_cold, at 0 at
 ss_hot (the bank's lower end) and at 24 at ff_hot, where the dc bench ended at 23 and the model
 bench's three runs at 23, 24 and 23. The planted faults (the FSM's inverted decision, the summing node's kickback
 capacitor, sumnet's Rs2 drawn at half length for row sndr, an unstrapped bank unit in the layout)
@@ -157,7 +157,8 @@ joining the extracted fingers and MIM units, the kit buffers' fingers, a trip-po
 one comparator and shorter dc and tau records took the spec check from 6,786 s (CI) and
 7,315 s (a local run) to 4,087 s (doc/failures.md, entry 27). The 55 whole-circuit runs that the
 rows need (16 dc and 12 in the model bench of 81.5 us, 23 tau and 4 tau_startup of 18.5 us)
-took 3 to 14 minutes each in this run.
+took 3 to 14 minutes each in this run. A second clean-clone run, of commit 3895c85 (the same
+circuits and benches, with nothing else on the machine), took 5,144 s.
 
 ## 4. Departures from the first architecture
 

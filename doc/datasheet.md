@@ -251,8 +251,10 @@ full-band SNDR.
 
 Every row of the specification's locked limits is met in the run of section 5. Two of the
 project's own budget rows are missed and stand in signoff/pending with their figures, each
-after three recorded attempts (doc/failures.md, entries 28 and 29; the attempts are also the
-rows' out_of_reach records in signoff/hutchloop.toml):
+after three recorded attempts (doc/failures.md, entries 28 and 29). The rows carry no
+out_of_reach records in signoff/hutchloop.toml: signoff reads each record as a file, and the
+clean-clone run of commit 3895c85, which wrote the attempts inline as text, reported each as an
+error under its open row (verdict OPEN, exit 0 after 5,144 s with nothing else on the machine):
 
 | Row | Budget | Figure | Reason |
 |---|---|---|---|
