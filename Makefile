@@ -98,7 +98,7 @@ EXTRACTED := ota1 integ1_rc sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4
 
 extract: layout
 	rm -rf build/extracted
-	signoff extract signoff/leaves.toml $(EXTRACTED)
+	signoff extract layout/leaves.toml $(EXTRACTED)
 	for cell in $(EXTRACTED); do \
 		python3 -m layout.fingers build/extracted/$$cell.spice build/extracted/$$cell.fingers.spice || exit 1; \
 	done
