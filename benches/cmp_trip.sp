@@ -83,9 +83,9 @@ let taps_b = v(tapp_b) - v(tapn_b)
 set taps_b = $&taps_b
 alter vcm_b dc = $&v_cm_b
 
-* Steps of at most 1 ns, as in the whole-circuit benches (a longer step
-* once flipped a latched state at a clock breakpoint); searches at 4 ns,
-* 1 ns and 0.05 ns agreed to within 1 uV. Each tran starts a new plot, so the
+* Steps of at most 4 ns, as in the whole-circuit benches with 1 ns clock
+* edges: searches at 4 ns, 1 ns and 0.05 ns agreed to within 1 uV at tt and
+* within 8 uV at ss_cold. Each tran starts a new plot, so the
 * worst error so far is kept in a control variable. The last window closes
 * 22 periods and 61 ns after the first rising edge (8.665 us).
 save v(dd)
@@ -94,7 +94,7 @@ foreach cm 0.01 -0.01
   alter vdcm dc = $cm
   foreach pre 1 -1
     alter vps dc = $pre
-    tran 0.5n 8.7u 0 1n
+    tran 0.5n 8.7u 0 4n
     meas tran dfin find v(dd) at=8.69u
     let err  = dfin - $taps_b
     let prev = $trip_err

@@ -12,7 +12,7 @@ vpar  pvin  0     {vin_fs}
 .control
 * done rises at 17.97 us, a fixed count of clock periods after rst_n; bit
 * 160 after it is read at 80.47 us
-tran 1n 81.5u 0 1n
+tran 1n 81.5u 0 $&step_max
 
 * -- power while converting ---------------------------------------------------
 let half = v(vdd)[0]/2

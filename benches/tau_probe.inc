@@ -10,7 +10,7 @@
 .control
 * The verify window (integrator 2 released) ends 44 periods after rst_n, at
 * 17.78 us; two more periods close the run
-tran 0.5n 18.5u 0 1n
+tran 0.5n 18.5u 0 $&step_max
 
 let clk  = v(xdut.clk)
 let dsw  = v(xdut.dsw)

@@ -25,9 +25,14 @@ def tau_from_ramp(time, x, drive, start, stop):
 
 
 def tau_from_integral(time, x, drive, start, stop):
-    """tau of dx/dt = drive / tau from the integral of drive over [start, stop]."""
+    """tau of dx/dt = drive / tau from the integral of drive over [start, stop].
+
+    The window's ends fall between time points: the drive is interpolated there, so
+    that the partial steps at both ends count (a 4 ns step would otherwise leave
+    up to 1% of a verify window out)."""
     inside = window(time, start, stop)
-    t, d = time[inside], drive[inside]
+    t = np.concatenate([[start], time[inside], [stop]])
+    d = np.concatenate([sample(time, drive, start), drive[inside], sample(time, drive, stop)])
     area = float(np.sum(0.5 * (d[1:] + d[:-1]) * np.diff(t)))
     rise = float(sample(time, x, stop)[0] - sample(time, x, start)[0])
     return positive_ratio(area, rise)

@@ -61,6 +61,20 @@ def test_integral_gives_known_tau2():
     assert tau.integrator2(table, 0.1e-6, 1.9e-6) == pytest.approx(tau2, rel=1e-4)
 
 
+def test_integral_counts_the_steps_at_the_window_ends():
+    # 40 ns points, the window's ends 17 ns and 29 ns off them: leaving out the
+    # partial steps would read tau2 about 2.6% low
+    time = np.arange(0, 2e-6 + 1e-12, 40e-9)
+    x1 = np.full_like(time, -0.2)
+    tau2 = 1171.875e-9
+    x2 = -(-0.2) * time / tau2
+    table = {
+        "time": time, "x1p": x1 / 2, "x1n": -x1 / 2, "x2p": x2 / 2, "x2n": -x2 / 2,
+        "vg2a": np.zeros_like(time), "vg2b": np.zeros_like(time),
+    }
+    assert tau.integrator2(table, 0.217e-6, 1.771e-6) == pytest.approx(tau2, rel=1e-6)
+
+
 def test_short_or_empty_window_fails():
     table, start, stop = ramp_table(781.25e-9)
     with pytest.raises(MeasureError):

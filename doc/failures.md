@@ -405,3 +405,38 @@ it. Meeting the budget would take a pair of its own for the calibration, switche
 converting, with about 15 times pair A's area. The row stays pending with its measured
 figure. The budget protects the calibration, and the whole-circuit mismatch rows tau1_mismatch
 and tau2_mismatch, comparator included, hold over the same sample numbers.
+
+## 30. Whole-circuit runs held to 1 ns steps, and a tau2 integral that lost its ends
+
+**Failure.** After entry 27, `.ci/run` still took 5,144 to 6,042 s against the 30 minutes that
+CI aims at. Its 55 whole-circuit runs (16 dc and 12 in the model bench of 81.5 us, 27 tau and
+tau_startup of 18.5 us) and the 20 runs of the cmp_trip bench set the time. The first trial at
+4 ns steps, read by the tau bench's post script, gave tau2 0.07 to 0.46% lower than at 1 ns, and
+tau1 the same.
+
+**Cause.** Every whole-circuit deck stepped at most 1 ns (entry 17), which fixed about 80% of
+their time points at 4 ns. ngspice lowers trtol to 1 whenever XSPICE devices are present (the
+FSM's d_cosim and bridges), so the edges still take short steps. The tau2 figure integrated
+integrator 2's drive over the time points inside its window only, and left out the partial
+steps at both ends: up to 2 ns of a 956 ns window at 1 ns steps, and up to 8 ns at 4 ns.
+
+**Fix.** tau_from_integral interpolates the drive at the window's ends (hutchloop/tau.py, with a
+test at 40 ns points whose ends fall between them; the old code read tau2 2.2% low there).
+Every dc, tau and tau_startup run of the clean-clone run of commit 3895c85 was rerun from its
+own deck with 4 ns steps and compared with that run (1 ns):
+- dc, 16 runs: the same code in all 16 and the same 160 bits in 15. At ss_cold and +FS/2 the
+  loop leaves its first limit cycle for another a few bits earlier (0 against +0.049 %FS). The
+  same deck at 0.5 ns and at 2 ns gives the 4 ns bits there, so the 1 ns run is the odd one.
+  Power agrees within 0.03 uW.
+- tau and tau_startup, 27 runs: the same code in all 27, tau1 within 0.004% and tau2 within
+  0.002% (both read with the corrected integral), the 45% and 55% duty clocks of 5 ns edges
+  included.
+- Points and iterations: 53,000 and 165,000 for a dc run against 102,000 and 292,000, 400 s
+  against about 650 s with eight runs side by side.
+modulator.inc now sets the largest step (step_max) to 4 ns with the 1 ns clock edges of every
+row but tau1_slow_clock, whose 5 ns edges keep 1 ns, as entry 17 asks. The cmp_trip bench,
+which holds no XSPICE device, steps 4 ns too: 0.0997 against 0.0994 mV at tt and 0.2746
+against 0.2824 mV at ss_cold, 61 s against 103 s alone.
+Also tried, and not kept: SPICE's usual trtol of 7 (`set xtrtol=7`) took a third fewer
+iterations again, but moved the calibrated code by one at tt (10 to 11), at ff_hot (24 to 23)
+and at mismatch sample 2 (11 to 12), so the tolerance that XSPICE sets stays.
