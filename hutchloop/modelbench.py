@@ -83,12 +83,34 @@ def compose(deck, folder, name, params=None):
         body.append(line)
     if params:
         raise MeasureError(f"{deck} has no .param {', '.join(params)}")
+    body = [cosim_links(line, folder) for line in body]
     header = [lines[0],
               f".include {os.environ['SIGNOFF_HEADER']}",
               f".include {os.environ['SIGNOFF_NETLIST']}"]
     path = folder / f"{name}.sp"
     path.write_text("\n".join(header + body) + "\n")
     return path
+
+
+def cosim_links(line, folder):
+    """A d_cosim model's files as links in the run folder, named in lower case.
+
+    ngspice lower-cases a model's strings, so a project path with a capital
+    letter (as mktemp gives) names no file; signoff links the compiled RTL
+    into each run folder for the same reason."""
+    if "sim_args" not in line.lower():
+        return line
+
+    def link(match):
+        target = Path(match.group(1))
+        if not target.is_file():
+            raise MeasureError(f"{target}: no such file for d_cosim")
+        name = f"cosim_{target.name.lower()}"
+        (folder / name).unlink(missing_ok=True)
+        (folder / name).symlink_to(target)
+        return f'"./{name}"'
+
+    return re.sub(r'"(/[^"]+)"', link, line)
 
 
 def start(deck, folder, name, params=None):

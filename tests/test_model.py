@@ -205,6 +205,27 @@ def test_compose_replaces_params_and_refuses_unknown(tmp_path, monkeypatch):
         modelbench.compose("benches/dac.sp", tmp_path, "dac", {"nothing": 1})
 
 
+def test_compose_links_the_cosim_file_in_lower_case(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/n.spice")
+    rtl = tmp_path / "Build" / "Cal_FSM.vvp"
+    rtl.parent.mkdir()
+    rtl.write_text("")
+    monkeypatch.setattr(modelbench, "ROOT", tmp_path)
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "deck.sp").write_text(
+        "title\n.model fsm d_cosim simulation=\"ivlng\" sim_args=[\"$ROOT/Build/Cal_FSM.vvp\"]\n.end\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    text = modelbench.compose("benches/deck.sp", run, "deck").read_text()
+    assert 'sim_args=["./cosim_cal_fsm.vvp"]' in text
+    assert (run / "cosim_cal_fsm.vvp").resolve() == rtl.resolve()
+    (tmp_path / "benches" / "gone.sp").write_text(
+        "title\n.model fsm d_cosim simulation=\"ivlng\" sim_args=[\"$ROOT/Build/none.vvp\"]\n.end\n")
+    with pytest.raises(MeasureError):
+        modelbench.compose("benches/gone.sp", run, "gone")
+
+
 # -- the whole circuit's dc runs ---------------------------------------------------
 def dc_wave(folder, pattern, level=0.5, code=10, vdd=1.8, done_edge=46):
     """A dc_wave.txt whose clock rises at whole periods, done on done_edge,

@@ -414,9 +414,10 @@ tau_startup of 18.5 us) and the 20 runs of the cmp_trip bench set the time. The 
 4 ns steps, read by the tau bench's post script, gave tau2 0.07 to 0.46% lower than at 1 ns, and
 tau1 the same.
 
-**Cause.** Every whole-circuit deck stepped at most 1 ns (entry 17), which fixed about 80% of
-their time points at 4 ns. ngspice lowers trtol to 1 whenever XSPICE devices are present (the
-FSM's d_cosim and bridges), so the edges still take short steps. The tau2 figure integrated
+**Cause.** Every whole-circuit deck stepped at most 1 ns (entry 17), so the step limit alone
+set 81,500 of the 102,000 time points of a dc run; the clock edges, where ngspice keeps short
+steps (it lowers trtol to 1 whenever XSPICE devices such as the FSM's d_cosim and bridges are
+present), set the rest. The tau2 figure integrated
 integrator 2's drive over the time points inside its window only, and left out the partial
 steps at both ends: up to 2 ns of a 956 ns window at 1 ns steps, and up to 8 ns at 4 ns.
 
@@ -440,3 +441,18 @@ against 0.2824 mV at ss_cold, 61 s against 103 s alone.
 Also tried, and not kept: SPICE's usual trtol of 7 (`set xtrtol=7`) took a third fewer
 iterations again, but moved the calibrated code by one at tt (10 to 11), at ff_hot (24 to 23)
 and at mismatch sample 2 (11 to 12), so the tolerance that XSPICE sets stays.
+
+## 31. The model bench's FSM lost in a path with capitals
+
+**Failure.** In a clean clone under a folder that mktemp had named with capital letters, the
+model bench's whole-circuit runs ran without their FSM ("mismatched XSPICE/co-simulator input
+counts: 3/0"), so done never rose and the run at tt failed; the runs of two other corners hung.
+The dc and tau benches in the same run were not affected.
+
+**Cause.** ngspice lower-cases a model's strings, and the bench wrote the compiled RTL's
+absolute path into d_cosim's sim_args (entry 22). signoff links the file into each run folder
+under a short name, so its own decks never met this.
+
+**Fix.** The bench links each file that a d_cosim model names into its run folder under a
+lower-case name and writes that name into the deck (hutchloop/modelbench.py, cosim_links, with
+a test on a path with capitals).
