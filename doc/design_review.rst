@@ -122,10 +122,12 @@ drawn; the current figures at every corner are in the README's results table.
        12.65 mV above the tap); the solver then flipped its latched outputs in one step at a
        clock breakpoint (outp 0 to 1.49 V with the clock steady high), and the FSM read q = 0.
      - major
-     - Every whole-circuit bench steps at most 1 ns. Halving the step from 1 ns to 0.5 ns left
-       all 160 bits unchanged; 2 ns still changed 6 of them with the slow clock.
+     - A whole-circuit bench steps at most 1 ns with a clock of slow edges. Halving the step
+       from 1 ns to 0.5 ns left all 160 bits unchanged; 2 ns still changed 6 of them with the
+       slow clock. With the 1 ns clock edges of every other row the step is 4 ns, which gave
+       the codes of 1 ns steps in every dc and tau run of a sign-off (modulator.inc, step_max).
      - Row tau1_slow_clock (45% and 55% duty, 5 ns edges, tt); row cmp_errors_slow_clock;
-       doc/failures.md, entry 17, has the convergence runs.
+       doc/failures.md, entries 17 and 30, have the convergence runs.
    * - R4
      - At the crossing of slow devices with low passives (1.62 V, -20 C), a 28 pF bank behind
        2 um reset gates kept 20 to 27 mV of the last ramp through the half-period reset, and the

@@ -63,8 +63,8 @@ error; the benches drive it from 50 Ohm a side.
 
 ## 3. Results
 
-The figures below come from one whole run of `.ci/run` on a clean clone of commit 91345e4
-(2026-12-22, an empty HOME), which ran `signoff run` on both configurations at the corners tt,
+The figures below come from one whole run of `.ci/run` on a clean clone of commit 1342f36
+(2026-12-23, an empty HOME), which ran `signoff run` on both configurations at the corners tt,
 ss_cold, ss_hot and ff_hot. It met every row but the two on the pending list. "Worst" is the
 figure nearest its limit over the corners, or over the mismatch samples where the row says so.
 doc/datasheet.md gives every row at every corner.
@@ -80,13 +80,13 @@ signoff/integ1.toml extracts the whole drawn core flat.
 | Row | Quantity | Limit | Worst | Where | From |
 |---|---|---|---|---|---|
 | dc_tt | DC error after calibration, +-FS/2, tt | -1 to 1 %FS | -0.049 %FS (0 at +FS/2) | tt, -FS/2 | extracted leaves |
-| dc | DC error after calibration, +-FS/2, every corner | -1 to 1 %FS | -0.049 %FS (range -0.049 to +0.049) | tt, -FS/2 | extracted leaves |
+| dc | DC error after calibration, +-FS/2, every corner | -1 to 1 %FS | -0.049 %FS (range -0.049 to 0) | tt, -FS/2 | extracted leaves |
 | offset | Modulator offset, 3 sigma of 8 samples (reported) | none | -0.31 to +0.31 %FS | tt | extracted leaves |
-| tau1 | Calibrated tau1 error, every corner | -4 to 4 % | +2.64 % (range -0.96 to +2.64) | ss_hot, code 0 | extracted leaves |
-| tau1_mismatch | Calibrated tau1 error, 16 mismatch samples | -4 to 4 % | +1.10 % (range -1.10 to +1.10) | tt, sample 7 | extracted leaves |
-| tau2 | Calibrated tau2 error, every corner | -4 to 4 % | -2.25 % (range -2.25 to +1.17) | ss_cold | extracted leaves |
-| tau2_mismatch | Calibrated tau2 error, 16 mismatch samples | -4 to 4 % | -1.70 % (range -1.70 to +0.54) | tt, sample 13 | extracted leaves |
-| tau1_startup | Calibrated tau1 error from OTAs latched at vdd | -4 to 4 % | +2.64 % (range -0.96 to +2.64) | ss_hot | extracted leaves |
+| tau1 | Calibrated tau1 error, every corner | -4 to 4 % | +2.65 % (range -0.95 to +2.65) | ss_hot, code 0 | extracted leaves |
+| tau1_mismatch | Calibrated tau1 error, 16 mismatch samples | -4 to 4 % | +1.10 % (range -1.09 to +1.10) | tt, sample 7 | extracted leaves |
+| tau2 | Calibrated tau2 error, every corner | -4 to 4 % | -2.13 % (range -2.13 to +1.19) | ss_cold | extracted leaves |
+| tau2_mismatch | Calibrated tau2 error, 16 mismatch samples | -4 to 4 % | -1.58 % (range -1.58 to +0.65) | tt, sample 13 | extracted leaves |
+| tau1_startup | Calibrated tau1 error from OTAs latched at vdd | -4 to 4 % | +2.65 % (range -0.95 to +2.65) | ss_hot | extracted leaves |
 | tau1_uncal | tau1 error at code 11, before calibration (reported) | none | -21.3 to +33.8 % | ff_hot, ss_hot | extracted leaves |
 | ota1_gain | OTA1 DC gain with its integrator load | at least 60 dB | 71.85 dB | ff_hot | extracted leaves |
 | ota1_pm | OTA1 differential phase margin | at least 55 deg | 65.09 deg | ff_hot | extracted leaves |
@@ -122,15 +122,15 @@ The project's own rows follow.
 | sum_rc | Summing-node RC with its real load | at most 2 % of T | 1.79 % of T | ss_hot | schematic |
 | cmp_delay | Comparator delay at 1 mV | at most 3 ns | 1.57 ns | ss_cold | schematic |
 | cmp_trip | Calibration trip point less tapp - tapn, x1 common mode 10 mV off | -1 to 1 mV | 0.47 mV | ss_hot | schematic |
-| cmp_trip_mismatch | The same, 16 mismatch samples | -1 to 1 mV | +5.27 mV (range -2.02 to +5.27): missed, pending after three recorded attempts | tt, sample 3 | schematic |
+| cmp_trip_mismatch | The same, 16 mismatch samples | -1 to 1 mV | +5.26 mV (range -2.02 to +5.26): missed, pending after three recorded attempts | tt, sample 3 | schematic |
 | cmp_errors_slow_clock | Comparator wrong decisions, 45% and 55% duty, 5 ns edges | 0 | 0 | every corner | schematic |
 | cmp_errors | Comparator wrong decisions at 1 mV | 0 | 0 | every corner | schematic |
 | dac_skew | DAC rise-fall skew | -50 to 50 ps | -0.08 ps | ss_cold | schematic |
 | dac_ron | DAC output-device on-resistance | at most 80 Ohm | 63.0 Ohm | ss_hot | schematic |
 
-The calibration ends at code 10 at tt (tau1 -0.96%, tau2 -1.57%), at code 1 at ss_cold, at 0 at
-ss_hot (the bank's lower end) and at 24 at ff_hot, where the dc bench ended at 23 and the model
-bench's three runs at 23, 24 and 23. The planted faults (the FSM's inverted decision, the summing node's kickback
+The calibration ends at code 10 at tt (tau1 -0.95%, tau2 -1.55%), at code 1 at ss_cold, at 0 at
+ss_hot (the bank's lower end) and at 24 at ff_hot, where the dc bench's runs ended at 23 (+FS/2)
+and 24 (-FS/2) and the model bench's three runs at 23, 24 and 23. The planted faults (the FSM's inverted decision, the summing node's kickback
 capacitor, sumnet's Rs2 drawn at half length for row sndr, an unstrapped bank unit in the layout)
 each fail their row or LVS.
 
@@ -144,21 +144,23 @@ same circuit (doc/crossings.md, extracted leaves): no row missed. The largest RC
 fast devices (1.98 V, 85 C, passives high) ends at code 0 with tau1 at +3.41%, the least margin
 of any calibration; slow devices with low passives reach code 27 (-0.67%).
 
-CI runs longer than the 30 minutes it aims at. In the clean-clone run of section 5, on an
-8-core machine that ran the project's own attempt simulations on three of its cores for most of
-the spec check (doc/failures.md, entries 28 and 29), `.ci/run` took 5,797 s: `signoff run
-signoff/hutchloop.toml` 5,749 s (4,087 s for the spec check, 1,661 s for the faults check,
-nearly all of it the model fault's model runs at four corners: 62.9, 56.0, 60.8 and 63.8 dB at
-tt, ss_cold, ss_hot and ff_hot with Rs2 at half length, so row sndr failed and the fault was
-caught) and signoff/integ1.toml 25 s. The run of commit e7bb80e had not finished within CI's
-7,200 s. The whole-circuit transients (dc, tau, tau_startup and the model bench's own runs)
-step at most 1 ns (doc/failures.md, entry 17), and most of each step is device evaluation;
-joining the extracted fingers and MIM units, the kit buffers' fingers, a trip-point bench with
-one comparator and shorter dc and tau records took the spec check from 6,786 s (CI) and
-7,315 s (a local run) to 4,087 s (doc/failures.md, entry 27). The 55 whole-circuit runs that the
-rows need (16 dc and 12 in the model bench of 81.5 us, 23 tau and 4 tau_startup of 18.5 us)
-took 3 to 14 minutes each in this run. A second clean-clone run, of commit 3895c85 (the same
-circuits and benches, with nothing else on the machine), took 5,144 s.
+CI runs longer than the 30 minutes it aims at. In the clean-clone run of section 5, with
+nothing else on the 8-core machine, `.ci/run` took 3,356 s: `signoff run
+signoff/hutchloop.toml` 3,306 s (2,445 s for the spec check, 860 s for the faults check, nearly
+all of it the model fault's model runs at four corners: 62.9, 56.0, 60.8 and 63.8 dB at tt,
+ss_cold, ss_hot and ff_hot with Rs2 at half length, so row sndr failed and the fault was
+caught) and signoff/integ1.toml 21 s. The earlier clean-clone runs took 5,797 s (commit
+91345e4) and 5,144 s (commit 3895c85), and CI stopped the run of commit e7bb80e at its 7,200 s.
+The 55 whole-circuit runs that the rows need (16 dc and 12 in the model bench of 81.5 us, 27
+tau and tau_startup of 18.5 us) set the time, and most of each time step is device evaluation.
+Joined fingers and MIM units in the extracted leaves and the kit's buffers, a trip-point bench
+with one comparator and shorter records (doc/failures.md, entry 27), then 4 ns steps with the
+1 ns clock edges and the trip search at 4 ns (entry 30) took a dc run from about 650 s to
+400 to 575 s with eight runs side by side, and the spec check from 4,087 s (commit 91345e4)
+to 2,445 s. In this
+run the dc bench's 16 runs took the first 15 minutes of the spec check, and the model bench's
+four corners, which started at minute 22 after the tau benches, took 19 minutes, each corner's
+three whole-circuit runs side by side with its block simulations.
 
 ## 4. Departures from the first architecture
 
@@ -175,7 +177,7 @@ The design moved away from its first architecture where simulation showed a bett
 | ota1 second stage | 40 uA a side, Cc 2 pF | 50 uA a side, Cc 2.25 pF | phase margin of 59 degrees at ff_hot before any wiring (now 67.5 schematic, 64.9 extracted) |
 | C1 banks | Cfix of 0.77 Cnom and binary units | 36 + 31 unit capacitors of 416 fF a side (0.767 to 1.427 Cnom) | a common-centroid array needs whole units |
 | bias | 10 uA to each OTA | 5 uA to ota1, 2 uA to ota2 | each OTA scales its own reference |
-| Whole-circuit benches | 4 ns maximum step (dc) | 1 ns | the solver flipped a latched comparator state at a clock breakpoint (doc/failures.md, entry 17) |
+| Whole-circuit benches | 4 ns maximum step (dc) | 4 ns with the 1 ns clock edges, 1 ns with 5 ns edges | with a clock of 5 ns edges, a 4 ns step flipped a latched comparator state at a clock breakpoint (doc/failures.md, entry 17); with 1 ns edges, 4 ns steps gave the codes of 1 ns steps in every dc and tau run, tau within 0.004% and DC errors within one 0.049 %FS step (entry 30) |
 | Reference string | 146 units of 1.4 kOhm, 4.4 uA from the bench | 146 units of 350 Ohm, 17.6 uA | the comparator's PMOS pair pulls charge from tapn; at 38 kOhm the tap had not recovered by the decision (doc/failures.md, entry 21) |
 | Reset gates of integrator 1 | 2 um | 8 um in two fingers | a 28 pF bank kept 27 mV of the last ramp through the half-period reset at slow devices and low passives (entry 20) |
 
@@ -216,4 +218,4 @@ results table from that run.
 | signoff/ | sign-off configurations (hutchloop, kind models; integ1, kind analog), the locked limits and the pending list |
 | crossings/ | the configuration of passives against transistors, for the crossing runs only |
 | tests/ | pytest tests, the FSM bench (tests/fsm), planted faults (tests/faults), cases and fixtures |
-| doc/ | datasheet (datasheet.md) with its curves, SNDR sweeps (sweeps.md), design review (design_review.rst), design failures (failures.md), crossing runs (crossings.md), layout picture |
+| doc/ | datasheet (datasheet.md) with its curves, SNDR sweeps (sweeps.md), design review (design_review.rst), design failures (failures.md), the records of the attempts at the pending rows (attempts/), crossing runs (crossings.md), layout picture |

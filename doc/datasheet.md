@@ -107,7 +107,7 @@ a fixed seed.
 | ff_hot | fast | 1.98 V | 85 C | low |
 
 Every figure of tables 6 to 9 and of the curves comes from one run of `.ci/run` on a clean
-clone of commit 91345e4 (2026-12-22, an empty HOME), which ran `signoff run` on
+clone of commit 1342f36 (2026-12-23, an empty HOME), which ran `signoff run` on
 signoff/hutchloop.toml and signoff/integ1.toml, unless its table says otherwise. Rows without
 corners (the FSM, the flow) stand in the tt column.
 
@@ -125,13 +125,13 @@ same netlists.
 | Row | Unit | Limit | tt | ss_cold | ss_hot | ff_hot | From |
 |---|---|---|---|---|---|---|---|
 | dc_tt | %FS | -1 to 1 | -0.04883 | - | - | - | extracted leaves |
-| dc | %FS | -1 to 1 | -0.04883 | 0.04883 | 0 | -0.04883 | extracted leaves |
+| dc | %FS | -1 to 1 | -0.04883 | 0 | 0 | -0.04883 | extracted leaves |
 | offset (stretch) | %FS | reported | -0.3132 to 0.3132 (3sigma of 8 samples) | - | - | - | extracted leaves |
-| tau1 | % | -4 to 4 | -0.9562 | 0.08346 | 2.645 | 0.3162 | extracted leaves |
-| tau1_mismatch | % | -4 to 4 | 1.1 (16 samples) | - | - | - | extracted leaves |
-| tau2 | % | -4 to 4 | -1.567 | -2.246 | 0.5031 | 1.166 | extracted leaves |
-| tau2_mismatch | % | -4 to 4 | -1.704 (16 samples) | - | - | - | extracted leaves |
-| tau1_startup | % | -4 to 4 | -0.9563 | 0.0835 | 2.645 | 0.3162 | extracted leaves |
+| tau1 | % | -4 to 4 | -0.9541 | 0.08485 | 2.646 | 0.318 | extracted leaves |
+| tau1_mismatch | % | -4 to 4 | 1.101 (16 samples) | - | - | - | extracted leaves |
+| tau2 | % | -4 to 4 | -1.545 | -2.134 | 0.5743 | 1.188 | extracted leaves |
+| tau2_mismatch | % | -4 to 4 | -1.583 (16 samples) | - | - | - | extracted leaves |
+| tau1_startup | % | -4 to 4 | -0.9541 | 0.08485 | 2.646 | 0.318 | extracted leaves |
 | tau1_uncal (stretch) | % | reported | 1.086 | 26.91 | 33.77 | -21.3 | extracted leaves |
 | ota1_gain | dB | at least 60 | 75.71 | 77.45 | 75.73 | 71.85 | extracted leaves |
 | ota1_pm | deg | at least 55 | 75.14 | 79.71 | 75.6 | 65.09 | extracted leaves |
@@ -150,7 +150,7 @@ same netlists.
 | flow_slack_fast | ns | at least 0 | 0.2118 | - | - | - | routed netlist (OpenROAD), Icarus for the bench |
 | ota1_startup | us | at most 9 | 5.689 | 6.401 | 5.496 | 4.592 | extracted leaves |
 | ota2_startup | us | at most 9 | 1.671 | 1.895 | 1.543 | 1.468 | schematic |
-| tau1_low_rc | % | -4 to 4 | - | - | - | -0.03798 | extracted leaves |
+| tau1_low_rc | % | -4 to 4 | - | - | - | -0.03656 | extracted leaves |
 | ota1_offset | mV | at most 0.7 | 0.4015 (sigma of 16 samples) | - | - | - | extracted leaves |
 | ota1_cmfb_offset | mV | at most 0.5 | 3.275 (sigma of 16 samples) | - | - | - | extracted leaves |
 | tau1_slow_clock | % | -4 to 4 | -0.957 | - | - | - | extracted leaves |
@@ -159,8 +159,8 @@ same netlists.
 | flow_gate_unknown |  | at most 0 | 0 | - | - | - | routed netlist (OpenROAD), Icarus for the bench |
 | sum_rc | % of T | at most 2 | 1.444 | 1.679 | 1.792 | 1.201 | schematic |
 | cmp_delay | ns | at most 3 | 0.9186 | 1.571 | 1.393 | 0.7005 | schematic |
-| cmp_trip | mV | -1 to 1 | 0.0994 | 0.2824 | 0.4656 | 0.3555 | schematic |
-| cmp_trip_mismatch | mV | -1 to 1 | 5.27 (16 samples) | - | - | - | schematic |
+| cmp_trip | mV | -1 to 1 | 0.0997 | 0.2746 | 0.4656 | 0.3555 | schematic |
+| cmp_trip_mismatch | mV | -1 to 1 | 5.262 (16 samples) | - | - | - | schematic |
 | cmp_errors_slow_clock |  | at most 0 | 0 | 0 | 0 | 0 | schematic |
 | cmp_errors |  | at most 0 | 0 | 0 | 0 | 0 | schematic |
 | dac_skew | ps | -50 to 50 | -0.02 | -0.08 | 0.01 | -0.04 | schematic |
@@ -168,8 +168,9 @@ same netlists.
 <!-- end of results -->
 
 The calibration ends at code 10 at tt, 1 at ss_cold, 0 at ss_hot (the bank's lower end, where
-the largest RC product leaves tau1 at +2.64%) and 23 or 24 at ff_hot, where the three
-whole-circuit runs of the model bench ended at 23, 24 and 23: the ramp sits within a fraction of
+the largest RC product leaves tau1 at +2.65%) and 23 or 24 at ff_hot, where the dc bench's
+runs ended at 23 (+FS/2) and 24 (-FS/2) and the three whole-circuit runs of the model bench at
+23, 24 and 23: the ramp sits within a fraction of
 an LSB of the threshold there, and the held input moves the last decision.
 
 ## 6. Power and noise
@@ -221,7 +222,9 @@ transistors, a little over half of it flicker noise.
 ## 7. Maximum stable input
 
 Table 9 gives the model's SNDR against input amplitude at every corner, from `make sweeps`
-(doc/sweeps.md, doc/sweeps.csv) on the block tables of the run of section 5, for the tone of row
+(doc/sweeps.md, doc/sweeps.csv) on the block tables of the run of section 5, which are
+byte-identical to those of commit 91345e4's run that first wrote the sweep (the sweep on the new
+tables wrote the same doc/sweeps.csv), for the tone of row
 sndr (7.27 kHz) and for a tone under 5 kHz (3.20 kHz), whose DAC second harmonic falls in the
 band. The maximum stable input is the last amplitude before SNDR falls 10 dB under its best or
 the loop diverges. The sweep's -6 dBFS point is 0.501 FS and row sndr's is 0.500 FS, so the two
@@ -251,18 +254,18 @@ full-band SNDR.
 
 Every row of the specification's locked limits is met in the run of section 5. Two of the
 project's own budget rows are missed and stand in signoff/pending with their figures, each
-after three recorded attempts (doc/failures.md, entries 28 and 29). The rows carry no
-out_of_reach records in signoff/hutchloop.toml: signoff reads each record as a file, and the
-clean-clone run of commit 3895c85, which wrote the attempts inline as text, reported each as an
-error under its open row (verdict OPEN, exit 0 after 5,144 s with nothing else on the machine):
+after three recorded attempts. Each attempt has its record in doc/attempts/ (the change, the
+runs and the figures), which the row's out_of_reach in signoff/hutchloop.toml names, and
+doc/failures.md (entries 28 and 29) gives the analysis. The run of section 5 read the six
+records and reported both rows as unmet and recorded as out of reach (verdict OPEN):
 
 | Row | Budget | Figure | Reason |
 |---|---|---|---|
 | ota1_cmfb_offset | sigma at most 0.5 mV | 3.27 mV sigma over 16 samples (extracted leaves) | The slow load-gate integrator sets OTA1's output common mode, and its mirror's mismatch, referred back through a pair degenerated by 100 kOhm, dominates. A longer mirror gave 1.29 mV on the schematic; a larger pair with less degeneration gave 0.75 and 0.64 mV but no longer recovered from a start with every node at vdd. |
-| cmp_trip_mismatch | -1 to 1 mV | +5.27 mV at sample 3 (16 samples from -2.02 to +5.27 mV, sigma 2.03 mV; schematic) | The comparator's static offset, set by its NMOS pair A, which also takes the summing node while converting and is held to 40 um2 a side by row sum_rc. Larger pairs B and StrongARM inputs left the spread as it was; pair A at 80 and 160 um2 narrowed it to -1.58 to +2.57 mV but missed sum_rc (2.44 and 3.62% of T). |
+| cmp_trip_mismatch | -1 to 1 mV | +5.26 mV at sample 3 (16 samples from -2.02 to +5.26 mV, sigma 2.03 mV; schematic) | The comparator's static offset, set by its NMOS pair A, which also takes the summing node while converting and is held to 40 um2 a side by row sum_rc. Larger pairs B and StrongARM inputs left the spread as it was; pair A at 80 and 160 um2 narrowed it to -1.58 to +2.57 mV but missed sum_rc (2.44 and 3.62% of T). |
 
 Both budgets were set to protect the time-constant rows, which hold with margin over the same
-mismatch samples: tau1 within -1.10 to +1.10% and tau2 within -1.70 to +0.54% of nominal (limit
+mismatch samples: tau1 within -1.09 to +1.10% and tau2 within -1.58 to +0.65% of nominal (limit
 4%), comparator and OTA1 included. Meeting cmp_trip_mismatch would take a calibration pair of
 its own, switched off while converting.
 
@@ -271,20 +274,23 @@ of its cases drive q to x or z in mid-search, which the RTL writes as a 0 (keep 
 gate netlist in Icarus carries the x into the code register instead, and those cases print
 133 mismatched and 2 unknown outputs (flow.gate_unresolved_q_failures and _unknown) as a listed miss, not a row.
 
-CI runs longer than the 30 minutes it aims at. In the clean-clone run of section 5, on an
-8-core machine that ran the project's own attempt simulations on three of its cores for most of
-the spec check (doc/failures.md, entries 28 and 29), `.ci/run` took 5,797 s: `signoff run
-signoff/hutchloop.toml` 5,749 s (4,087 s for the spec check, 1,661 s for the faults check,
-nearly all of it the model fault's model runs at four corners: 62.9, 56.0, 60.8 and 63.8 dB at
-tt, ss_cold, ss_hot and ff_hot with Rs2 at half length, so row sndr failed and the fault was
-caught) and signoff/integ1.toml 25 s. The run of commit e7bb80e had not finished within CI's
-7,200 s. The whole-circuit transients (dc, tau, tau_startup and the model bench's own runs)
-step at most 1 ns (doc/failures.md, entry 17), and most of each step is device evaluation;
-joining the extracted fingers and MIM units, the kit buffers' fingers, a trip-point bench with
-one comparator and shorter dc and tau records took the spec check from 6,786 s (CI) and
-7,315 s (a local run) to 4,087 s (doc/failures.md, entry 27). The 55 whole-circuit runs that the
-rows need (16 dc and 12 in the model bench of 81.5 us, 23 tau and 4 tau_startup of 18.5 us)
-took 3 to 14 minutes each in this run.
+CI runs longer than the 30 minutes it aims at. In the clean-clone run of section 5, with
+nothing else on the 8-core machine, `.ci/run` took 3,356 s: `signoff run
+signoff/hutchloop.toml` 3,306 s (2,445 s for the spec check, 860 s for the faults check, nearly
+all of it the model fault's model runs at four corners: 62.9, 56.0, 60.8 and 63.8 dB at tt,
+ss_cold, ss_hot and ff_hot with Rs2 at half length, so row sndr failed and the fault was
+caught) and signoff/integ1.toml 21 s. The earlier clean-clone runs took 5,797 s (commit
+91345e4) and 5,144 s (commit 3895c85), and CI stopped the run of commit e7bb80e at its 7,200 s.
+The 55 whole-circuit runs that the rows need (16 dc and 12 in the model bench of 81.5 us, 27
+tau and tau_startup of 18.5 us) set the time, and most of each time step is device evaluation.
+Joined fingers and MIM units in the extracted leaves and the kit's buffers, a trip-point bench
+with one comparator and shorter records (doc/failures.md, entry 27), then 4 ns steps with the
+1 ns clock edges and the trip search at 4 ns (entry 30) took a dc run from about 650 s to
+400 to 575 s with eight runs side by side, and the spec check from 4,087 s (commit 91345e4)
+to 2,445 s. In this
+run the dc bench's 16 runs took the first 15 minutes of the spec check, and the model bench's
+four corners, which started at minute 22 after the tau benches, took 19 minutes, each corner's
+three whole-circuit runs side by side with its block simulations.
 
 ## 9. Curves
 
