@@ -84,8 +84,8 @@ set taps_b = $&taps_b
 alter vcm_b dc = $&v_cm_b
 
 * Steps of at most 4 ns, as in the whole-circuit benches with 1 ns clock
-* edges: searches at 4 ns, 1 ns and 0.05 ns agreed to within 1 uV at tt and
-* within 8 uV at ss_cold. Each tran starts a new plot, so the
+* edges: searches at 4 ns, 1 ns and 0.05 ns agreed to within 1 uV at tt, and
+* at 4 ns and 1 ns within 8 uV at ss_cold. Each tran starts a new plot, so the
 * worst error so far is kept in a control variable. The last window closes
 * 22 periods and 61 ns after the first rising edge (8.665 us).
 save v(dd)

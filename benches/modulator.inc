@@ -34,16 +34,16 @@ rbias vdd   ibias 10meg
 * rst_n rises mid-period
 .param clk_edge=1n clk_duty=0.5
 vclk  sclk  0     pulse(0 {vdd} 0 {clk_edge} {clk_edge} {clk_duty*390.625n - clk_edge} 390.625n)
-
-* -- largest time step -------------------------------------------------------
-* 4 ns with 1 ns clock edges: against 1 ns, every dc and tau run of the
-* sign-off gave the same code, tau within 0.004% and the DC error within one
-* 0.049 %FS step. Slower clock edges keep 1 ns: a 4 ns step once flipped a
-* latched state at such a clock's breakpoint.
-.csparam step_max = {clk_edge > 1n ? 1n : 4n}
 rclk  sclk  clkin 50
 vrst  srst  0     pwl(0 0 1.1u 0 1.101u {vdd})
 rrst  srst  rst_n 50
+
+* -- largest time step -------------------------------------------------------
+* 8 ns with 1 ns clock edges: against 1 ns, every dc and tau run of the
+* sign-off gave the same code and the dc runs the same 160 bits, tau within
+* 0.006%. Slower clock edges keep 1 ns: a 4 ns step once flipped a latched
+* state at such a clock's breakpoint.
+.csparam step_max = {clk_edge > 1n ? 1n : 8n}
 
 xdut  inp inn vrefp vrefn ibias clkin rst_n q done vdd 0 hutchloop
 

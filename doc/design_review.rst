@@ -124,7 +124,7 @@ drawn; the current figures at every corner are in the README's results table.
      - major
      - A whole-circuit bench steps at most 1 ns with a clock of slow edges. Halving the step
        from 1 ns to 0.5 ns left all 160 bits unchanged; 2 ns still changed 6 of them with the
-       slow clock. With the 1 ns clock edges of every other row the step is 4 ns, which gave
+       slow clock. With the 1 ns clock edges of every other row the step is 8 ns, which gave
        the codes of 1 ns steps in every dc and tau run of a sign-off (modulator.inc, step_max).
      - Row tau1_slow_clock (45% and 55% duty, 5 ns edges, tt); row cmp_errors_slow_clock;
        doc/failures.md, entries 17 and 30, have the convergence runs.

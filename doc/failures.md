@@ -417,27 +417,30 @@ tau1 the same.
 **Cause.** Every whole-circuit deck stepped at most 1 ns (entry 17), so the step limit alone
 set 81,500 of the 102,000 time points of a dc run; the clock edges, where ngspice keeps short
 steps (it lowers trtol to 1 whenever XSPICE devices such as the FSM's d_cosim and bridges are
-present), set the rest. The tau2 figure integrated
-integrator 2's drive over the time points inside its window only, and left out the partial
-steps at both ends: up to 2 ns of a 956 ns window at 1 ns steps, and up to 8 ns at 4 ns.
+present), set the rest. The tau2 figure integrated integrator 2's drive over the time points
+inside its window only, and left out the partial steps at both ends: up to 2 ns of a 956 ns
+window at 1 ns steps, and up to 8 ns at 4 ns.
 
 **Fix.** tau_from_integral interpolates the drive at the window's ends (hutchloop/tau.py, with a
 test at 40 ns points whose ends fall between them; the old code read tau2 2.2% low there).
 Every dc, tau and tau_startup run of the clean-clone run of commit 3895c85 was rerun from its
 own deck with 4 ns steps and compared with that run (1 ns):
 - dc, 16 runs: the same code in all 16 and the same 160 bits in 15. At ss_cold and +FS/2 the
-  loop leaves its first limit cycle for another a few bits earlier (0 against +0.049 %FS). The
-  same deck at 0.5 ns and at 2 ns gives the 4 ns bits there, so the 1 ns run is the odd one.
-  Power agrees within 0.03 uW.
+  bit at which the loop leaves its first limit cycle for another is sensitive to the step: at
+  0.5, 2 and 4 ns it leaves a few bits earlier than at 1 ns (error 0 against +0.049 %FS), and
+  at 8 ns (below) at the same bit as at 1 ns. Power agrees within 0.03 uW.
 - tau and tau_startup, 27 runs: the same code in all 27, tau1 within 0.004% and tau2 within
   0.002% (both read with the corrected integral), the 45% and 55% duty clocks of 5 ns edges
   included.
 - Points and iterations: 53,000 and 165,000 for a dc run against 102,000 and 292,000, 400 s
   against about 650 s with eight runs side by side.
-modulator.inc now sets the largest step (step_max) to 4 ns with the 1 ns clock edges of every
-row but tau1_slow_clock, whose 5 ns edges keep 1 ns, as entry 17 asks. The cmp_trip bench,
-which holds no XSPICE device, steps 4 ns too: 0.0997 against 0.0994 mV at tt and 0.2746
-against 0.2824 mV at ss_cold, 61 s against 103 s alone.
+The same 43 runs at 8 ns steps: the same code in all of them, the same 160 bits as at 1 ns in
+all 16 dc runs (ss_cold at +FS/2 included), tau1 within 0.006% and tau2 within 0.001%; a dc run
+took 146,000 iterations and 300 to 350 s with eight side by side. modulator.inc sets the
+largest step (step_max) to 8 ns with the 1 ns clock edges of every row but tau1_slow_clock,
+whose 5 ns edges keep 1 ns, as entry 17 asks. The cmp_trip bench, which holds no XSPICE
+device, steps 4 ns: 0.0997 against 0.0994 mV at tt and 0.2746 against 0.2824 mV at ss_cold,
+61 s against 103 s alone.
 Also tried, and not kept: SPICE's usual trtol of 7 (`set xtrtol=7`) took a third fewer
 iterations again, but moved the calibrated code by one at tt (10 to 11), at ff_hot (24 to 23)
 and at mismatch sample 2 (11 to 12), so the tolerance that XSPICE sets stays.
