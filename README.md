@@ -63,7 +63,7 @@ error; the benches drive it from 50 Ohm a side.
 
 ## 3. Results
 
-The figures below come from one whole run of `.ci/run` on a clean clone of commit 1342f36
+The figures below come from one whole run of `.ci/run` on a clean clone of commit f96b69c
 (2026-12-23, an empty HOME), which ran `signoff run` on both configurations at the corners tt,
 ss_cold, ss_hot and ff_hot. It met every row but the two on the pending list. "Worst" is the
 figure nearest its limit over the corners, or over the mismatch samples where the row says so.
@@ -80,7 +80,7 @@ signoff/integ1.toml extracts the whole drawn core flat.
 | Row | Quantity | Limit | Worst | Where | From |
 |---|---|---|---|---|---|
 | dc_tt | DC error after calibration, +-FS/2, tt | -1 to 1 %FS | -0.049 %FS (0 at +FS/2) | tt, -FS/2 | extracted leaves |
-| dc | DC error after calibration, +-FS/2, every corner | -1 to 1 %FS | -0.049 %FS (range -0.049 to 0) | tt, -FS/2 | extracted leaves |
+| dc | DC error after calibration, +-FS/2, every corner | -1 to 1 %FS | -0.049 %FS (range -0.049 to +0.049) | tt, -FS/2 | extracted leaves |
 | offset | Modulator offset, 3 sigma of 8 samples (reported) | none | -0.31 to +0.31 %FS | tt | extracted leaves |
 | tau1 | Calibrated tau1 error, every corner | -4 to 4 % | +2.65 % (range -0.95 to +2.65) | ss_hot, code 0 | extracted leaves |
 | tau1_mismatch | Calibrated tau1 error, 16 mismatch samples | -4 to 4 % | +1.10 % (range -1.09 to +1.10) | tt, sample 7 | extracted leaves |
@@ -145,22 +145,22 @@ fast devices (1.98 V, 85 C, passives high) ends at code 0 with tau1 at +3.41%, t
 of any calibration; slow devices with low passives reach code 27 (-0.67%).
 
 CI runs longer than the 30 minutes it aims at. In the clean-clone run of section 5, with
-nothing else on the 8-core machine, `.ci/run` took 3,356 s: `signoff run
-signoff/hutchloop.toml` 3,306 s (2,445 s for the spec check, 860 s for the faults check, nearly
+nothing else on the 8-core machine, `.ci/run` took 2,821 s: `signoff run
+signoff/hutchloop.toml` 2,769 s (2,002 s for the spec check, 766 s for the faults check, nearly
 all of it the model fault's model runs at four corners: 62.9, 56.0, 60.8 and 63.8 dB at tt,
 ss_cold, ss_hot and ff_hot with Rs2 at half length, so row sndr failed and the fault was
-caught) and signoff/integ1.toml 21 s. The earlier clean-clone runs took 5,797 s (commit
-91345e4) and 5,144 s (commit 3895c85), and CI stopped the run of commit e7bb80e at its 7,200 s.
-The 55 whole-circuit runs that the rows need (16 dc and 12 in the model bench of 81.5 us, 27
-tau and tau_startup of 18.5 us) set the time, and most of each time step is device evaluation.
-Joined fingers and MIM units in the extracted leaves and the kit's buffers, a trip-point bench
-with one comparator and shorter records (doc/failures.md, entry 27), then 4 ns steps with the
-1 ns clock edges and the trip search at 4 ns (entry 30) took a dc run from about 650 s to
-400 to 575 s with eight runs side by side, and the spec check from 4,087 s (commit 91345e4)
-to 2,445 s. In this
-run the dc bench's 16 runs took the first 15 minutes of the spec check, and the model bench's
-four corners, which started at minute 22 after the tau benches, took 19 minutes, each corner's
-three whole-circuit runs side by side with its block simulations.
+caught) and signoff/integ1.toml 19 s. The earlier clean-clone runs took 3,356 s (commit
+1342f36, 4 ns steps), 5,144 s (commit 3895c85) and 5,797 s (commit 91345e4), and CI stopped
+the run of commit e7bb80e at its 7,200 s. The 55 whole-circuit runs that the rows need (16 dc
+and 12 in the model bench of 81.5 us, 27 tau and tau_startup of 18.5 us) set the time, and most
+of each time step is device evaluation. Joined fingers and MIM units in the extracted leaves
+and the kit's buffers, a trip-point bench with one comparator and shorter records
+(doc/failures.md, entry 27), then 8 ns steps with the 1 ns clock edges and the trip search at
+4 ns (entry 30) took a dc run from about 650 s to 375 to 460 s with eight runs side by side,
+and the spec check from 4,087 s (commit 91345e4) to 2,002 s. In this run the dc bench's 16 runs
+took the first 13 minutes of the spec check, and the model bench's four corners, which started
+at minute 18 after the tau benches, took 15 minutes, each corner's three whole-circuit runs
+side by side with its block simulations.
 
 ## 4. Departures from the first architecture
 

@@ -107,7 +107,7 @@ a fixed seed.
 | ff_hot | fast | 1.98 V | 85 C | low |
 
 Every figure of tables 6 to 9 and of the curves comes from one run of `.ci/run` on a clean
-clone of commit 1342f36 (2026-12-23, an empty HOME), which ran `signoff run` on
+clone of commit f96b69c (2026-12-23, an empty HOME), which ran `signoff run` on
 signoff/hutchloop.toml and signoff/integ1.toml, unless its table says otherwise. Rows without
 corners (the FSM, the flow) stand in the tt column.
 
@@ -125,13 +125,13 @@ same netlists.
 | Row | Unit | Limit | tt | ss_cold | ss_hot | ff_hot | From |
 |---|---|---|---|---|---|---|---|
 | dc_tt | %FS | -1 to 1 | -0.04883 | - | - | - | extracted leaves |
-| dc | %FS | -1 to 1 | -0.04883 | 0 | 0 | -0.04883 | extracted leaves |
+| dc | %FS | -1 to 1 | -0.04883 | 0.04883 | 0 | -0.04883 | extracted leaves |
 | offset (stretch) | %FS | reported | -0.3132 to 0.3132 (3sigma of 8 samples) | - | - | - | extracted leaves |
-| tau1 | % | -4 to 4 | -0.9541 | 0.08485 | 2.646 | 0.318 | extracted leaves |
-| tau1_mismatch | % | -4 to 4 | 1.101 (16 samples) | - | - | - | extracted leaves |
-| tau2 | % | -4 to 4 | -1.545 | -2.134 | 0.5743 | 1.188 | extracted leaves |
+| tau1 | % | -4 to 4 | -0.9531 | 0.08599 | 2.648 | 0.32 | extracted leaves |
+| tau1_mismatch | % | -4 to 4 | 1.104 (16 samples) | - | - | - | extracted leaves |
+| tau2 | % | -4 to 4 | -1.545 | -2.134 | 0.5741 | 1.187 | extracted leaves |
 | tau2_mismatch | % | -4 to 4 | -1.583 (16 samples) | - | - | - | extracted leaves |
-| tau1_startup | % | -4 to 4 | -0.9541 | 0.08485 | 2.646 | 0.318 | extracted leaves |
+| tau1_startup | % | -4 to 4 | -0.9532 | 0.08613 | 2.648 | 0.3201 | extracted leaves |
 | tau1_uncal (stretch) | % | reported | 1.086 | 26.91 | 33.77 | -21.3 | extracted leaves |
 | ota1_gain | dB | at least 60 | 75.71 | 77.45 | 75.73 | 71.85 | extracted leaves |
 | ota1_pm | deg | at least 55 | 75.14 | 79.71 | 75.6 | 65.09 | extracted leaves |
@@ -150,7 +150,7 @@ same netlists.
 | flow_slack_fast | ns | at least 0 | 0.2118 | - | - | - | routed netlist (OpenROAD), Icarus for the bench |
 | ota1_startup | us | at most 9 | 5.689 | 6.401 | 5.496 | 4.592 | extracted leaves |
 | ota2_startup | us | at most 9 | 1.671 | 1.895 | 1.543 | 1.468 | schematic |
-| tau1_low_rc | % | -4 to 4 | - | - | - | -0.03656 | extracted leaves |
+| tau1_low_rc | % | -4 to 4 | - | - | - | -0.03585 | extracted leaves |
 | ota1_offset | mV | at most 0.7 | 0.4015 (sigma of 16 samples) | - | - | - | extracted leaves |
 | ota1_cmfb_offset | mV | at most 0.5 | 3.275 (sigma of 16 samples) | - | - | - | extracted leaves |
 | tau1_slow_clock | % | -4 to 4 | -0.957 | - | - | - | extracted leaves |
@@ -223,8 +223,8 @@ transistors, a little over half of it flicker noise.
 
 Table 9 gives the model's SNDR against input amplitude at every corner, from `make sweeps`
 (doc/sweeps.md, doc/sweeps.csv) on the block tables of the run of section 5, which are
-byte-identical to those of commit 91345e4's run that first wrote the sweep (the sweep on the new
-tables wrote the same doc/sweeps.csv), for the tone of row
+byte-identical to those of commit 91345e4's run that first wrote the sweep (the sweep rerun on
+the equal tables of commit 1342f36's run wrote the same doc/sweeps.csv), for the tone of row
 sndr (7.27 kHz) and for a tone under 5 kHz (3.20 kHz), whose DAC second harmonic falls in the
 band. The maximum stable input is the last amplitude before SNDR falls 10 dB under its best or
 the loop diverges. The sweep's -6 dBFS point is 0.501 FS and row sndr's is 0.500 FS, so the two
@@ -275,22 +275,22 @@ gate netlist in Icarus carries the x into the code register instead, and those c
 133 mismatched and 2 unknown outputs (flow.gate_unresolved_q_failures and _unknown) as a listed miss, not a row.
 
 CI runs longer than the 30 minutes it aims at. In the clean-clone run of section 5, with
-nothing else on the 8-core machine, `.ci/run` took 3,356 s: `signoff run
-signoff/hutchloop.toml` 3,306 s (2,445 s for the spec check, 860 s for the faults check, nearly
+nothing else on the 8-core machine, `.ci/run` took 2,821 s: `signoff run
+signoff/hutchloop.toml` 2,769 s (2,002 s for the spec check, 766 s for the faults check, nearly
 all of it the model fault's model runs at four corners: 62.9, 56.0, 60.8 and 63.8 dB at tt,
 ss_cold, ss_hot and ff_hot with Rs2 at half length, so row sndr failed and the fault was
-caught) and signoff/integ1.toml 21 s. The earlier clean-clone runs took 5,797 s (commit
-91345e4) and 5,144 s (commit 3895c85), and CI stopped the run of commit e7bb80e at its 7,200 s.
-The 55 whole-circuit runs that the rows need (16 dc and 12 in the model bench of 81.5 us, 27
-tau and tau_startup of 18.5 us) set the time, and most of each time step is device evaluation.
-Joined fingers and MIM units in the extracted leaves and the kit's buffers, a trip-point bench
-with one comparator and shorter records (doc/failures.md, entry 27), then 4 ns steps with the
-1 ns clock edges and the trip search at 4 ns (entry 30) took a dc run from about 650 s to
-400 to 575 s with eight runs side by side, and the spec check from 4,087 s (commit 91345e4)
-to 2,445 s. In this
-run the dc bench's 16 runs took the first 15 minutes of the spec check, and the model bench's
-four corners, which started at minute 22 after the tau benches, took 19 minutes, each corner's
-three whole-circuit runs side by side with its block simulations.
+caught) and signoff/integ1.toml 19 s. The earlier clean-clone runs took 3,356 s (commit
+1342f36, 4 ns steps), 5,144 s (commit 3895c85) and 5,797 s (commit 91345e4), and CI stopped
+the run of commit e7bb80e at its 7,200 s. The 55 whole-circuit runs that the rows need (16 dc
+and 12 in the model bench of 81.5 us, 27 tau and tau_startup of 18.5 us) set the time, and most
+of each time step is device evaluation. Joined fingers and MIM units in the extracted leaves
+and the kit's buffers, a trip-point bench with one comparator and shorter records
+(doc/failures.md, entry 27), then 8 ns steps with the 1 ns clock edges and the trip search at
+4 ns (entry 30) took a dc run from about 650 s to 375 to 460 s with eight runs side by side,
+and the spec check from 4,087 s (commit 91345e4) to 2,002 s. In this run the dc bench's 16 runs
+took the first 13 minutes of the spec check, and the model bench's four corners, which started
+at minute 18 after the tau benches, took 15 minutes, each corner's three whole-circuit runs
+side by side with its block simulations.
 
 ## 9. Curves
 
