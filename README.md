@@ -144,7 +144,7 @@ same circuit (doc/crossings.md, extracted leaves): no row missed. The largest RC
 fast devices (1.98 V, 85 C, passives high) ends at code 0 with tau1 at +3.41%, the least margin
 of any calibration; slow devices with low passives reach code 27 (-0.67%).
 
-CI runs longer than the 30 minutes it aims at. In the clean-clone run of section 5, with
+CI runs longer than the 30 minutes it aims at. In the clean-clone run of this section, with
 nothing else on the 8-core machine, `.ci/run` took 2,821 s: `signoff run
 signoff/hutchloop.toml` 2,769 s (2,002 s for the spec check, 766 s for the faults check, nearly
 all of it the model fault's model runs at four corners: 62.9, 56.0, 60.8 and 63.8 dB at tt,
@@ -160,7 +160,9 @@ and the kit's buffers, a trip-point bench with one comparator and shorter record
 and the spec check from 4,087 s (commit 91345e4) to 2,002 s. In this run the dc bench's 16 runs
 took the first 13 minutes of the spec check, and the model bench's four corners, which started
 at minute 18 after the tau benches, took 15 minutes, each corner's three whole-circuit runs
-side by side with its block simulations.
+side by side with its block simulations. A second clean-clone run, of commit 4e45ede (the same
+circuits and benches, the documents changed), wrote the same spec/values.csv and took 2,267 s
+(spec check 1,574 s, faults check 652 s): the machine's speed moves these times by a fifth.
 
 ## 4. Departures from the first architecture
 

@@ -290,7 +290,9 @@ and the kit's buffers, a trip-point bench with one comparator and shorter record
 and the spec check from 4,087 s (commit 91345e4) to 2,002 s. In this run the dc bench's 16 runs
 took the first 13 minutes of the spec check, and the model bench's four corners, which started
 at minute 18 after the tau benches, took 15 minutes, each corner's three whole-circuit runs
-side by side with its block simulations.
+side by side with its block simulations. A second clean-clone run, of commit 4e45ede (the same
+circuits and benches, the documents changed), wrote the same spec/values.csv and took 2,267 s
+(spec check 1,574 s, faults check 652 s): the machine's speed moves these times by a fifth.
 
 ## 9. Curves
 
