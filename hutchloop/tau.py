@@ -28,8 +28,8 @@ def tau_from_integral(time, x, drive, start, stop):
     """tau of dx/dt = drive / tau from the integral of drive over [start, stop].
 
     The window's ends fall between time points: the drive is interpolated there, so
-    that the partial steps at both ends count (a 4 ns step would otherwise leave
-    up to 1% of a verify window out)."""
+    that the partial steps at both ends count (8 ns steps would otherwise leave up
+    to 16 ns of a 956 ns verify window out)."""
     inside = window(time, start, stop)
     t = np.concatenate([[start], time[inside], [stop]])
     d = np.concatenate([sample(time, drive, start), drive[inside], sample(time, drive, stop)])

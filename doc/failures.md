@@ -362,15 +362,10 @@ PMOS mirror. The mirror's threshold mismatch turns into a current error that the
 pair's small transconductance refers back to the input about twice over, and the pair adds its
 own.
 
-**Attempts.** Three, on the schematic with 16 samples at tt, the ota1 bench at tt, ss_cold and
-ff_hot and the ota1_startup bench (every node of the OTA at vdd) at the same corners:
-1. Mirror xmi3/xmi4 16/4 to 16/16: 1.29 mV. CMFB margin at least 68.1 deg; start-up 8.33 us
-   at ss_cold against 6.15 us before (limit 9).
-2. As 1, and the pair xmi1/xmi2 20/4 to 40/8 with 50 kOhm degeneration: 0.75 mV, CMFB margin
-   59.3 deg at ss_cold; the OTA no longer recovers from vdd: its output common mode stays 0.70
-   to 0.97 V off at the end of the start-up bench at every corner.
-3. Mirror 20/20, pair 40/8, 25 kOhm: 0.64 mV, CMFB margin 52.9 deg at ss_cold, and no recovery
-   from vdd either.
+**Attempts.** Three, each recorded with its change, runs and figures in
+doc/attempts/ota1_cmfb_offset_1.md to _3.md: a longer mirror (1.29 mV), then a larger, less
+degenerated load-gate pair (0.75 and 0.64 mV), which no longer recovered from a start with
+every node at vdd.
 
 Within this loop the budget trades against recovery from a latched start: a larger, slower
 integrator input no longer slews the load gates back in time. The row stays pending with its
@@ -390,15 +385,10 @@ alike.
 comparator's static offset. Pair A (NMOS, x1p against tapp) takes the summing node while
 converting, and row sum_rc (1.79% of T against 2% at ss_hot) holds it to 40 um2 a side.
 
-**Attempts.** Three, on the schematic, 16 samples at tt:
-1. Pair B 640 to 1,280 um2 a side and the StrongARM's inputs 8/1 to 16/2: -2.47 to +4.96 mV,
-   sigma 2.14 mV; the nominal trip error -0.52 mV, and the delay 2.14 ns at ss_cold against
-   1.57 ns (limit 3).
-2. As 1, and pair A 40/1 to 40/2 (80 um2): -2.53 to +4.13 mV, sigma 2.15 mV; the nominal trip
-   error -1.02 mV misses row cmp_trip at tt, and row sum_rc misses at every corner (2.44% of T
-   at ss_hot).
-3. As 1, and pair A 80/2 (160 um2): -1.58 to +2.57 mV, sigma 1.26 mV, 9 of 16 samples outside;
-   row sum_rc misses at every corner, 3.62% of T at ss_hot.
+**Attempts.** Three, each recorded with its change, runs and figures in
+doc/attempts/cmp_trip_mismatch_1.md to _3.md: larger pairs B and StrongARM inputs (sigma
+2.14 mV), then pair A at 80 and at 160 um2 a side (sigma 2.15 and 1.26 mV), which missed row
+sum_rc (2.44 and 3.62% of T at ss_hot).
 
 Pair A's area is the only lever that moves the figure, and the summing node's RC budget holds
 it. Meeting the budget would take a pair of its own for the calibration, switched off while

@@ -3,7 +3,9 @@
 Change: the preamplifier's pair B from 640 to 1,280 um2 a side, the StrongARM's input devices
 from W/L = 8/1 to 16/2; pair A (NMOS, 40 um2 a side) as drawn.
 
-Runs, on the schematic: cmp_trip at tt with 16 mismatch samples, cmp at every corner.
+Runs, `signoff sim signoff/hutchloop.toml BENCH --schematic` on a scratch copy of commit 91345e4
+with this change, on the schematic: cmp_trip at tt with 16 mismatch samples, cmp at every
+corner.
 
 | Figure | Result | Limit |
 |---|---|---|

@@ -2,8 +2,9 @@
 
 Change: as attempt 1, and pair A from W/L = 40/1 to 40/2 (80 um2 a side).
 
-Runs, on the schematic: cmp_trip at tt with 16 mismatch samples, cmp_trip and sumrc at every
-corner.
+Runs, `signoff sim signoff/hutchloop.toml BENCH --schematic` on a scratch copy of commit 91345e4
+with this change, on the schematic: cmp_trip at tt with 16 mismatch samples, cmp_trip and sumrc
+at every corner.
 
 | Figure | Result | Limit |
 |---|---|---|

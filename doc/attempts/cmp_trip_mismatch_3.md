@@ -2,7 +2,9 @@
 
 Change: as attempt 1, and pair A W/L = 80/2 (160 um2 a side).
 
-Runs, on the schematic: cmp_trip at tt with 16 mismatch samples, sumrc at every corner.
+Runs, `signoff sim signoff/hutchloop.toml BENCH --schematic` on a scratch copy of commit 91345e4
+with this change, on the schematic: cmp_trip at tt with 16 mismatch samples, sumrc at every
+corner.
 
 | Figure | Result | Limit |
 |---|---|---|

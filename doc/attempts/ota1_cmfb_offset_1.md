@@ -3,8 +3,9 @@
 Change: OTA1's load-gate mirror xmi3/xmi4 from W/L = 16/4 to 16/16; the pair xmi1/xmi2
 (20/4, 100 kOhm degeneration) as drawn.
 
-Runs, on the schematic at tt with 16 mismatch samples (ota1_offset), the ota1 bench and the
-ota1_startup bench at tt, ss_cold and ff_hot.
+Runs, `signoff sim signoff/hutchloop.toml BENCH --schematic` on a scratch copy of commit
+91345e4 with this change, on the schematic: ota1_offset at tt with 16 mismatch samples, the
+ota1 and ota1_startup benches at tt, ss_cold and ff_hot.
 
 | Figure | Result | Limit |
 |---|---|---|

@@ -3,8 +3,9 @@
 Change: as attempt 1 (mirror 16/16), and the load-gate integrator's pair xmi1/xmi2 from 20/4
 to 40/8 with its degeneration from 100 to 50 kOhm.
 
-Runs, on the schematic at tt with 16 mismatch samples (ota1_offset), the ota1 bench and the
-ota1_startup bench at tt, ss_cold and ff_hot.
+Runs, `signoff sim signoff/hutchloop.toml BENCH --schematic` on a scratch copy of commit
+91345e4 with this change, on the schematic: ota1_offset at tt with 16 mismatch samples, the
+ota1 and ota1_startup benches at tt, ss_cold and ff_hot.
 
 | Figure | Result | Limit |
 |---|---|---|
