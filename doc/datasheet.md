@@ -274,25 +274,26 @@ of its cases drive q to x or z in mid-search, which the RTL writes as a 0 (keep 
 gate netlist in Icarus carries the x into the code register instead, and those cases print
 133 mismatched and 2 unknown outputs (flow.gate_unresolved_q_failures and _unknown) as a listed miss, not a row.
 
-CI runs longer than the 30 minutes it aims at. In the clean-clone run of section 5, with
-nothing else on the 8-core machine, `.ci/run` took 2,821 s: `signoff run
-signoff/hutchloop.toml` 2,769 s (2,002 s for the spec check, 766 s for the faults check, nearly
-all of it the model fault's model runs at four corners: 62.9, 56.0, 60.8 and 63.8 dB at tt,
-ss_cold, ss_hot and ff_hot with Rs2 at half length, so row sndr failed and the fault was
-caught) and signoff/integ1.toml 19 s. The earlier clean-clone runs took 3,356 s (commit
-1342f36, 4 ns steps), 5,144 s (commit 3895c85) and 5,797 s (commit 91345e4), and CI stopped
-the run of commit e7bb80e at its 7,200 s. The 55 whole-circuit runs that the rows need (16 dc
-and 12 in the model bench of 81.5 us, 27 tau and tau_startup of 18.5 us) set the time, and most
-of each time step is device evaluation. Joined fingers and MIM units in the extracted leaves
-and the kit's buffers, a trip-point bench with one comparator and shorter records
-(doc/failures.md, entry 27), then 8 ns steps with the 1 ns clock edges and the trip search at
-4 ns (entry 30) took a dc run from about 650 s to 375 to 460 s with eight runs side by side,
-and the spec check from 4,087 s (commit 91345e4) to 2,002 s. In this run the dc bench's 16 runs
-took the first 13 minutes of the spec check, and the model bench's four corners, which started
-at minute 18 after the tau benches, took 15 minutes, each corner's three whole-circuit runs
-side by side with its block simulations. A second clean-clone run, of commit 4e45ede (the same
-circuits and benches, the documents changed), wrote the same spec/values.csv and took 2,267 s
-(spec check 1,574 s, faults check 652 s): the machine's speed moves these times by a fifth.
+CI runs in about 17 minutes on this machine. The clean-clone run of commit 13453b9
+(2026-12-23, an empty HOME, nothing else running, 8 cores) took 1,021 s from the clone to
+CI's exit: `signoff run signoff/hutchloop.toml` 983 s (656 s for the spec check, 327 s for the
+faults check, nearly all of it the model fault's model runs at four corners: 62.9, 56.0, 60.8
+and 63.8 dB at tt, ss_cold, ss_hot and ff_hot with Rs2 at half length, so row sndr failed and
+the fault was caught) and signoff/integ1.toml 13 s. Its circuits and benches are those of the
+run of commit f96b69c that tables and curves come from; it wrote the same results table
+(hutchloop/results.py on its spec/values.csv gave the table of this document unchanged) and the
+same figures for the pending rows and the fault. Its time is set by the machine: the same
+circuits and benches took 2,821 s (f96b69c) and 2,267 s (4e45ede) on the machine of those runs,
+where one dc run took about 300 s against 100 s here. The 55 whole-circuit runs that the rows
+need (16 dc and 12 in the model bench of 81.5 us, 27 tau and tau_startup of 18.5 us) set the
+time, and most of each time step is device evaluation. Joined fingers and MIM units in the
+extracted leaves and the kit's buffers, a trip-point bench with one comparator and shorter
+records (doc/failures.md, entry 27), then 8 ns steps with the 1 ns clock edges and the trip
+search at 4 ns (entry 30) took the spec check from 4,087 s (commit 91345e4) to 2,002 s on the
+earlier machine; CI there had taken 5,797 s (91345e4) and was stopped at its 7,200 s for commit
+e7bb80e. In the 13453b9 run the dc bench's 16 runs took the first 200 s of the spec check, and
+the model bench's four corners, which started at 272 s after the tau benches, took 321 to 366 s,
+each corner's three whole-circuit runs side by side with its block simulations.
 
 ## 9. Curves
 
