@@ -122,7 +122,7 @@ The project's own rows follow.
 | sum_rc | Summing-node RC with its real load | at most 2 % of T | 1.79 % of T | ss_hot | schematic |
 | cmp_delay | Comparator delay at 1 mV | at most 3 ns | 1.57 ns | ss_cold | schematic |
 | cmp_trip | Calibration trip point less tapp - tapn, x1 common mode 10 mV off | -1 to 1 mV | 0.47 mV | ss_hot | schematic |
-| cmp_trip_mismatch | The same, 16 mismatch samples | -1 to 1 mV | +5.26 mV (range -2.02 to +5.26): missed, pending after three recorded attempts | tt, sample 3 | schematic |
+| cmp_trip_mismatch | The same, 16 mismatch samples | -1 to 1 mV | +5.26 mV (range -2.02 to +5.26): missed, pending after four recorded attempts | tt, sample 3 | schematic |
 | cmp_errors_slow_clock | Comparator wrong decisions, 45% and 55% duty, 5 ns edges | 0 | 0 | every corner | schematic |
 | cmp_errors | Comparator wrong decisions at 1 mV | 0 | 0 | every corner | schematic |
 | dac_skew | DAC rise-fall skew | -50 to 50 ps | -0.08 ps | ss_cold | schematic |

@@ -381,20 +381,28 @@ comparator, the same 16 sample numbers draw other devices' mismatch: -2.02 to +5
 2.03 mV, in the clean-clone run of commit 91345e4 and in `signoff sim ... cmp_trip --samples 16`
 alike.
 
-**Cause.** The four searches of one sample agree within about 0.1 mV, so the error is the
-comparator's static offset. Pair A (NMOS, x1p against tapp) takes the summing node while
-converting, and row sum_rc (1.79% of T against 2% at ss_hot) holds it to 40 um2 a side.
+**Cause.** Mostly the comparator's static offset: pair A (NMOS, x1p against tapp) takes the
+summing node while converting, and row sum_rc (1.79% of T against 2% at ss_hot) holds it to
+40 um2 a side (1.22 mV between its sides from the kit's matching constant), beside pair B
+(0.61 mV) and the StrongARM. A second term is x1's common-mode error through the ratio of the
+two pairs' gains: the searches at x1's common mode 10 mV above and below vcm differ by up to
+1.72 mV in one sample (clean-clone run of 13453b9), because the small PMOS mirrors that set the
+two tails mismatch.
 
-**Attempts.** Three, each recorded with its change, runs and figures in
-doc/attempts/cmp_trip_mismatch_1.md to _3.md: larger pairs B and StrongARM inputs (sigma
+**Attempts.** Four, each recorded with its change, runs and figures in
+doc/attempts/cmp_trip_mismatch_1.md to _4.md: larger pairs B and StrongARM inputs (sigma
 2.14 mV), then pair A at 80 and at 160 um2 a side (sigma 2.15 and 1.26 mV), which missed row
-sum_rc (2.44 and 3.62% of T at ss_hot).
+sum_rc (2.44 and 3.62% of T at ss_hot); then each term apart: pair A at 1,600 um2 as a
+stand-in for a calibration pair of its own, with pair B and the StrongARM doubled (1.32 mV
+sigma at best), and the bias mirrors at four times their area, which cut the common-mode term
+to 0.63 mV at most and left the static offset as it was.
 
-Pair A's area is the only lever that moves the figure, and the summing node's RC budget holds
-it. Meeting the budget would take a pair of its own for the calibration, switched off while
-converting, with about 15 times pair A's area. The row stays pending with its measured
-figure. The budget protects the calibration, and the whole-circuit mismatch rows tau1_mismatch
-and tau2_mismatch, comparator included, hold over the same sample numbers.
+None of the sizings tried brings 16 samples within +-1 mV. Meeting the budget takes
+cancelling the comparator's offset in the calibration connection (a preamplifier whose output
+offset is stored while its inputs are shorted, before each decision), with the larger mirrors
+for the common-mode term. The row stays pending with its measured figure. The budget protects
+the calibration, and the whole-circuit mismatch rows tau1_mismatch and tau2_mismatch,
+comparator included, hold over the same sample numbers.
 
 ## 30. Whole-circuit runs held to 1 ns steps, and a tau2 integral that lost its ends
 
