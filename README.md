@@ -114,7 +114,7 @@ The project's own rows follow.
 | ota2_startup | OTA2 recovery from every node at vdd | at most 9 us | 1.89 us | ss_cold | schematic |
 | tau1_low_rc | Calibrated tau1 error, ff_hot at 1.62 V, -20 C | -4 to 4 % | -0.04 % (code 27) | ff_hot | extracted leaves |
 | ota1_offset | OTA1 input offset, sigma of 16 samples | at most 0.7 mV | 0.40 mV | tt | extracted leaves |
-| ota1_cmfb_offset | OTA1 output common mode less vcm, sigma of 16 samples | at most 0.5 mV | 3.27 mV: missed, pending after three recorded attempts | tt | extracted leaves |
+| ota1_cmfb_offset | OTA1 output common mode less vcm, sigma of 16 samples | at most 0.5 mV | 3.27 mV: missed, pending after four recorded attempts | tt | extracted leaves |
 | tau1_slow_clock | Calibrated tau1 error, 45% and 55% duty, 5 ns edges | -4 to 4 % | -0.96 % | tt | extracted leaves |
 | fsm_cosim_code | FSM code through d_cosim, decisions 10110 | 22 | 22 | tt | schematic |
 | flow_gate_bench | FSM bench on the routed netlist, cases with a resolved q | 0 | 0 | Icarus | routed FSM |

@@ -362,15 +362,20 @@ PMOS mirror. The mirror's threshold mismatch turns into a current error that the
 pair's small transconductance refers back to the input about twice over, and the pair adds its
 own.
 
-**Attempts.** Three, each recorded with its change, runs and figures in
-doc/attempts/ota1_cmfb_offset_1.md to _3.md: a longer mirror (1.29 mV), then a larger, less
+**Attempts.** Four, each recorded with its change, runs and figures in
+doc/attempts/ota1_cmfb_offset_1.md to _4.md: a longer mirror (1.29 mV), then a larger, less
 degenerated load-gate pair (0.75 and 0.64 mV), which no longer recovered from a start with
-every node at vdd.
+every node at vdd; then 100 kOhm under each mirror device and wider degeneration resistors
+(1.02 mV on the schematic, the rows of the ota1, ota1_startup and ota1_offset benches held),
+and with it a pair of four times the area (0.81 mV), which again did not recover.
 
-Within this loop the budget trades against recovery from a latched start: a larger, slower
-integrator input no longer slews the load gates back in time. The row stays pending with its
-measured figure; the drawn OTA keeps the first sizes, which hold every other row. The budget
-protects the calibration, and rows tau1_mismatch and tau2_mismatch hold over the same samples.
+The start-up bench with attempt 3's sizes shows the outputs swinging from rail to rail every 4
+to 8 us: the slow loop lacks phase in large signal once the pair's gate capacitance on the sense
+node grows, and more capacitance on vbl brings it back only at twice the start-up limit. The
+mirror's degeneration is the one change tried that halves the figure without moving the loop; it is
+in the drawn core and is not drawn yet, so the row stays on the drawn OTA's figure. The rest is
+the pair's own mismatch. The budget protects the calibration, and rows tau1_mismatch and
+tau2_mismatch hold over the same samples.
 
 ## 29. Comparator trip point over its mismatch budget
 
