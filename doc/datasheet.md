@@ -258,7 +258,8 @@ four recorded attempts each. Each attempt has its record in doc/attempts/ (the c
 and the figures), which the row's out_of_reach in signoff/hutchloop.toml names, and
 doc/failures.md (entries 28 and 29) gives the analysis. The run of section 5 read the six
 records of the first three attempts of each and reported both rows as unmet and recorded as out
-of reach (verdict OPEN); the fourth record of each came after that run:
+of reach (verdict OPEN); the fourth record of each came after that run, and the clean-clone
+run of commit 3597946 read all eight and reported both rows the same way:
 
 | Row | Budget | Figure | Reason |
 |---|---|---|---|
@@ -275,15 +276,17 @@ of its cases drive q to x or z in mid-search, which the RTL writes as a 0 (keep 
 gate netlist in Icarus carries the x into the code register instead, and those cases print
 133 mismatched and 2 unknown outputs (flow.gate_unresolved_q_failures and _unknown) as a listed miss, not a row.
 
-CI runs in about 17 minutes on this machine. The clean-clone run of commit 13453b9
-(2026-12-23, an empty HOME, nothing else running, 8 cores) took 1,021 s from the clone to
-CI's exit: `signoff run signoff/hutchloop.toml` 983 s (656 s for the spec check, 327 s for the
-faults check, nearly all of it the model fault's model runs at four corners: 62.9, 56.0, 60.8
-and 63.8 dB at tt, ss_cold, ss_hot and ff_hot with Rs2 at half length, so row sndr failed and
-the fault was caught) and signoff/integ1.toml 13 s. Its circuits and benches are those of the
-run of commit f96b69c that tables and curves come from; it wrote the same results table
+CI runs in 15 to 17 minutes on this machine. The clean-clone run of commit 13453b9 (2026-12-23,
+an empty HOME, nothing else running, 8 cores) took 1,021 s from the clone to CI's exit:
+`signoff run signoff/hutchloop.toml` 983 s (656 s for the spec check, 327 s for the faults
+check, nearly all of it the model fault's model runs at four corners: 62.9, 56.0, 60.8 and 63.8
+dB at tt, ss_cold, ss_hot and ff_hot with Rs2 at half length, so row sndr failed and the fault
+was caught) and signoff/integ1.toml 13 s. Its circuits and benches are those of the run of
+commit f96b69c that tables and curves come from; it wrote the same results table
 (hutchloop/results.py on its spec/values.csv gave the table of this document unchanged) and the
-same figures for the pending rows and the fault. Its time is set by the machine: the same
+same figures for the pending rows and the fault. The clean-clone run of commit 3597946 (the
+same circuits and benches, with the attempt records grown) took 898 s (spec check 597 s, faults
+check 274 s) and again wrote the same results table. CI's time is set by the machine: the same
 circuits and benches took 2,821 s (f96b69c) and 2,267 s (4e45ede) on the machine of those runs,
 where one dc run took about 300 s against 100 s here. The 55 whole-circuit runs that the rows
 need (16 dc and 12 in the model bench of 81.5 us, 27 tau and tau_startup of 18.5 us) set the
@@ -293,8 +296,8 @@ records (doc/failures.md, entry 27), then 8 ns steps with the 1 ns clock edges a
 search at 4 ns (entry 30) took the spec check from 4,087 s (commit 91345e4) to 2,002 s on the
 earlier machine; CI there had taken 5,797 s (91345e4) and was stopped at its 7,200 s for commit
 e7bb80e. In the 13453b9 run the dc bench's 16 runs took the first 200 s of the spec check, and
-the model bench's four corners, which started at 272 s after the tau benches, took 321 to 366 s,
-each corner's three whole-circuit runs side by side with its block simulations.
+the model bench's four corners, which started at 272 s after the tau benches, took 321 to 366
+s, each corner's three whole-circuit runs side by side with its block simulations.
 
 ## 9. Curves
 
