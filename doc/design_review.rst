@@ -106,9 +106,10 @@ drawn; the current figures at every corner are in the README's results table.
      - ``cmp``: row cmp_trip, the trip point within 1 mV of tapp - tapn with x1's common mode
        10 mV off, 0.47 mV at worst over the corners. Over 16 mismatch samples (row
        cmp_trip_mismatch) it spreads from -2.98 to +1.45 mV: pending, while the tau mismatch
-       rows keep 2.28%. In the one-comparator bench of today (-2.02 to +5.26 mV) the pairs'
-       static offset is the larger part, and x1's common mode adds up to 1.72 mV through the
-       mismatch of the mirrors that set the two tails (doc/attempts/cmp_trip_mismatch_4.md).
+       rows keep 2.28%. In benches/cmp_trip.sp (schematic, clean-clone run of 13453b9: -2.02
+       to +5.26 mV) the pairs' static offset is the larger part, and x1's common mode adds up
+       to 1.72 mV through the mismatch of the mirrors that set the two tails
+       (doc/attempts/cmp_trip_mismatch_4.md).
    * - DR12
      - With the CMFB sense network inside an integrator parent, the OTA rows need a 0 V source in
        the IP (which LVS refuses) or a bench that rebuilds the integrator, so a wrong sense

@@ -144,28 +144,10 @@ same circuit (doc/crossings.md, extracted leaves): no row missed. The largest RC
 fast devices (1.98 V, 85 C, passives high) ends at code 0 with tau1 at +3.41%, the least margin
 of any calibration; slow devices with low passives reach code 27 (-0.67%).
 
-CI runs in 15 to 17 minutes on this machine. The clean-clone run of commit 13453b9 (2026-12-23,
-an empty HOME, nothing else running, 8 cores) took 1,021 s from the clone to CI's exit:
-`signoff run signoff/hutchloop.toml` 983 s (656 s for the spec check, 327 s for the faults
-check, nearly all of it the model fault's model runs at four corners: 62.9, 56.0, 60.8 and 63.8
-dB at tt, ss_cold, ss_hot and ff_hot with Rs2 at half length, so row sndr failed and the fault
-was caught) and signoff/integ1.toml 13 s. Its circuits and benches are those of the run of
-commit f96b69c that tables and curves come from; it wrote the same results table
-(hutchloop/results.py on its spec/values.csv gave doc/datasheet.md's table unchanged) and the
-same figures for the pending rows and the fault. The clean-clone run of commit 3597946 (the
-same circuits and benches, with the attempt records grown) took 898 s (spec check 597 s, faults
-check 274 s) and again wrote the same results table. CI's time is set by the machine: the same
-circuits and benches took 2,821 s (f96b69c) and 2,267 s (4e45ede) on the machine of those runs,
-where one dc run took about 300 s against 100 s here. The 55 whole-circuit runs that the rows
-need (16 dc and 12 in the model bench of 81.5 us, 27 tau and tau_startup of 18.5 us) set the
-time, and most of each time step is device evaluation. Joined fingers and MIM units in the
-extracted leaves and the kit's buffers, a trip-point bench with one comparator and shorter
-records (doc/failures.md, entry 27), then 8 ns steps with the 1 ns clock edges and the trip
-search at 4 ns (entry 30) took the spec check from 4,087 s (commit 91345e4) to 2,002 s on the
-earlier machine; CI there had taken 5,797 s (91345e4) and was stopped at its 7,200 s for commit
-e7bb80e. In the 13453b9 run the dc bench's 16 runs took the first 200 s of the spec check, and
-the model bench's four corners, which started at 272 s after the tau benches, took 321 to 366
-s, each corner's three whole-circuit runs side by side with its block simulations.
+CI runs in 15 to 17 minutes on this machine: the clean-clone runs of commits 13453b9 and
+3597946 (2026-12-23, an empty HOME, 8 cores) took 1,021 s and 898 s from the clone to CI's exit
+and wrote the same results table as the run of f96b69c that this section cites.
+doc/datasheet.md, section 8, gives the time of each check and what set it.
 
 ## 4. Departures from the first architecture
 

@@ -399,7 +399,7 @@ doc/attempts/cmp_trip_mismatch_1.md to _4.md: larger pairs B and StrongARM input
 2.14 mV), then pair A at 80 and at 160 um2 a side (sigma 2.15 and 1.26 mV), which missed row
 sum_rc (2.44 and 3.62% of T at ss_hot); then each term apart: pair A at 1,600 um2 as a
 stand-in for a calibration pair of its own, with pair B and the StrongARM doubled (1.32 mV
-sigma at best), and the bias mirrors at four times their area, which cut the common-mode term
+sigma at best, on the schematic), and the bias mirrors at four times their area, which cut the common-mode term
 to 0.63 mV at most and left the static offset as it was.
 
 None of the sizings tried brings 16 samples within +-1 mV. Meeting the budget takes

@@ -28,9 +28,11 @@ What the four searches of each sample show:
   and +4.06 mV): the common-mode error enters through the ratio of the pairs' gains, which is
   the ratio of their tail currents, and the 8 um2 PMOS mirrors that set it mismatch by a few
   percent. With change e that difference falls to 0.63 mV at most and under 0.2 mV in 12 of 16
-  samples; the mean of the four searches moves little (sample 3: +5.05 mV as drawn, +5.00 mV with e).
-- With a and d, pair A at W/L = 100 sits deeper in weak inversion than pair B, so the nominal
-  gain ratio moves off 1 and the common-mode difference grows (sample 12: 2.79 mV with d).
+  samples; the mean of the four searches moves little (sample 3: +5.05 mV as drawn, +5.00 mV
+  with e).
+- With a and d the common-mode difference grows, likely because pair A at W/L = 100 sits
+  deeper in weak inversion than pair B and the nominal gain ratio moves off 1 (sample 12:
+  2.79 mV with d).
 - What is left is a static offset of about 1.3 mV sigma even with every signal device 2 to 40
   times its area (d). The kit's matching constants (libs.tech combined models_global.spice:
   5.456 mV um for nfet_01v8_lvt, 10.89 mV um for pfet_01v8_lvt, a device) give pair A 1.22 mV
