@@ -8,7 +8,7 @@ VVP      := vvp -n
 FSM_RTL   := rtl/cal_fsm.sv
 FSM_BENCH := tests/fsm/tb_cal_fsm.sv
 
-.PHONY: all fsm fsm-bench flow flow-bench layout extract layout-plot tables test demo signoff crossings sweeps plots clean
+.PHONY: all fsm fsm-bench flow flow-bench layout extract layout-plot tables test demo signoff crossings sweeps plots spectrum clean
 
 all: fsm layout extract
 
@@ -135,6 +135,28 @@ crossings: all
 # and doc/sweeps.csv. A corner without its table is written down as failed.
 sweeps:
 	python3 -m hutchloop.sweeps
+
+# Transistor spectra against the model, outside CI (spectra/spectrum.toml):
+# 1875 and 3125 Hz at tt and ss_cold, 1875 Hz at ss_cold with the input
+# phase at 90 degrees, at ss_hot and at ff_hot; seven whole-circuit runs of
+# about 40 CPU-minutes each, side by side. doc/spectrum.md is written from
+# their reports.
+SPECTRA := build/spectra
+
+spectrum: all
+	rm -rf $(SPECTRA) $(SPECTRA).*.log
+	signoff sim spectra/spectrum.toml spectrum --corner tt,ss_cold -j 2 --samples 0 \
+		--out $(SPECTRA)/main > $(SPECTRA).main.log 2>&1 & main=$$!; \
+	signoff sim spectra/spectrum.toml spectrum_1875_phase90 --corner ss_cold --samples 0 \
+		--out $(SPECTRA)/phase90 > $(SPECTRA).phase90.log 2>&1 & phase90=$$!; \
+	signoff sim spectra/spectrum.toml spectrum_1875 --corner ss_hot,ff_hot -j 2 --samples 0 \
+		--out $(SPECTRA)/hot > $(SPECTRA).hot.log 2>&1 & hot=$$!; \
+	status=0; for job in $$main $$phase90 $$hot; do wait $$job || status=1; done; \
+	tail -n 4 $(SPECTRA).*.log; exit $$status
+	python3 -m hutchloop.spectrum_doc \
+		--run "tt and ss_cold, 1875 and 3125 Hz" $(SPECTRA)/main \
+		--run "ss_cold, 1875 Hz, input phase 90 degrees" $(SPECTRA)/phase90 \
+		--run "ss_hot and ff_hot, 1875 Hz" $(SPECTRA)/hot
 
 # The datasheet's curves and results table from the last sign-off run and doc/sweeps.csv
 plots: sweeps layout-plot

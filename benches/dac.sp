@@ -11,6 +11,7 @@ dac.sp  feedback DAC delay, skew and on-resistance
 .param overdrive = 10m
 .param cm        = 0.75
 .param tdelay    = 10n
+.param q_load    = 100f
 
 * -- supplies ------------------------------------------------------------------
 vdd      vdd    0  {vdd}
@@ -44,8 +45,12 @@ vforce   force  0  0
 xclk     clkin clk clkb vclk 0  clkbuf
 cclk     clk   0  100f
 xcmp     inp inn vcm vcm clk q qb vcmp 0  cmp
-cq       q     0  20f
-cqb      qb    0  20f
+* the latch's loads in the whole circuit: the output buffer and its mirror,
+* wire estimates, and the q pin at its largest rated load
+xqbuf    q qb qout vdd 0  qbuf
+cwq      q     0  5f
+cwqb     qb    0  5f
+cqout    qout  0  {q_load}
 xdac     q qb force vrefp vrefn dacp dacn vdac 0  dac
 xrp      dacp  vgp 0  sky130_fd_pr__res_high_po w=1.41 l=172.5
 xrn      dacn  vgn 0  sky130_fd_pr__res_high_po w=1.41 l=172.5

@@ -48,6 +48,8 @@ rrst  srst  rst_n 50
 xdut  inp inn vrefp vrefn ibias clkin rst_n q done vdd 0 hutchloop
 
 * -- next stage ---------------------------------------------------------------
-* the bit stream drives a logic input
-cq    q     0     5f
+* the bit stream drives a decimator's input and its wire: the datasheet's
+* largest rated load on the q pin
+.param q_load=100f
+cq    q     0     {q_load}
 cdone done  0     5f

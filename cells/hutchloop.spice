@@ -15,8 +15,9 @@ xsum  x1p x1n x2p x2n sp sn vss sumnet
 
 * -- quantiser and feedback ---------------------------------------------------
 xmux  sp sn x1p x1n vcm tapp tapn sel ap an bp bn vdd vss cmux
-xcmp  ap an bp bn clk q qb vdd vss cmp
-xdac  q qb force vrefp vrefn dacp dacn vdd vss dac
+xcmp  ap an bp bn clk ql qlb vdd vss cmp
+xdac  ql qlb force vrefp vrefn dacp dacn vdd vss dac
+xqbuf ql qlb q vdd vss qbuf
 xclk  clkin clk clkb vdd vss clkbuf
 
 * -- calibration --------------------------------------------------------------
@@ -30,5 +31,7 @@ cwdp  dacp  vss 30f
 cwdn  dacn  vss 30f
 cwx1p x1p   vss 40f
 cwx1n x1n   vss 40f
+cwql  ql    vss 5f
+cwqlb qlb   vss 5f
 
 .ends hutchloop

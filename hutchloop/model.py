@@ -37,6 +37,7 @@ BAND = 10e3               # signal band, Hz
 N_FFT = 2 ** 15
 WARMUP = 1024             # bits run before the FFT record
 TONE_BIN = 93             # 7.27 kHz: an odd bin, its harmonics out of band
+RECORDS = 8                # records averaged for the SNDR figure
 SUBSTEPS = 4              # nonlinear sub-steps in each piece of a period
 IDEAL_W = 1e13            # rad/s: an OTA that no period can see
 IDEAL_TAU = 1e-13         # s: a node that no period can see
@@ -270,13 +271,14 @@ def simulate(p, inputs, noise=None):
 class Sine:
     """A tone of given amplitude (units of FS) on an FFT bin, as a function of time."""
 
-    def __init__(self, amplitude_fs, tone_bin, count, fs_volts=FS):
+    def __init__(self, amplitude_fs, tone_bin, count, fs_volts=FS, phase_deg=0.0):
         self.count = count
         self.amp = amplitude_fs * fs_volts
         self.omega = 2 * math.pi * tone_bin / (N_FFT * PERIOD)
+        self.phase = math.radians(phase_deg)
 
     def __call__(self, t):
-        return self.amp * math.sin(self.omega * t)
+        return self.amp * math.sin(self.omega * t + self.phase)
 
 
 # -- figures ---------------------------------------------------------------------
@@ -293,6 +295,13 @@ def sndr_db(bits, tone_bin, band=BAND):
 
 def record_sndr_db(record, tone_bin, band=BAND):
     """SNDR in the band of any record sampled once a period."""
+    signal, rest = record_powers(record, tone_bin, band)
+    return 10 * math.log10(signal / rest)
+
+
+def record_powers(record, tone_bin, band=BAND):
+    """Signal and in-band noise power of a record under a Hann window: the tone
+    is its bin and two on each side, DC the first three bins."""
     record = np.asarray(record, dtype=float)
     count = record.size
     window = np.hanning(count + 1)[:-1]
@@ -304,15 +313,43 @@ def record_sndr_db(record, tone_bin, band=BAND):
     rest = power[3:top + 1].sum() - signal
     if rest <= 0:
         raise MeasureError("no noise in the band: the record is not a bit stream")
-    return 10 * math.log10(signal / rest)
+    return float(signal), float(rest)
 
 
-def sndr_at(p, amplitude_fs=0.5, tone_bin=TONE_BIN, seed=1):
+def sndr_at(p, amplitude_fs=0.5, tone_bin=TONE_BIN, seed=1, phase_deg=0.0):
     """SNDR of N_FFT bits after a warm-up, for a tone of given amplitude."""
     count = WARMUP + N_FFT
     noise = noise_sequence(p, count, seed)
-    bits = simulate(p, Sine(amplitude_fs, tone_bin, count), noise)
+    bits = simulate(p, Sine(amplitude_fs, tone_bin, count, phase_deg=phase_deg), noise)
     return sndr_db(bits[WARMUP:], tone_bin), bits[WARMUP:]
+
+
+def sndr_averaged(p, amplitude_fs=0.5, tone_bin=TONE_BIN, seed=1, records=RECORDS):
+    """SNDR of the signal and noise powers averaged over records whose input
+    phase and noise seed differ (phase k 360/records degrees, seed seed + k),
+    the worst record's SNDR, and the first record's bits. One record's figure
+    moves by 1.5 dB either way with any small change of a parameter."""
+    signals, noises, first = [], [], None
+    for k in range(records):
+        sndr, stream = sndr_at(p, amplitude_fs, tone_bin, seed + k, k * 360.0 / records)
+        signal, noise = record_powers(2.0 * stream - 1.0, tone_bin)
+        signals.append(signal)
+        noises.append(noise)
+        first = stream if first is None else first
+    average, worst = averaged_sndr(signals, noises)
+    return average, worst, first
+
+
+def averaged_sndr(signals, noises):
+    """SNDR of the noise power averaged over records, and the worst record's."""
+    signals = np.asarray(signals, dtype=float)
+    noises = np.asarray(noises, dtype=float)
+    if signals.size == 0 or signals.shape != noises.shape:
+        raise MeasureError("signal and noise powers do not pair up")
+    if np.any(signals <= 0) or np.any(noises <= 0) or not np.all(np.isfinite(signals * noises)):
+        raise MeasureError("a record without signal or noise")
+    ratios = signals / noises
+    return 10 * math.log10(signals.mean() / noises.mean()), 10 * math.log10(ratios.min())
 
 
 def dc_averages(p, levels_fs, seed=1):

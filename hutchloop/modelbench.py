@@ -12,7 +12,8 @@
 #   cmp_lag      the preamplifier's tracking lag
 #   sumrc        the summing node's RC
 #   noise        integrator 1's input-referred noise density
-# It prints sndr_db (2^15 bits at -6 dBFS, Hann window, 10 kHz) and
+# It prints sndr_db (the signal and noise powers of eight 2^15-bit records at
+# -6 dBFS averaged, Hann window, 10 kHz), sndr_worst_db (the worst record) and
 # match_pct (model against circuit, worst of the three inputs, %FS), and
 # exits non-zero when a simulation or a measurement fails.
 import math
@@ -257,19 +258,7 @@ def blocks(folder, vdd):
         (folder / name / ".spiceinit").write_text(SPICEINIT)
         whole[name] = start("benches/dc.sp", folder / name, "dc", {"vin_fs": level})
     try:
-        delays = {}
-        ron = 0.0
-        for ov in OVERDRIVES:
-            text = run("benches/dac.sp", folder, f"dac_{ov * 1e3:g}mv", {"overdrive": ov})
-            delay = printed(text, "delay_ns") * 1e-9
-            skew = printed(text, "skew_ps") * 1e-12
-            rise, fall = (delay, delay - skew) if skew >= 0 else (delay + skew, delay)
-            delays[ov] = (rise, fall)
-            ron = max(ron, printed(text, "ron_ohm"))
-        lag = printed(run("benches/cmp_lag.sp", folder, "cmp_lag"), "lag_ns") * 1e-9
-        rc = printed(run("benches/sumrc.sp", folder, "sumrc"), "rc_ns") * 1e-9
-        run("benches/noise.sp", folder, "noise")
-        spectrum = read_table(folder / "noise_spectrum.txt", ["frequency", "inoise_spectrum"])
+        timing = feedback_blocks(folder)
         for job in whole.values():
             finish(job)
     except BaseException:
@@ -281,8 +270,32 @@ def blocks(folder, vdd):
         code, average = circuit_dc(folder / name, vdd, level)
         codes.append(code)
         averages.append(average)
-    code = codes[0]
+    return integrator_blocks(folder, codes[0], timing), codes, averages
 
+
+def feedback_blocks(folder):
+    """The DAC's delays, the preamplifier's lag, the summing node's RC and the
+    input-referred noise: every block of the loop but the integrators."""
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    delays = {}
+    ron = 0.0
+    for ov in OVERDRIVES:
+        text = run("benches/dac.sp", folder, f"dac_{ov * 1e3:g}mv", {"overdrive": ov})
+        delay = printed(text, "delay_ns") * 1e-9
+        skew = printed(text, "skew_ps") * 1e-12
+        rise, fall = (delay, delay - skew) if skew >= 0 else (delay + skew, delay)
+        delays[ov] = (rise, fall)
+        ron = max(ron, printed(text, "ron_ohm"))
+    lag = printed(run("benches/cmp_lag.sp", folder, "cmp_lag"), "lag_ns") * 1e-9
+    rc = printed(run("benches/sumrc.sp", folder, "sumrc"), "rc_ns") * 1e-9
+    run("benches/noise.sp", folder, "noise")
+    spectrum = read_table(folder / "noise_spectrum.txt", ["frequency", "inoise_spectrum"])
+    return {"delays": delays, "ron": ron, "lag": lag, "rc": rc, "noise": spectrum}
+
+
+def integrator_blocks(folder, code, timing):
+    """Both integrators at the calibrated code, fitted, with the other blocks'
+    figures: the model's parameters."""
     bits_of = {f"c{i}": float((code >> i) & 1) for i in range(5)}
     run("benches/model_integ.sp", folder, "model_integ", bits_of)
     sweep = read_table(folder / "dc_sweep.txt", ["v-sweep", "x1", "g1", "x2", "g2"])
@@ -304,17 +317,18 @@ def blocks(folder, vdd):
     a1, a2 = summing_weights(freq, ac_in)
 
     # the DAC's output devices add to Rdac
-    tau_dac *= (R_IN + ron) / R_IN
-    params = model.Params(
+    tau_dac *= (R_IN + timing["ron"]) / R_IN
+    delays = timing["delays"]
+    spectrum = timing["noise"]
+    return model.Params(
         tau_in=tau_in, tau_dac=tau_dac, tau2=tau2, w1=w1, w2=w2, p1=p1, p2=p2, k1=k1, k2=k2,
         slope1=slope1, slope2=slope2, h1_x=h1_x, h1_v=h1_v, h2_x=h2_x, h2_v=h2_v, a1=a1, a2=a2,
-        tau_s=rc, tau_p=lag / math.log(2),
+        tau_s=timing["rc"], tau_p=timing["lag"] / math.log(2),
         delay_ov=OVERDRIVES,
         delay_rise=[delays[ov][0] for ov in OVERDRIVES],
         delay_fall=[delays[ov][1] for ov in OVERDRIVES],
         noise_f=[float(f) for f in spectrum["frequency"]],
         noise_v=[float(v) for v in spectrum["inoise_spectrum"]])
-    return params, codes, averages
 
 
 def main():
@@ -332,7 +346,7 @@ def main():
         params, codes, circuit = blocks(folder, vdd)
         model.write_table(params, folder / "model_blocks.json")
         params = model.read_table(folder / "model_blocks.json")
-        sndr, stream = model.sndr_at(params, 0.5, model.TONE_BIN, seed)
+        sndr, worst, stream = model.sndr_averaged(params, 0.5, model.TONE_BIN, seed)
         np.savetxt(folder / "model_bits.txt", stream, fmt="%d")
         averages = model.dc_averages(params, list(DC_LEVELS.values()), seed)
         match = worst_mismatch_pct(averages, circuit)
@@ -347,6 +361,7 @@ def main():
     for level, a, b in zip(DC_LEVELS.values(), averages, circuit):
         print(f"average at {level:+g} FS: model {a:.6f}, circuit {b:.6f}")
     print(f"sndr_db = {sndr:.4g}")
+    print(f"sndr_worst_db = {worst:.4g}")
     print(f"match_pct = {match:.4g}")
     return 0
 

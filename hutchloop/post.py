@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bits, noise, tau
+from . import bits, isi, noise, tau
 from .waves import MeasureError, read_table, sample, worst
 
 CODE_PINS = ["code0", "code1", "code2", "code3", "code4"]
@@ -103,7 +103,12 @@ def noise_figure(folder, vdd):
     return figures
 
 
-BENCHES = {"dc": dc, "tau": tau_full, "tau_nom": tau_nominal, "noise": noise_figure}
+# -- dac_isi ---------------------------------------------------------------------
+def dac_isi(folder, vdd):
+    return {"skew_ps": isi.skew_ps(folder / "dac_isi_wave.txt", vdd)}
+
+
+BENCHES = {"dc": dc, "tau": tau_full, "tau_nom": tau_nominal, "noise": noise_figure, "dac_isi": dac_isi}
 
 
 def main(argv):

@@ -263,3 +263,21 @@ def test_circuit_dc_fails_on_the_wrong_input_or_done_edge(tmp_path):
 def test_circuit_dc_fails_without_its_wave(tmp_path):
     with pytest.raises(MeasureError, match="no such file"):
         modelbench.circuit_dc(tmp_path, 1.8, 0.5)
+
+
+# -- the averaged SNDR ---------------------------------------------------------------
+def test_averaged_sndr_of_the_ideal_loop_and_its_worst_record():
+    average, worst, first = model.sndr_averaged(model.Params(), records=4)
+    assert 84.0 <= average <= 88.0
+    assert worst <= average
+    assert first.size == model.N_FFT
+
+
+def test_averaged_sndr_sees_a_dac_skew():
+    # 300 ps of rise-fall skew folds the transition density into a second
+    # harmonic (about -77 dBc at 7.27 kHz, whose harmonic is out of band, so
+    # the tone is moved to bin 31, 2.42 kHz)
+    skewed = model.Params(delay_ov=[1e-3, 1e-1], delay_rise=[1.7e-9, 1.7e-9], delay_fall=[1.4e-9, 1.4e-9])
+    clean, _, _ = model.sndr_averaged(model.Params(), tone_bin=31, records=2)
+    moved, _, _ = model.sndr_averaged(skewed, tone_bin=31, records=2)
+    assert clean - moved > 3.0

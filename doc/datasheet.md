@@ -38,6 +38,7 @@ Table 1 lists the blocks; each is one hand-written SPICE file in cells/.
 | cmux | selects the summing node (conversion) or x1 and the taps (calibration) |
 | cmp | two-pair preamplifier, StrongARM latch, NAND SR latch |
 | dac | NRZ inverters from vrefp and vrefn, matched paths from q and qb |
+| qbuf | kit buffer from q to the pin and the FSM, and its mirror on qb with a dummy load |
 | refdiv | res_high_po string from vrefp to vrefn: tapp, vcm = 0.75 V, tapn |
 | bias, clkbuf | bias mirrors from ibias; clock buffer |
 | cal_fsm | calibration FSM (rtl/cal_fsm.sv), through OpenROAD to sky130hd cells |
@@ -53,7 +54,7 @@ Table 2 lists the pins of the top cell, hutchloop (cells/hutchloop.spice).
 | ibias | analog in | 10 uA bias current into the pin |
 | clkin | digital in | 2.56 MHz clock; the comparator decides on its rising edge |
 | rst_n | digital in | active-low reset; its release starts the calibration |
-| q | digital out | bit stream, 1 for a positive input |
+| q | digital out | bit stream, 1 for a positive input; from a kit buffer (sky130_fd_sc_hd__buf_2), at most 100 fF of load |
 | done | digital out | high once the calibration has ended and the loop converts |
 | vdd, vss | supply | 1.62 to 1.98 V; ground |
 
@@ -71,7 +72,12 @@ Table 3 gives the conditions under which the figures of section 5 hold.
 | Bias | 10 uA into ibias |
 
 The input is resistive, so a source resistance of R a side gives a gain error of R / 40 kOhm
-(2.5% a kOhm). The bit stream drives a logic input (5 fF in the benches).
+(2.5% a kOhm). The q pin may drive up to 100 fF (a decimator's input and its wire), and every
+whole-circuit bench loads it with exactly that. The pin is driven by a buffer of its own, which
+also feeds the FSM, and the latch's qb drives an equal buffer into a 50 fF dummy, so the latch's
+q and qb carry equal loads whatever the pin drives. A load on q alone skews the DAC's
+transitions and shows as a second harmonic: 5 fF on the unbuffered q took the in-band SNDR of
+the whole circuit at ss_cold to 74.8 dB (section 11).
 
 ## 4. Calibration sequence
 
