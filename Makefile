@@ -154,6 +154,7 @@ spectrum: all
 	status=0; for job in $$main $$phase90 $$hot; do wait $$job || status=1; done; \
 	tail -n 4 $(SPECTRA).*.log; exit $$status
 	python3 -m hutchloop.spectrum_doc \
+		--note "The runs are those of \`make spectrum\` on commit $$(git rev-parse --short HEAD), $$(date -u +%F)." \
 		--run "tt and ss_cold, 1875 and 3125 Hz" $(SPECTRA)/main \
 		--run "ss_cold, 1875 Hz, input phase 90 degrees" $(SPECTRA)/phase90 \
 		--run "ss_hot and ff_hot, 1875 Hz" $(SPECTRA)/hot

@@ -3,7 +3,8 @@ Design review
 
 The plan was read against the specification before any circuit was drawn (DR1 to DR9), read
 again once the first circuits existed (R1, R2), and reviewed a second time after the first
-whole circuit met its rows on the schematic (DR10 to DR12, R3). Each finding below is a case
+whole circuit met its rows on the schematic (DR10 to DR12, R3), and a third time once the
+specification stood, against transistor spectra (DR13 to DR16). Each finding below is a case
 worked through the design that failed, with its severity, the change made, and the run that
 shows the fix. Runs are ``signoff sim`` of the named bench at the named corner unless the row
 says otherwise. Figures marked *first circuit* are from the schematic before integrator 1 was
@@ -139,3 +140,46 @@ drawn; the current figures at every corner are in the README's results table.
      - Reset gates of 8 um in two fingers (drawn and extracted).
      - ``tau`` at that crossing: code 27, tau1 -0.61%, tau2 -1.88% (doc/crossings.md); row
        tau1_low_rc at the smallest RC product (ff_hot at 1.62 V, -20 C).
+   * - DR13
+     - At ss_cold two noiseless 4096-bit spectra of the whole circuit (-6 dBFS, 1875 Hz, input
+       phases 0 and 90 deg) gave 74.5 and 77.2 dB in the band with H2 at -78.1 and -78.3 dBc,
+       under the model's spread over 16 phases and 3 dB over its highest H2. Row sndr (model,
+       80.27 dB there) could not see it.
+     - major
+     - The source was the load on the latch's q alone (DR16, doc/failures.md entry 32): it
+       skewed the DAC's transitions by 27 to 48 ps, and the FSM's d_cosim input on the same slow
+       q added more in the records. q and qb now carry equal buffers (cells/qbuf.spice); row
+       sndr's tone moved to 3.20 kHz, whose second and third harmonics fall in the band.
+     - ``make spectrum`` (doc/spectrum.md) on the new circuit: at ss_cold 78.4 and 82.3 dB with
+       H2 -91.6 and -88.5 dBc (phases 0 and 90 deg), 79.4 dB and -86.4 dBc at 3125 Hz, inside
+       the model's spread; ss_hot and ff_hot inside; tt at or just past its better end.
+   * - DR14
+     - One 2^15-bit model record moves by 1.5 dB either way with any small change of a
+       parameter, so row sndr's single record could not tell 80 dB from 82.
+     - minor
+     - Row sndr reads the SNDR of the signal and noise powers averaged over eight records, input
+       phase and noise seed differing with fixed seeds (model.sndr_averaged); the worst record
+       is printed as model.sndr_worst_db.
+     - ``model`` at every corner in the sign-off run (README section 3); the fault
+       sumnet_rs2_half still fails row sndr.
+   * - DR15
+     - A 4096-bit record holds 16 bins in the band, and its in-band figure moves by about 3 dB
+       over the input phase, so one transistor record against one model record cannot show a
+       4 dB model error; a 7 kHz tone puts the second harmonic out of band.
+     - minor
+     - The spectrum bench (hutchloop/spectrum.py) sets each transistor record against the
+       model's lowest and highest over 16 input phases at the code that the run calibrated to,
+       with the harmonic levels and the noise in octave bands from 20 to 320 kHz, at 1875 Hz and
+       at 3125 Hz (second and third harmonics in band).
+     - ``make spectrum``; tests/test_spectrum.py (a known tone with a planted second harmonic, a
+       known octave spectrum, garbled and short waves).
+   * - DR16
+     - q drove the DAC, the FSM's input and the pin, qb the DAC alone; the dac bench loaded both
+       with 20 fF, so no row saw that 5 fF more on q gave 27 ps of skew at ss_cold (48 ps in the
+       loop), and a pin with tens of fF would give hundreds.
+     - major
+     - A kit buffer from q drives the pin and the FSM, an equal buffer from qb drives a 50 fF
+       dummy; the dac bench carries these loads and the pin at 1 fF and at its rated 100 fF, and
+       the model's DAC delays come from it.
+     - Row dac_skew at both pin loads and every corner; ``dac_isi`` at ss_cold with and without
+       5 fF more on q (doc/failures.md entry 32).

@@ -29,7 +29,7 @@ from .waves import MeasureError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
-TONES = ((model.TONE_BIN, "row sndr's tone"), (41, "tone under 5 kHz"))
+TONES = ((93, "7.27 kHz, harmonics out of band"), (model.TONE_BIN, "row sndr's tone, under 5 kHz"))
 AMPLITUDES_DB = (-60, -40, -20, -12, -9, -6, -4, -3, -2, -1.5, -1, -0.5)
 COLLAPSE_DB = 10.0
 

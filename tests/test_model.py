@@ -16,8 +16,12 @@ T = model.PERIOD
 
 # -- the loop ----------------------------------------------------------------------
 def test_ideal_loop_sqnr_at_minus_6_dbfs():
-    sndr, _ = model.sndr_at(model.Params())
+    # 7.27 kHz puts every harmonic out of band; at row sndr's 3.20 kHz the
+    # single-bit quantiser's own harmonics fall in it
+    sndr, _ = model.sndr_at(model.Params(), tone_bin=93)
     assert 85.0 <= sndr <= 87.0
+    sndr, _ = model.sndr_at(model.Params())
+    assert 82.0 <= sndr <= 85.0
 
 
 def test_ideal_loop_averages_exact_at_half_scale():
@@ -268,16 +272,18 @@ def test_circuit_dc_fails_without_its_wave(tmp_path):
 # -- the averaged SNDR ---------------------------------------------------------------
 def test_averaged_sndr_of_the_ideal_loop_and_its_worst_record():
     average, worst, first = model.sndr_averaged(model.Params(), records=4)
-    assert 84.0 <= average <= 88.0
+    assert 82.0 <= average <= 85.0
     assert worst <= average
     assert first.size == model.N_FFT
 
 
 def test_averaged_sndr_sees_a_dac_skew():
     # 300 ps of rise-fall skew folds the transition density into a second
-    # harmonic (about -77 dBc at 7.27 kHz, whose harmonic is out of band, so
-    # the tone is moved to bin 31, 2.42 kHz)
+    # harmonic in the band of row sndr's tone; at 7.27 kHz it falls out of band
     skewed = model.Params(delay_ov=[1e-3, 1e-1], delay_rise=[1.7e-9, 1.7e-9], delay_fall=[1.4e-9, 1.4e-9])
-    clean, _, _ = model.sndr_averaged(model.Params(), tone_bin=31, records=2)
-    moved, _, _ = model.sndr_averaged(skewed, tone_bin=31, records=2)
+    clean, _, _ = model.sndr_averaged(model.Params(), records=2)
+    moved, _, _ = model.sndr_averaged(skewed, records=2)
     assert clean - moved > 3.0
+    high_clean, _, _ = model.sndr_averaged(model.Params(), tone_bin=93, records=2)
+    high_moved, _, _ = model.sndr_averaged(skewed, tone_bin=93, records=2)
+    assert high_clean - high_moved < clean - moved

@@ -146,3 +146,20 @@ def test_missing_short_or_garbled_wave_fails(tmp_path):
     write_wave(tmp_path / "garbled.txt", np.ones(N + 8, dtype=int), garble=True)
     with pytest.raises(MeasureError):
         spectrum.circuit_bits(tmp_path / "garbled.txt", 1.8)
+
+
+# -- the document's placing of a circuit figure against the model's spread ------------
+def test_place_against_the_spread_in_either_direction():
+    from hutchloop import spectrum_doc
+    assert spectrum_doc.place((80.0, 78.0, 82.0), "under", "over") == "inside"
+    assert spectrum_doc.place((76.5, 78.0, 82.0), "under", "over") == "under by 1.5 dB"
+    assert spectrum_doc.place((84.0, 78.0, 82.0), "under", "over") == "over by 2.0 dB"
+
+
+def test_reports_missing_or_garbled_fail(tmp_path):
+    from hutchloop import spectrum_doc
+    with pytest.raises(MeasureError):
+        spectrum_doc.reports(tmp_path)
+    (tmp_path / "spectrum.json").write_text("{not json")
+    with pytest.raises(MeasureError):
+        spectrum_doc.reports(tmp_path)
