@@ -140,7 +140,7 @@ sweeps:
 # 1875 and 3125 Hz at tt and ss_cold, 1875 Hz at ss_cold with the input
 # phase at 90 degrees, at ss_hot and at ff_hot; seven whole-circuit runs of
 # about 40 CPU-minutes each, side by side. doc/spectrum.md is written from
-# their reports.
+# their reports, and doc/spectrum_transistor.png from the ss_cold run.
 SPECTRA := build/spectra
 
 spectrum: all
@@ -157,7 +157,8 @@ spectrum: all
 		--note "The runs are those of \`make spectrum\` on commit $$(git rev-parse --short HEAD), $$(date -u +%F)." \
 		--run "tt and ss_cold, 1875 and 3125 Hz" $(SPECTRA)/main \
 		--run "ss_cold, 1875 Hz, input phase 90 degrees" $(SPECTRA)/phase90 \
-		--run "ss_hot and ff_hot, 1875 Hz" $(SPECTRA)/hot
+		--run "ss_hot and ff_hot, 1875 Hz" $(SPECTRA)/hot \
+		--plot $(SPECTRA)/main/spec/spectrum/ss_cold 1.62 doc/spectrum_transistor.png
 
 # The datasheet's curves and results table from the last sign-off run and doc/sweeps.csv
 plots: sweeps layout-plot

@@ -13,6 +13,7 @@ import json
 import sys
 from pathlib import Path
 
+from . import model, spectrum
 from .spectrum import OCTAVES
 from .waves import MeasureError
 
@@ -96,11 +97,44 @@ def render(groups, note=""):
     return "\n".join(lines)
 
 
+def plot(folder, tone_hz, vdd, out):
+    """One run's transistor spectrum against the model's mean over 16 phases."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy as np
+
+    folder = Path(folder)
+    report = json.loads((folder / "spectrum.json").read_text())
+    circuit = spectrum.circuit_bits(folder / f"tone_{tone_hz:g}" / "spectrum_wave.txt", vdd)
+    params = model.read_table(folder / "model_blocks.json")
+    phases = report["tones"][f"{tone_hz:g}"]["model_phases_deg"]
+    records = spectrum.model_records(params, spectrum.AMPLITUDE_FS, tone_hz, phases, circuit.size)
+    mean = np.mean([spectrum.power_spectrum(spectrum.as_record(r)) for r in records], axis=0)
+    power = spectrum.power_spectrum(spectrum.as_record(circuit))
+    freq = np.arange(power.size) / (circuit.size * spectrum.PERIOD)
+    fig, ax = plt.subplots(figsize=(5.6, 3.4))
+    ax.semilogx(freq[1:], 10 * np.log10(power[1:] + 1e-30), lw=0.6, label="transistors, one record")
+    ax.semilogx(freq[1:], 10 * np.log10(mean[1:] + 1e-30), lw=0.8, label="model, mean of 16 phases")
+    ax.axvline(spectrum.BAND, color="0.5", lw=0.6, ls="--")
+    ax.set_xlabel("Frequency (Hz)")
+    ax.set_ylabel("Power (dBFS per bin)")
+    ax.set_ylim(-160, 0)
+    ax.set_title(f"{report['corner']}, -6 dBFS at {tone_hz:g} Hz, 4096 bits, noiseless", fontsize=9)
+    ax.legend(fontsize=7, loc="upper left")
+    ax.grid(True, which="both", lw=0.3)
+    fig.tight_layout()
+    fig.savefig(out, dpi=110)
+    plt.close(fig)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m hutchloop.spectrum_doc")
     parser.add_argument("--run", nargs=2, action="append", metavar=("NAME", "FOLDER"), required=True)
     parser.add_argument("--out", default="doc/spectrum.md")
     parser.add_argument("--note", default="", help="a sentence on the runs: what ran them, on which tree")
+    parser.add_argument("--plot", nargs=3, metavar=("FOLDER", "VDD", "PNG"),
+                        help="also draw the 1875 Hz record of one run folder against the model")
     args = parser.parse_args(argv)
     try:
         merged = {}
@@ -111,6 +145,12 @@ def main(argv=None):
         print(f"spectrum_doc: {error}", file=sys.stderr)
         return 1
     Path(args.out).write_text(render(groups, args.note) + "\n")
+    if args.plot:
+        try:
+            plot(args.plot[0], 1875, float(args.plot[1]), args.plot[2])
+        except (MeasureError, OSError, KeyError, ValueError) as error:
+            print(f"spectrum_doc: {error}", file=sys.stderr)
+            return 1
     return 0
 
 

@@ -42,6 +42,7 @@ layout/, and integ1 is their assembly.
 | cmux | cells/cmux.spice | transmission-gate 2:1 on each of the comparator's four inputs |
 | cmp | cells/cmp.spice | two-pair preamplifier folded onto shared loads, StrongARM and NAND SR latch |
 | dac | cells/dac.spice | NRZ inverters from vrefp and vrefn, matched paths from q and qb |
+| qbuf | cells/qbuf.spice | kit buffer from the latch's q to the pin and the FSM, an equal one on qb into a dummy load |
 | clkbuf | cells/clkbuf.spice | two inverters from the bench clock |
 | calfsm | cells/fsm_cosim.spice, rtl/cal_fsm.sv | calibration FSM in d_cosim, kit buffers on its outputs |
 | hutchloop | cells/hutchloop.spice | the top level |
@@ -63,7 +64,7 @@ error; the benches drive it from 50 Ohm a side.
 
 ## 3. Results
 
-The figures below come from one whole run of `.ci/run` on a clean clone of commit f96b69c
+The figures below come from one whole run of `.ci/run` on a clean clone of commit 66beffc
 (2026-12-23, an empty HOME), which ran `signoff run` on both configurations at the corners tt,
 ss_cold, ss_hot and ff_hot. It met every row but the two on the pending list. "Worst" is the
 figure nearest its limit over the corners, or over the mismatch samples where the row says so.
@@ -79,9 +80,9 @@ signoff/integ1.toml extracts the whole drawn core flat.
 
 | Row | Quantity | Limit | Worst | Where | From |
 |---|---|---|---|---|---|
-| dc_tt | DC error after calibration, +-FS/2, tt | -1 to 1 %FS | -0.049 %FS (0 at +FS/2) | tt, -FS/2 | extracted leaves |
-| dc | DC error after calibration, +-FS/2, every corner | -1 to 1 %FS | -0.049 %FS (range -0.049 to +0.049) | tt, -FS/2 | extracted leaves |
-| offset | Modulator offset, 3 sigma of 8 samples (reported) | none | -0.31 to +0.31 %FS | tt | extracted leaves |
+| dc_tt | DC error after calibration, +-FS/2, tt | -1 to 1 %FS | 0 %FS at both inputs | tt | extracted leaves |
+| dc | DC error after calibration, +-FS/2, every corner | -1 to 1 %FS | -0.049 %FS (range -0.049 to 0) | ff_hot, -FS/2 | extracted leaves |
+| offset | Modulator offset, 3 sigma of 8 samples (reported) | none | -0.35 to +0.34 %FS | tt | extracted leaves |
 | tau1 | Calibrated tau1 error, every corner | -4 to 4 % | +2.65 % (range -0.95 to +2.65) | ss_hot, code 0 | extracted leaves |
 | tau1_mismatch | Calibrated tau1 error, 16 mismatch samples | -4 to 4 % | +1.10 % (range -1.09 to +1.10) | tt, sample 7 | extracted leaves |
 | tau2 | Calibrated tau2 error, every corner | -4 to 4 % | -2.13 % (range -2.13 to +1.19) | ss_cold | extracted leaves |
@@ -94,10 +95,10 @@ signoff/integ1.toml extracts the whole drawn core flat.
 | ota2_pm | OTA2 differential phase margin | at least 55 deg | 77.9 deg | ff_hot | schematic |
 | ota2_cmfb_pm | OTA2 CMFB phase margin | at least 45 deg | 61.8 deg | ff_hot | schematic |
 | noise | Input-referred noise, 20 Hz to 10 kHz (.noise estimate) | at most 12 uV | 7.26 uV | ss_hot | extracted leaves |
-| power | Power while converting, 1.8 V, 27 C | at most 450 uW | 414.9 uW | tt | extracted leaves |
-| sndr | SNDR at -6 dBFS, 10 kHz, 2^15 bits | at least 76 dB | 80.27 dB (range 80.27 to 82.94) | ss_cold | model, blocks on extracted leaves |
-| sndr_stretch | The same, stretch | at least 82 dB | 80.27 dB: missed at ss_cold; a stretch row gates nothing | ss_cold | model, blocks on extracted leaves |
-| model_match | Model against transistors, sinc-squared average at +FS/2, -FS/2, 0.3 FS | at most 0.3 %FS | 0.098 %FS (range 0.049 to 0.098) | tt, ss_hot, ff_hot | model and extracted leaves |
+| power | Power while converting, 1.8 V, 27 C | at most 450 uW | 415.3 uW | tt | extracted leaves |
+| sndr | SNDR at -6 dBFS and 3.20 kHz in 10 kHz, eight 2^15-bit records averaged | at least 76 dB | 80.44 dB (range 80.44 to 82.55; worst record 79.46) | ss_cold | model, blocks on extracted leaves |
+| sndr_stretch | The same, stretch | at least 82 dB | 80.44 dB: missed at ss_cold and ss_hot (81.62); a stretch row gates nothing | ss_cold | model, blocks on extracted leaves |
+| model_match | Model against transistors, sinc-squared average at +FS/2, -FS/2, 0.3 FS | at most 0.3 %FS | 0.098 %FS (range 0.049 to 0.098) | ss_cold, ss_hot, ff_hot | model and extracted leaves |
 | fsm_bench | FSM self-checking bench failures | 0 | 0 | Icarus | RTL |
 | fsm_reset | FSM outputs unknown after reset | 0 | 0 | Icarus | RTL |
 | flow_violations | Routing and antenna violations of the FSM, stock OpenROAD flow, sky130hd | 0 | 0 | | routed FSM |
@@ -125,7 +126,7 @@ The project's own rows follow.
 | cmp_trip_mismatch | The same, 16 mismatch samples | -1 to 1 mV | +5.26 mV (range -2.02 to +5.26): missed, pending after four recorded attempts | tt, sample 3 | schematic |
 | cmp_errors_slow_clock | Comparator wrong decisions, 45% and 55% duty, 5 ns edges | 0 | 0 | every corner | schematic |
 | cmp_errors | Comparator wrong decisions at 1 mV | 0 | 0 | every corner | schematic |
-| dac_skew | DAC rise-fall skew | -50 to 50 ps | -0.08 ps | ss_cold | schematic |
+| dac_skew | DAC rise-fall skew, the latch loaded as in the circuit, q pin at 1 and 100 fF | -50 to 50 ps | -0.21 ps | ss_cold, 1 fF | schematic |
 | dac_ron | DAC output-device on-resistance | at most 80 Ohm | 63.0 Ohm | ss_hot | schematic |
 
 The calibration ends at code 10 at tt (tau1 -0.95%, tau2 -1.55%), at code 1 at ss_cold, at 0 at
@@ -134,20 +135,26 @@ and 24 (-FS/2) and the model bench's three runs at 23, 24 and 23. The planted fa
 capacitor, sumnet's Rs2 drawn at half length for row sndr, an unstrapped bank unit in the layout)
 each fail their row or LVS.
 
+`make spectrum` set 4096-bit transistor spectra of a -6 dBFS tone (1875 and 3125 Hz) against
+the model's spread over 16 input phases at every corner (doc/spectrum.md, datasheet section 11,
+runs on the circuit of commit 1ec8634). At ss_cold the records read 78.4 and 82.3 dB in the band
+at two input phases with the second harmonic at -91.6 and -88.5 dBc, inside the model's spread;
+before q and qb were balanced the same record read 74.8 dB and -78.8 dBc (doc/failures.md,
+entry 32). At tt two figures lie just past the model's better end.
+
 The FSM's bench on the routed netlist is a listed miss in two of its cases, which drive q to x
 or z in mid-search: the RTL writes such a decision as 0, while the gates in Icarus carry the x
 into the code (133 mismatched and 2 unknown outputs, printed as flow.gate_unresolved_q_*, with
 no row). Rows flow_gate_bench and flow_gate_unknown hold every case with a resolved q.
 
 `make crossings` ran every block's shortest bench at the five crossings of the ranges on the
-same circuit (doc/crossings.md, extracted leaves): no row missed. The largest RC product with
+circuit before the q buffer (doc/crossings.md, extracted leaves): no row missed. It was not run
+again on this commit. The largest RC product with
 fast devices (1.98 V, 85 C, passives high) ends at code 0 with tau1 at +3.41%, the least margin
 of any calibration; slow devices with low passives reach code 27 (-0.67%).
 
-CI runs in 15 to 17 minutes on this machine: the clean-clone runs of commits 13453b9 and
-3597946 (2026-12-23, an empty HOME, 8 cores) took 1,021 s and 898 s from the clone to CI's exit
-and wrote the same results table as the run of f96b69c that this section cites.
-doc/datasheet.md, section 8, gives the time of each check and what set it.
+CI's time is given in doc/datasheet.md, section 8: 1,850 s for the clean-clone run of commit
+66beffc on this machine, with other runs beside it.
 
 ## 4. Departures from the first architecture
 
@@ -167,6 +174,8 @@ The design moved away from its first architecture where simulation showed a bett
 | Whole-circuit benches | 4 ns maximum step (dc) | 8 ns with the 1 ns clock edges, 1 ns with 5 ns edges | with a clock of 5 ns edges, a 4 ns step flipped a latched comparator state at a clock breakpoint (doc/failures.md, entry 17); with 1 ns edges, 8 ns steps gave the codes and bits of 1 ns steps in every dc and tau run, tau within 0.006% (entry 30) |
 | Reference string | 146 units of 1.4 kOhm, 4.4 uA from the bench | 146 units of 350 Ohm, 17.6 uA | the comparator's PMOS pair pulls charge from tapn; at 38 kOhm the tap had not recovered by the decision (doc/failures.md, entry 21) |
 | Reset gates of integrator 1 | 2 um | 8 um in two fingers | a 28 pF bank kept 27 mV of the last ramp through the half-period reset at slow devices and low passives (entry 20) |
+| q pin | the latch's q drives the DAC, the FSM and the pin | the latch drives the DAC and one kit buffer each on q and qb; q's buffer drives the pin (rated 100 fF) and the FSM | 5 fF on q alone gave a second harmonic of -78.8 dBc at ss_cold on the transistors (entry 32) |
+| Row sndr | one 2^15-bit model record at 7.27 kHz | the signal and noise powers of eight records averaged, at 3.20 kHz | one record moves by 1.5 dB with any small change; at 7.27 kHz every harmonic falls out of the band |
 
 The extracted resistors of the kit's res_high_po generators came out at their drawn length, not
 0.16 um longer as the project's tool notes had it, so the leaves draw each resistor at its
@@ -186,7 +195,9 @@ the averages) and pass the tests:
 `make layout` draws the core into build/gds/ and `make layout-plot` redraws
 doc/integ1_layout.png from it. `make crossings` runs each block's shortest bench at the crossings
 of the specification's ranges and writes doc/crossings.md. `make tables` rebuilds the gm/ID and
-delay tables in tables/ from ngspice sweeps. `make flow` runs the calibration FSM through the
+delay tables in tables/ from ngspice sweeps. `make spectrum` runs the whole circuit for
+4096 bits of a tone at tt, ss_cold, ss_hot and ff_hot against the model's spread over 16 input
+phases (about 45 minutes on 7 cores) and writes doc/spectrum.md. `make flow` runs the calibration FSM through the
 OpenROAD flow (flow/), and `make flow-bench` runs the FSM's bench on the routed netlist. After a
 sign-off run, `make sweeps` runs the loop model over input amplitude at every corner
 (doc/sweeps.md, doc/sweeps.csv) and `make plots` draws the datasheet's curves and writes its
@@ -204,5 +215,6 @@ results table from that run.
 | hutchloop/ | Python: sizing sweeps, measurements of the benches (bits, slopes, loop gain, noise), the crossing runs, the loop model (model.py) and its bench (modelbench.py), the datasheet's sweeps, curves and results table |
 | signoff/ | sign-off configurations (hutchloop, kind models; integ1, kind analog), the locked limits and the pending list |
 | crossings/ | the configuration of passives against transistors, for the crossing runs only |
+| spectra/ | the configuration of the long transistor spectra and the dac_isi bench, outside CI |
 | tests/ | pytest tests, the FSM bench (tests/fsm), planted faults (tests/faults), cases and fixtures |
 | doc/ | datasheet (datasheet.md) with its curves, SNDR sweeps (sweeps.md), design review (design_review.rst), design failures (failures.md), the records of the attempts at the pending rows (attempts/), crossing runs (crossings.md), layout picture |

@@ -112,10 +112,11 @@ a fixed seed.
 | ss_hot | slow | 1.62 V | 85 C | high |
 | ff_hot | fast | 1.98 V | 85 C | low |
 
-Every figure of tables 6 to 9 and of the curves comes from one run of `.ci/run` on a clean
-clone of commit f96b69c (2026-12-23, an empty HOME), which ran `signoff run` on
-signoff/hutchloop.toml and signoff/integ1.toml, unless its table says otherwise. Rows without
-corners (the FSM, the flow) stand in the tt column.
+Table 6 comes from one run of `.ci/run` on a clean clone of commit 66beffc (2026-12-23, an
+empty HOME), which ran `signoff run` on signoff/hutchloop.toml and signoff/integ1.toml. Tables
+7 to 9 and figures 1 to 4 come from the same kind of run on commit f96b69c, before the latch's
+q and qb were buffered (cells/qbuf.spice) and before row sndr moved to 3.20 kHz; they were not
+run again on the new circuit. Rows without corners (the FSM, the flow) stand in the tt column.
 
 Table 6 gives each row's figure at each corner, the one nearest its limit over the inputs and
 mismatch samples of that corner ("-" where the row is not run at that corner). "Extracted
@@ -125,19 +126,23 @@ have each transistor's fingers joined as one device and parallel MIM units as on
 every wiring capacitance kept (layout/fingers.py); signoff matches each against its schematic.
 The kit's buffers at the FSM's outputs are simulated the same way from the kit's layout. Model
 rows come from the loop model, whose parameters are block simulations of that corner on the
-same netlists.
+same netlists. Row sndr is the SNDR of the signal and noise powers of eight 2^15-bit records
+averaged (a -6 dBFS tone at 3.20 kHz, input phases 0 to 315 degrees in steps of 45, noise seeds
+1 to 8). The worst of the eight records (model.sndr_worst_db) was 81.69, 79.46, 80.65 and
+81.39 dB at tt, ss_cold, ss_hot and ff_hot in the same run. Row dac_skew holds at the q pin's
+rated 100 fF and at 1 fF.
 
 <!-- results: written by `make plots` (hutchloop/results.py) from the run's spec/values.csv -->
 | Row | Unit | Limit | tt | ss_cold | ss_hot | ff_hot | From |
 |---|---|---|---|---|---|---|---|
-| dc_tt | %FS | -1 to 1 | -0.04883 | - | - | - | extracted leaves |
-| dc | %FS | -1 to 1 | -0.04883 | 0.04883 | 0 | -0.04883 | extracted leaves |
-| offset (stretch) | %FS | reported | -0.3132 to 0.3132 (3sigma of 8 samples) | - | - | - | extracted leaves |
-| tau1 | % | -4 to 4 | -0.9531 | 0.08599 | 2.648 | 0.32 | extracted leaves |
-| tau1_mismatch | % | -4 to 4 | 1.104 (16 samples) | - | - | - | extracted leaves |
-| tau2 | % | -4 to 4 | -1.545 | -2.134 | 0.5741 | 1.187 | extracted leaves |
-| tau2_mismatch | % | -4 to 4 | -1.583 (16 samples) | - | - | - | extracted leaves |
-| tau1_startup | % | -4 to 4 | -0.9532 | 0.08613 | 2.648 | 0.3201 | extracted leaves |
+| dc_tt | %FS | -1 to 1 | 0 | - | - | - | extracted leaves |
+| dc | %FS | -1 to 1 | 0 | 0 | 0 | -0.04883 | extracted leaves |
+| offset (stretch) | %FS | reported | -0.3513 to 0.3391 (3sigma of 8 samples) | - | - | - | extracted leaves |
+| tau1 | % | -4 to 4 | -0.9534 | 0.0858 | 2.648 | 0.3196 | extracted leaves |
+| tau1_mismatch | % | -4 to 4 | 1.103 (16 samples) | - | - | - | extracted leaves |
+| tau2 | % | -4 to 4 | -1.545 | -2.134 | 0.5742 | 1.187 | extracted leaves |
+| tau2_mismatch | % | -4 to 4 | -1.584 (16 samples) | - | - | - | extracted leaves |
+| tau1_startup | % | -4 to 4 | -0.9534 | 0.0858 | 2.647 | 0.3191 | extracted leaves |
 | tau1_uncal (stretch) | % | reported | 1.086 | 26.91 | 33.77 | -21.3 | extracted leaves |
 | ota1_gain | dB | at least 60 | 75.71 | 77.45 | 75.73 | 71.85 | extracted leaves |
 | ota1_pm | deg | at least 55 | 75.14 | 79.71 | 75.6 | 65.09 | extracted leaves |
@@ -145,10 +150,10 @@ same netlists.
 | ota2_pm | deg | at least 55 | 82.86 | 88.19 | 83.46 | 77.91 | schematic |
 | ota2_cmfb_pm | deg | at least 45 | 65.36 | 63.9 | 66.31 | 61.76 | schematic |
 | noise | uV | at most 12 | 6.332 | 5.987 | 7.257 | 6.745 | extracted leaves |
-| power | uW | at most 450 | 414.9 | - | - | - | extracted leaves |
-| sndr | dB | at least 76 | 82.94 | 80.27 | 82.37 | 82.86 | model, blocks on the extracted leaves |
-| sndr_stretch (stretch) | dB | at least 82 | 82.94 | 80.27 | 82.37 | 82.86 | model, blocks on the extracted leaves |
-| model_match | %FS | at most 0.3 | 0.09766 | 0.04883 | 0.09766 | 0.09766 | model, blocks on the extracted leaves |
+| power | uW | at most 450 | 415.3 | - | - | - | extracted leaves |
+| sndr | dB | at least 76 | 82.53 | 80.44 | 81.62 | 82.55 | model, blocks on the extracted leaves |
+| sndr_stretch (stretch) | dB | at least 82 | 82.53 | 80.44 | 81.62 | 82.55 | model, blocks on the extracted leaves |
+| model_match | %FS | at most 0.3 | 0.04883 | 0.09766 | 0.09766 | 0.09766 | model, blocks on the extracted leaves |
 | fsm_bench |  | at most 0 | 0 | - | - | - | RTL in Icarus |
 | fsm_reset |  | at most 0 | 0 | - | - | - | RTL in Icarus |
 | flow_violations |  | at most 0 | 0 | - | - | - | routed netlist (OpenROAD), Icarus for the bench |
@@ -156,7 +161,7 @@ same netlists.
 | flow_slack_fast | ns | at least 0 | 0.2118 | - | - | - | routed netlist (OpenROAD), Icarus for the bench |
 | ota1_startup | us | at most 9 | 5.689 | 6.401 | 5.496 | 4.592 | extracted leaves |
 | ota2_startup | us | at most 9 | 1.671 | 1.895 | 1.543 | 1.468 | schematic |
-| tau1_low_rc | % | -4 to 4 | - | - | - | -0.03585 | extracted leaves |
+| tau1_low_rc | % | -4 to 4 | - | - | - | -0.03586 | extracted leaves |
 | ota1_offset | mV | at most 0.7 | 0.4015 (sigma of 16 samples) | - | - | - | extracted leaves |
 | ota1_cmfb_offset | mV | at most 0.5 | 3.275 (sigma of 16 samples) | - | - | - | extracted leaves |
 | tau1_slow_clock | % | -4 to 4 | -0.957 | - | - | - | extracted leaves |
@@ -169,7 +174,7 @@ same netlists.
 | cmp_trip_mismatch | mV | -1 to 1 | 5.262 (16 samples) | - | - | - | schematic |
 | cmp_errors_slow_clock |  | at most 0 | 0 | 0 | 0 | 0 | schematic |
 | cmp_errors |  | at most 0 | 0 | 0 | 0 | 0 | schematic |
-| dac_skew | ps | -50 to 50 | -0.02 | -0.08 | 0.01 | -0.04 | schematic |
+| dac_skew | ps | -50 to 50 | 0.08 | -0.21 | 0.08 | -0.04 | schematic |
 | dac_ron | Ohm | at most 80 | 41.66 | 58.09 | 62.95 | 41.01 | schematic |
 <!-- end of results -->
 
@@ -231,20 +236,20 @@ Table 9 gives the model's SNDR against input amplitude at every corner, from `ma
 (doc/sweeps.md, doc/sweeps.csv) on the block tables of the run of section 5, which are
 byte-identical to those of commit 91345e4's run that first wrote the sweep (the sweep rerun on
 the equal tables of commit 1342f36's run wrote the same doc/sweeps.csv), for the tone of row
-sndr (7.27 kHz) and for a tone under 5 kHz (3.20 kHz), whose DAC second harmonic falls in the
-band. The maximum stable input is the last amplitude before SNDR falls 10 dB under its best or
+sndr at the time (7.27 kHz) and for a tone under 5 kHz (3.20 kHz), whose DAC second harmonic
+falls in the band and which row sndr has used since commit 66beffc. The maximum stable input is the last amplitude before SNDR falls 10 dB under its best or
 the loop diverges. The sweep's -6 dBFS point is 0.501 FS and row sndr's is 0.500 FS, so the two
 differ by up to 1 dB (a different input gives a different pattern of quantisation noise).
 
 | Corner | Tone | SNDR at -6 dBFS (dB) | Peak SNDR (dB) | Maximum stable input (dBFS) |
 |---|---|---|---|---|
-| tt | 7.27 kHz, row sndr's tone | 83.2 | 83.4 | -1 |
+| tt | 7.27 kHz | 83.2 | 83.4 | -1 |
 | tt | 3.20 kHz, tone under 5 kHz | 83.0 | 83.0 | -2 |
-| ss_cold | 7.27 kHz, row sndr's tone | 81.8 | 82.1 | -0.5 |
+| ss_cold | 7.27 kHz | 81.8 | 82.1 | -0.5 |
 | ss_cold | 3.20 kHz, tone under 5 kHz | 80.8 | 80.8 | -1.5 |
-| ss_hot | 7.27 kHz, row sndr's tone | 82.4 | 82.7 | -1 |
+| ss_hot | 7.27 kHz | 82.4 | 82.7 | -1 |
 | ss_hot | 3.20 kHz, tone under 5 kHz | 81.8 | 82.0 | -2 |
-| ff_hot | 7.27 kHz, row sndr's tone | 83.7 | 85.0 | -1 |
+| ff_hot | 7.27 kHz | 83.7 | 85.0 | -1 |
 | ff_hot | 3.20 kHz, tone under 5 kHz | 83.5 | 83.5 | -2 |
 
 The maximum stable input is -1 dBFS for the 7.27 kHz tone at tt, ss_hot and ff_hot (-0.5 dBFS
@@ -282,28 +287,18 @@ of its cases drive q to x or z in mid-search, which the RTL writes as a 0 (keep 
 gate netlist in Icarus carries the x into the code register instead, and those cases print
 133 mismatched and 2 unknown outputs (flow.gate_unresolved_q_failures and _unknown) as a listed miss, not a row.
 
-CI runs in 15 to 17 minutes on this machine. The clean-clone run of commit 13453b9 (2026-12-23,
-an empty HOME, nothing else running, 8 cores) took 1,021 s from the clone to CI's exit:
-`signoff run signoff/hutchloop.toml` 983 s (656 s for the spec check, 327 s for the faults
-check, nearly all of it the model fault's model runs at four corners: 62.9, 56.0, 60.8 and 63.8
-dB at tt, ss_cold, ss_hot and ff_hot with Rs2 at half length, so row sndr failed and the fault
-was caught) and signoff/integ1.toml 13 s. Its circuits and benches are those of the run of
-commit f96b69c that tables and curves come from; it wrote the same results table
-(hutchloop/results.py on its spec/values.csv gave the table of this document unchanged) and the
-same figures for the pending rows and the fault. The clean-clone run of commit 3597946 (the
-same circuits and benches, with the attempt records grown) took 898 s (spec check 597 s, faults
-check 274 s) and again wrote the same results table. CI's time is set by the machine: the same
-circuits and benches took 2,821 s (f96b69c) and 2,267 s (4e45ede) on the machine of those runs,
-where one dc run took about 300 s against 100 s here. The 55 whole-circuit runs that the rows
-need (16 dc and 12 in the model bench of 81.5 us, 27 tau and tau_startup of 18.5 us) set the
-time, and most of each time step is device evaluation. Joined fingers and MIM units in the
-extracted leaves and the kit's buffers, a trip-point bench with one comparator and shorter
-records (doc/failures.md, entry 27), then 8 ns steps with the 1 ns clock edges and the trip
-search at 4 ns (entry 30) took the spec check from 4,087 s (commit 91345e4) to 2,002 s on the
-earlier machine; CI there had taken 5,797 s (91345e4) and was stopped at its 7,200 s for commit
-e7bb80e. In the 13453b9 run the dc bench's 16 runs took the first 200 s of the spec check, and
-the model bench's four corners, which started at 272 s after the tau benches, took 321 to 366
-s, each corner's three whole-circuit runs side by side with its block simulations.
+CI's time is that of the clean-clone run of commit 66beffc (2026-12-23, an empty HOME, 8
+cores): 1,850 s from the clone to CI's exit, of which `signoff run signoff/hutchloop.toml` took
+1,803 s (1,312 s for the spec check, 491 s for the faults check) and signoff/integ1.toml 16 s.
+Two whole-circuit spectrum runs of entry 32 and, for a part of it, two dac_isi runs shared the
+machine with it, so this is an upper bound; the clean-clone runs of commits 13453b9 and 3597946,
+with nothing beside them, took 1,021 and 898 s. Since then the model bench averages eight
+records at every corner and in each of the model fault's four runs (59.6 to 62.6 dB with Rs2 at
+half length, so row sndr failed and the fault was caught), and the dac bench runs at two pin
+loads. The 55 whole-circuit runs that the rows need (16 dc and 12 in the model bench of
+81.5 us, 27 tau and tau_startup of 18.5 us) set the time, and most of each time step is device
+evaluation. doc/failures.md, entries 27 and 30, records how the sign-off came down from over
+an hour.
 
 ## 9. Curves
 
@@ -333,3 +328,49 @@ C1 banks are one common-centroid array of 134 unit MIM capacitors. signoff/integ
 the whole core flat and checks it for DRC and LVS (SIGNOFF PASS in the run of section 5).
 
 ![Layout of integ1](integ1_layout.png)
+
+## 11. Transistor spectra
+
+The model signs off the SNDR (row sndr). Its agreement with the transistors on a spectrum is
+shown by `make spectrum` (spectra/spectrum.toml, outside CI): the whole circuit, ota1 and
+integ1_rc extracted and every other block from its schematic, calibrates and then converts a
+-6 dBFS tone, and the last 4096 of its 4152 bits after done go under a Hann window. Beside each
+record stands the model, from block simulations of the same corner at the code that the run
+calibrated to, over 16 input phases of the same tone. One 4096-bit record holds 16 bins in the
+band, so its in-band figure is placed in the model's spread rather than matched to one model
+record, and the harmonics and the noise in octave bands above the band are compared too. Every
+transient is noiseless, so these figures are the loop's quantisation and distortion alone.
+
+Table 12 gives the in-band figures of the runs in doc/spectrum.md, the benches of `make spectrum`
+on the circuit of commit 1ec8634 (its circuits are those of the sign-off run of section 5).
+
+| Corner | Tone | Input phase | SNDR, circuit | SNDR, model (16 phases) | H2, circuit | H2, model |
+|---|---|---|---|---|---|---|
+| tt | 1875 Hz | 0 | 84.4 dB | 79.4 to 87.6 dB | -93.5 dBc | -103.5 to -93.7 dBc |
+| tt | 3125 Hz | 0 | 87.1 dB | 80.1 to 85.9 dB | -94.3 dBc | -99.2 to -87.4 dBc |
+| ss_cold | 1875 Hz | 0 | 78.4 dB | 77.5 to 83.9 dB | -91.6 dBc | -99.6 to -85.2 dBc |
+| ss_cold | 1875 Hz | 90 deg | 82.3 dB | 77.5 to 83.9 dB | -88.5 dBc | -99.6 to -85.2 dBc |
+| ss_cold | 3125 Hz | 0 | 79.4 dB | 78.6 to 88.5 dB | -86.4 dBc | -100.7 to -83.8 dBc |
+| ss_hot | 1875 Hz | 0 | 82.8 dB | 79.3 to 84.9 dB | -91.8 dBc | -99.4 to -89.5 dBc |
+| ff_hot | 1875 Hz | 0 | 81.7 dB | 79.7 to 86.6 dB | -98.4 dBc | -108.0 to -94.1 dBc |
+
+At ss_cold, ss_hot and ff_hot every record's in-band figure and second harmonic lie inside the
+model's spread. At tt the 3125 Hz record's SNDR lies 1.1 dB over the model's best, and the
+1875 Hz record's second harmonic 0.3 dB over the model's highest, at -93.5 dBc. The noise in the
+octave bands from 20 to 320 kHz lies inside the model's spread in every record
+(doc/spectrum.md). The lowest transistor figure, 78.4 dB at ss_cold, is 2.4 dB over the
+specification's 76 dB before any thermal noise, which row sndr's model adds.
+
+Before the latch's q and qb were balanced (cells/qbuf.spice), the same run at ss_cold gave 74.8
+dB with H2 at -78.8 dBc, under the model's spread and 6 dB over its highest harmonic: q drove
+the DAC, the FSM and a 5 fF pin load, qb the DAC alone. Two things made it. The load on q alone
+skewed the DAC's transitions by 27 to 48 ps, which the model puts near -90 dBc. The rest came
+with the FSM's d_cosim input reading that slow q: with the FSM reading a held copy after done,
+the same circuit gave -83.7 and -88.7 dBc at two input phases. The bridge draws no current, so
+that part was ngspice's solution around a slow XSPICE input, not the circuit. doc/failures.md,
+entry 32, has the runs that traced it.
+
+Figure 5 is the ss_cold record at 1875 Hz against the model's mean spectrum over the 16 input
+phases (`make spectrum`'s plot, from the run of table 12).
+
+![Transistor spectrum at ss_cold](spectrum_transistor.png)

@@ -462,3 +462,82 @@ under a short name, so its own decks never met this.
 **Fix.** The bench links each file that a d_cosim model names into its run folder under a
 lower-case name and writes that name into the deck (hutchloop/modelbench.py, cosim_links, with
 a test on a path with capitals).
+
+## 32. A second harmonic at ss_cold from a load on q alone
+
+**Failure.** A -6 dBFS tone of 1875 Hz converted by the whole circuit at ss_cold (ota1 and
+integ1_rc extracted, noiseless, the last 4096 bits after calibration, Hann window) gave 74.8 dB
+in the band with H2 at -78.8 dBc (bins 5 to 7), where the model at the same corner gives 77.5
+to 83.9 dB and H2 from -99.6 to -85.2 dBc over 16 input phases. The latch's q then drove the
+DAC, the FSM's input and the 5 fF pin load, and qb the DAC alone.
+
+**Runs.** Each is a copy of benches/spectrum.sp as signoff composed it for ss_cold on commit
+77ef8c1's circuit, with one change, run by ngspice on one thread (8 ns largest step); the
+figures are hutchloop/spectrum.py's statistics of its last 4096 bits. The copies are not kept
+in the tree.
+
+| Run | Change | In-band SNDR | H2 (bins 5 to 7) |
+|---|---|---|---|
+| base, phase 0 | none | 74.8 dB | -78.8 dBc |
+| base, phase 90 deg | input phase 90 deg | 77.3 dB | -80.9 dBc |
+| no pin load | the 5 fF on q removed | 79.6 dB | -93.2 dBc |
+| balanced | 5 fF on q and on qb | 79.0 dB | -87.5 dBc |
+| FSM off q | 5 fF kept; after done the FSM reads a held copy of q, so q makes no XSPICE event while converting | 78.1 dB | -83.7 dBc |
+| FSM off q, phase 90 deg | the same at input phase 90 deg | 83.4 dB | -88.7 dBc |
+| 1 ns steps | largest step 1 ns, 400 us | the first 146 bits after done equal to those at 8 ns; after that the records part, as any two runs of a chaotic loop do | |
+
+Two 140 us copies of the base run and of the run without the pin load saved the latch, DAC and
+integrator nodes. Integrating dacp - dacn over each period and setting it against the ideal
+level gives each transition's charge as a delay. With the pin load, rising decisions came 48 ps
+later than falling ones at overdrives of 100 to 300 mV (1.439 against 1.391 ns), 62 ps at 10 to
+30 mV; without it 1 ps and 4 ps. The delay did not depend on how many bits the level had held
+(within 0.01 ns), so the DAC has no memory. The dac_isi bench (spectra/spectrum.toml:
+comparator, latch, DAC and the extracted integrator 1, four copies on the patterns 1010, 0101,
+1100 and 0011, 10 mV at the comparator) reads the even-order charge of a transition at the
+integrator's output as a skew: at ss_cold -10.9 ps with the latch loaded as now (qbuf) and
++22.4 ps with 5 fF more on q (`--at extra_q=5f`), a change of 33 ps, where the dac bench with
+5 fF on q and none on qb gave 30, 27 and 26 ps at 1, 10 and 100 mV against 0 balanced. So the
+integrator adds nothing to the DAC's own skew: the common-mode pulses of the unequal edges are
+not converted. The -10.9 ps that stays is not the DAC's (the dac bench reads 0 ps there):
+pattern b swings x1 twice as far as pattern a, so the bench's figure also holds integrator 1's
+own even-order curvature, which it does not separate from the transitions.
+
+The model with the sign-off run's ss_cold block table of that circuit, its DAC delays given
+that skew (hutchloop/spectrum.py's model_records, 16 phases of the same tone), puts H2 at -92.4
+dBc mean for 0 ps, -89.6 for 45 ps and -85.9 for 100 ps; the ideal loop needs about 300 ps for
+-78 dBc.
+
+**Cause.** The load on q alone makes q's edges slower than qb's in the NAND latch, and since
+dacp follows q and dacn qb, every transition carries the charge of a 27 to 48 ps rise-fall skew,
+whatever its direction. The loop's transition density follows the square of the input, so that
+charge is a second harmonic, which the model places between -94 and -86 dBc. The rest of the
+excess came with the FSM reading the same slow q: with the load kept and the FSM reading a held
+copy after done, H2 fell by 5 and 8 dB at the two input phases (-83.7 and -88.7 dBc), within or
+near the model's spread with the skew, and SNDR rose to 78.1 and 83.4 dB. The adc_bridge draws
+no current, so that part is not the circuit: it is ngspice's solution around an XSPICE input
+that crosses its threshold slowly (the event's breakpoint and the steps around it at each q
+transition). The balanced run, with the same slow edges on both sides still read by the FSM,
+stood between the two.
+
+**Fix.** The latch's q and qb now drive the DAC and one kit buffer each (cells/qbuf.spice): q's
+buffer drives the pin and the FSM's input, qb's an equal 50 fF dummy, so q and qb carry equal
+loads whatever the pin drives, and the FSM reads a sharp, buffered edge. The pin is rated for
+100 fF, and every whole-circuit bench loads it so. The dac bench carries the same loads (qbuf,
+5 fF wire estimates on q and qb, the pin at 1 fF and at 100 fF: row dac_skew), so the model's
+DAC delays are those of the circuit: 0 ps of skew at ss_cold. On the new circuit the spectra of
+doc/spectrum.md lie inside the model's spread at ss_cold (78.4 and 82.3 dB at input phases 0 and
+90 deg, H2 -91.6 and -88.5 dBc at 1875 Hz; 79.4 dB and H2 -86.4 dBc at 3125 Hz) and at ss_hot and
+ff_hot; at tt the figures lie at the better end of it or just past (section 11 of the datasheet).
+Row sndr's tone moved from 7.27 kHz, whose harmonics fall out of the band, to 3.20 kHz, whose
+second and third fall in it, so that the model's figure can see an even-order term at all.
+
+**Model.** The model carries the physical part, the DAC's skew, through the dac bench's delays,
+now taken with the circuit's loads. Put back into the model, the old circuit's skew moves little:
+the sign-off block table of ss_cold from before the change (code 1), given the rise-fall
+difference that the dac bench read with 5 fF on q alone (30, 27 and 26 ps at 1, 10 and 100 mV),
+gave 80.44 dB in model.sndr_averaged at 3.20 kHz against 79.93 dB with its own 0 ps, and 81.15
+against 81.06 dB at 7.27 kHz, both within the eight-record average's own scatter; the new
+circuit's table gave 80.44 dB. So the model does not fall where the old transistor records fell,
+because most of that fall was the simulator's handling of the slow q at the FSM's input, which
+the circuit does not have. What is left of the transistor records is inside the model's spread.
+A whole-circuit bench must keep every XSPICE input on a buffered, sharp edge.
