@@ -5,11 +5,16 @@
 # about 3 dB with the input phase. It is set against the model's spread over
 # input phases, and beside it stand figures that converge in 4096 bits: the
 # harmonic levels and the noise in octave bands above the band.
+import argparse
+import json
 import math
+import os
+import sys
+from pathlib import Path
 
 import numpy as np
 
-from . import bits, model
+from . import bits, model, modelbench
 from .waves import MeasureError, crossings, read_table
 
 PERIOD = model.PERIOD
@@ -187,14 +192,6 @@ def figures_of(tag, circuit, models):
 
 
 def main(argv=None):
-    import argparse
-    import json
-    import os
-    import sys
-    from pathlib import Path
-
-    from . import modelbench
-
     parser = argparse.ArgumentParser(prog="python3 -m hutchloop.spectrum")
     parser.add_argument("--tone", type=float, action="append", required=True, help="Hz, on a bin")
     parser.add_argument("--phase", type=float, default=0.0, help="the circuit's input phase, degrees")

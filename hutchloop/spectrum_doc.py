@@ -13,7 +13,13 @@ import json
 import sys
 from pathlib import Path
 
-from . import model, spectrum
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from . import model, spectrum  # noqa: E402
 from .spectrum import OCTAVES
 from .waves import MeasureError
 
@@ -99,11 +105,6 @@ def render(groups, note=""):
 
 def plot(folder, tone_hz, vdd, out):
     """One run's transistor spectrum against the model's mean over 16 phases."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    import numpy as np
-
     folder = Path(folder)
     report = json.loads((folder / "spectrum.json").read_text())
     circuit = spectrum.circuit_bits(folder / f"tone_{tone_hz:g}" / "spectrum_wave.txt", vdd)

@@ -153,8 +153,9 @@ again on this commit. The largest RC product with
 fast devices (1.98 V, 85 C, passives high) ends at code 0 with tau1 at +3.41%, the least margin
 of any calibration; slow devices with low passives reach code 27 (-0.67%).
 
-CI's time is given in doc/datasheet.md, section 8: 1,850 s for the clean-clone run of commit
-66beffc on this machine, with other runs beside it.
+CI took 1,338 s for the clean-clone run of commit 171dff4 on this machine (8 cores, nothing
+else running), with the same results table; doc/datasheet.md, section 8, gives each check's
+share.
 
 ## 4. Departures from the first architecture
 

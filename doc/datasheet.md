@@ -287,12 +287,12 @@ of its cases drive q to x or z in mid-search, which the RTL writes as a 0 (keep 
 gate netlist in Icarus carries the x into the code register instead, and those cases print
 133 mismatched and 2 unknown outputs (flow.gate_unresolved_q_failures and _unknown) as a listed miss, not a row.
 
-CI's time is that of the clean-clone run of commit 66beffc (2026-12-23, an empty HOME, 8
-cores): 1,850 s from the clone to CI's exit, of which `signoff run signoff/hutchloop.toml` took
-1,803 s (1,312 s for the spec check, 491 s for the faults check) and signoff/integ1.toml 16 s.
-Two whole-circuit spectrum runs of entry 32 and, for a part of it, two dac_isi runs shared the
-machine with it, so this is an upper bound; the clean-clone runs of commits 13453b9 and 3597946,
-with nothing beside them, took 1,021 and 898 s. Since then the model bench averages eight
+CI's time is that of the clean-clone run of commit 171dff4 (2026-12-23, an empty HOME, 8
+cores, nothing else running): 1,338 s from the clone to CI's exit, of which `signoff run
+signoff/hutchloop.toml` took 1,284 s (873 s for the spec check, 410 s for the faults check) and
+signoff/integ1.toml 17 s. It wrote the same results table as the run of commit 66beffc that
+table 6 comes from, which took 1,850 s with other runs sharing the machine. The clean-clone
+runs of commits 13453b9 and 3597946 had taken 1,021 and 898 s. Since then the model bench averages eight
 records at every corner and in each of the model fault's four runs (59.6 to 62.6 dB with Rs2 at
 half length, so row sndr failed and the fault was caught), and the dac bench runs at two pin
 loads. The 55 whole-circuit runs that the rows need (16 dc and 12 in the model bench of
