@@ -8,15 +8,13 @@ Run from the project's root: python3 -m layout.integ1 (it draws both leaves
 too, into build/gds/ota1.gds and build/gds/integ1_rc.gds).
 """
 
-import os
 import sys
 
 import gdstk
 
 from layout import integ1_rc, ota1
+from layout.draw import new_library, write
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-OUT_DIR = os.path.join(ROOT, "build", "gds")
 
 M3      = (70, 20)
 M3_TEXT = (70, 5)
@@ -94,15 +92,10 @@ def draw(library):
 
 
 def main():
-    os.makedirs(OUT_DIR, exist_ok=True)
     for name, module in (("ota1", ota1), ("integ1_rc", integ1_rc), ("integ1", sys.modules[__name__])):
-        library = gdstk.Library(name, unit=1e-6, precision=5e-9)
+        library = new_library(name)
         module.draw(library)
-        names = [cell.name for cell in library.cells]
-        duplicates = sorted({n for n in names if names.count(n) > 1})
-        if duplicates:
-            raise SystemExit("{}: cell names drawn twice: {}".format(name, ", ".join(duplicates)))
-        library.write_gds(os.path.join(OUT_DIR, name + ".gds"))
+        write(library, name)
     return 0
 
 

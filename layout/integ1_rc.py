@@ -22,28 +22,14 @@ lines, met3 buses and trunks, met4 top plates, met5 the output buses.
 """
 
 import os
-import subprocess
 import sys
 
 import gdstk
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-DEVICES = os.path.join(ROOT, "build", "gds", "devices", "integ1_rc")
-TCL = os.path.join(ROOT, "layout", "integ1_rc_devices.tcl")
-OUT = os.path.join(ROOT, "build", "gds", "integ1_rc.gds")
+from layout.draw import M1, M2, M3, M4, M5, Devices, Layout, Mos, new_library, write
 
-# -- layers -------------------------------------------------------------------
-M1    = (68, 20)
-VIA1  = (68, 44)
-M2    = (69, 20)
-VIA2  = (69, 44)
-M3    = (70, 20)
-VIA3  = (70, 44)
-M4    = (71, 20)
-VIA4  = (71, 44)
-M5    = (72, 20)
-DIFF  = (65, 20)
-TEXT  = {1: (68, 5), 2: (69, 5), 3: (70, 5), 4: (71, 5), 5: (72, 5)}
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DEVICES = Devices("integ1_rc")
 
 # -- array (um) ---------------------------------------------------------------
 PX, PY   = 21.0, 16.0     # unit pitch: capm.11 keeps other met3 1.34 off a plate
@@ -87,96 +73,10 @@ W_CELL = XT0 + 24.0
 PIN_Y = {"vss": 5, "outp": 15, "vga": 25, "vgb": 35, "outn": 45, "cms": 55, "vdd": 65}
 
 
-class Layout:
-    """The top cell and the placed device cells."""
-
-    def __init__(self, library):
-        self.lib = library
-        self.top = gdstk.Cell("integ1_rc")
-        library.add(self.top)
-        self.cells = {}
-
-    # -- shapes ------------------------------------------------------------------
-    def rect(self, layer, x0, y0, x1, y1):
-        self.top.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
-                                     layer=layer[0], datatype=layer[1]))
-
-    def box(self, layer, x, y, w, h):
-        self.rect(layer, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
-
-    def hwire(self, layer, x0, x1, y, w):
-        self.rect(layer, x0, y - w / 2, x1, y + w / 2)
-
-    def vwire(self, layer, x, y0, y1, w):
-        self.rect(layer, x - w / 2, y0, x + w / 2, y1)
-
-    def via1(self, x, y):
-        self.box(VIA1, x, y, 0.15, 0.15)
-        self.box(M1, x, y, 0.32, 0.32)
-        self.box(M2, x, y, 0.32, 0.32)
-
-    def via2(self, x, y):
-        self.box(VIA2, x, y, 0.20, 0.20)
-        self.box(M2, x, y, 0.40, 0.40)
-        self.box(M3, x, y, 0.50, 0.50)
-
-    def via3(self, x, y):
-        self.box(VIA3, x, y, 0.20, 0.20)
-        self.box(M3, x, y, 0.50, 0.50)
-        self.box(M4, x, y, 0.50, 0.50)
-
-    def via4(self, x, y):
-        self.box(VIA4, x, y, 0.80, 0.80)
-        self.box(M4, x, y, 1.20, 1.20)
-        self.box(M5, x, y, 1.60, 1.60)
-
-    def stack(self, x, y, lo, hi):
-        """Vias from metal lo up to metal hi at one point."""
-        for k in range(lo, hi):
-            (self.via1, self.via2, self.via3, self.via4)[k - 1](x, y)
-
-    def label(self, text, metal, x, y):
-        layer = TEXT[metal]
-        self.top.add(gdstk.Label(text, (x, y), layer=layer[0], texttype=layer[1]))
-
-    # -- devices -----------------------------------------------------------------
-    def cell(self, name):
-        if name not in self.cells:
-            src = gdstk.read_gds(os.path.join(DEVICES, name + ".gds"))
-            cell = [c for c in src.cells if c.name == name][0]
-            # the generator's outline marker is no drawn layer; drop it
-            cell.filter([(235, 4)], remove=True)
-            self.lib.add(cell)
-            self.cells[name] = cell
-        return self.cells[name]
-
-    def place(self, name, x, y):
-        cell = self.cell(name)
-        self.top.add(gdstk.Reference(cell, (x, y)))
-        return Mos(cell, x, y) if name[3] in "np" else cell
-
-
-class Mos:
-    """A generated transistor's terminals, in the top cell's frame."""
-
-    def __init__(self, cell, x, y):
-        self.x, self.y = x, y
-        rects = [(p.layer, p.datatype, p.bounding_box()) for p in cell.polygons]
-        diff = [b for l, d, b in rects if (l, d) == DIFF][0]
-        (dx0, dy0), (dx1, dy1) = diff
-        m1 = [b for l, d, b in rects if (l, d) == M1]
-        self.strips = sorted(((b[0][0] + b[1][0]) / 2 + x for b in m1
-                              if b[0][1] <= dy0 + 0.01 and b[1][1] >= dy1 - 0.01))
-        pads = [b for b in m1 if b[1][0] - b[0][0] < 0.5 and (b[0][1] > dy1 or b[1][1] < dy0)]
-        self.top_pads = sorted((b[0][0] + x, b[0][1] + y, b[1][0] + x, b[1][1] + y)
-                               for b in pads if b[0][1] > dy1)
-        self.bot_pads = sorted((b[0][0] + x, b[0][1] + y, b[1][0] + x, b[1][1] + y)
-                               for b in pads if b[1][1] < dy0)
-        guard = [b for b in m1 if b[1][0] - b[0][0] >= 0.5 and (b[0][1] > dy1 or b[1][1] < dy0)]
-        self.guard = [(b[0][0] + x, b[0][1] + y, b[1][0] + x, b[1][1] + y) for b in guard]
-        self.dy0, self.dy1 = dy0 + y, dy1 + y
-        (bx0, by0), (bx1, by1) = cell.bounding_box()
-        self.bx0, self.by0, self.bx1, self.by1 = bx0 + x, by0 + y, bx1 + x, by1 + y
+def place(L, name, x, y):
+    """A generated device; a transistor comes back with its terminals."""
+    cell = L.place(name, x, y)
+    return Mos(cell, x, y) if name[3] in "np" else cell
 
 
 # -- the C1 array -------------------------------------------------------------
@@ -218,7 +118,7 @@ def draw_array(L, taken, users):
     rowy = [YA + PY * j for j in range(NCOL)]
     for i in range(NCOL):
         for j in range(NCOL):
-            L.place("rc_cu", colx[i], rowy[j])
+            place(L, "rc_cu", colx[i], rowy[j])
 
     # -- ring of dummies: both plates on vss through metal 4 ------------------
     for j in (0, NCOL - 1):
@@ -245,11 +145,11 @@ def draw_array(L, taken, users):
                 users[full].append(lx)
                 rows = [r for r in range(12) if plan[jj, r] == net]
                 L.vwire(M2, lx, bus_y[full] - 0.2, rowy[max(rows) + 1] + 0.2, LINE_W)
-                L.via2(lx, bus_y[full])
+                L.via(lx, bus_y[full], 2, 3)
                 for r in rows:
                     y = rowy[r + 1]
                     L.rect(M3, x + 7.9, y - 0.4, lx + 0.25, y + 0.4)
-                    L.via2(lx, y)
+                    L.via(lx, y, 2, 3)
             # spares: bottom plate on the top plate (a shorted dummy)
             for r in range(12):
                 if plan[jj, r] == "s":
@@ -258,12 +158,12 @@ def draw_array(L, taken, users):
             if side == "a":
                 yv = rowy[12] + 7.9
                 L.vwire(M4, x + TOPX, rowy[12], yv, TOPW)
-                L.via4(x + TOPX, yv)
+                L.via(x + TOPX, yv, 4, 5)
                 L.vwire(M5, x + TOPX, yv - 0.8, rowy[13], 1.6)
             else:
                 yv = rowy[1] - 7.9
                 L.vwire(M4, x + TOPX, yv, rowy[1], TOPW)
-                L.via4(x + TOPX, yv)
+                L.via(x + TOPX, yv, 4, 5)
                 L.vwire(M5, x + TOPX, rowy[0], yv + 0.8, 1.6)
     return colx, rowy, bus_y
 
@@ -294,20 +194,20 @@ class Row:
 
     def fits(self, x0, nname, pname, both):
         """Whether a gate placed from x0 finds room for its risers."""
-        trial = Row(Layout(gdstk.Library()), list(self.taken))
+        trial = Row(Layout(gdstk.Cell("trial"), None, DEVICES), list(self.taken))
         (ux0, ux1, _), (lx0, lx1, _), _ = trial.tg(x0, nname, pname, "", "", not both)
         xu = trial.pick(ux0, ux1)
         return xu is not None and (not both or trial.pick(lx0, lx1) is not None)
 
     def nmos(self, name, x):
-        n = self.L.place(name, x, YD)
+        n = place(self.L, name, x, YD)
         g = n.guard[0]
         self.L.rect(M1, g[0], VSS_RAIL[0], g[2], g[3])
         self.x0, self.x1 = min(self.x0, n.bx0), max(self.x1, n.bx1)
         return n
 
     def pmos(self, name, x):
-        p = self.L.place(name, x, YD)
+        p = place(self.L, name, x, YD)
         g = p.guard[0]
         self.L.rect(M1, g[0], g[1], g[2], VDD_RAIL[1])
         self.x0, self.x1 = min(self.x0, p.bx0), max(self.x1, p.bx1)
@@ -329,7 +229,7 @@ class Row:
             self.top_bar(n)
             xv = (bp[0][0] + bp[0][2]) / 2
         yv = bp[0][3] - 0.16
-        L.via1(xv, yv)
+        L.via(xv, yv, 1, 2, pad=0.32)
         self.stubs.append((net, xv, yv))
 
     def top_bar(self, d):
@@ -349,11 +249,11 @@ class Row:
             L.rect(M1, bp[0][0], bp[0][1], bp[-1][2], bp[0][3])
         xv = (bp[0][0] + bp[0][2]) / 2
         yv = bp[0][3] - 0.16
-        L.via1(xv, yv)
+        L.via(xv, yv, 1, 2, pad=0.32)
         self.stubs.append((net, xv, yv))
 
     def extent(self, name, left=0.0):
-        (x0, _), (x1, _) = self.L.cell(name).bounding_box()
+        (x0, _), (x1, _) = DEVICES.cell(name).bounding_box()
         return -x0 + left, x1
 
     def tg(self, x0, nname, pname, ngate, pgate, upper_odd):
@@ -373,7 +273,7 @@ class Row:
         up, lo = (odd, even) if upper_odd else (even, odd)
         for xs, y in ((up, yu), (lo, yl)):
             for xv in xs:
-                L.via1(xv, y)
+                L.via(xv, y, 1, 2, pad=0.32)
             L.hwire(M2, min(xs) - 0.16, max(xs) + 0.16, y, 0.32)
         return (min(up), max(up), yu), (min(lo), max(lo), yl), p.bx1
 
@@ -393,8 +293,8 @@ class Row:
         L.rect(M1, t1 + 0.15, p.dy1 - 0.23, t1 + 0.38, g[1] + 0.03)
         # drains
         d0, d1 = n.strips[1], p.strips[0]
-        L.via1(d0, YD)
-        L.via1(d1, YD)
+        L.via(d0, YD, 1, 2, pad=0.32)
+        L.via(d1, YD, 1, 2, pad=0.32)
         L.hwire(M2, d0 - 0.16, d1 + 0.16, YD, 0.32)
         xo = (n.bx1 + p.bx0) / 2
         self.stubs.append((net_out, xo, YD))
@@ -406,7 +306,7 @@ class Row:
         self.top_bar(n)
         self.top_bar(p)
         xi = (a[0] + a[2]) / 2
-        L.via1(xi, a[3] - 0.16)
+        L.via(xi, a[3] - 0.16, 1, 2, pad=0.32)
         self.stubs.append((net_in, xi, a[3] - 0.16))
         return p.bx1
 
@@ -453,26 +353,26 @@ def draw_row(L, taken, users, bus_y):
                 node = "n" + key + side
                 xu = row.pick(ux0, ux1)
                 L.vwire(M2, xu, yu, bus_y[node] + 0.2, 0.3)
-                L.via2(xu, bus_y[node])
+                L.via(xu, bus_y[node], 2, 3)
                 users[node].append(xu)
                 # the virtual-ground side climbs on met3 over the upper bar
                 xl = row.pick(lx0, lx1)
-                L.via2(xl, yl)
+                L.via(xl, yl, 2, 3)
                 L.vwire(M3, xl, yl, Y_HOP, 0.4)
-                L.via2(xl, Y_HOP)
+                L.via(xl, Y_HOP, 2, 3)
                 L.vwire(M2, xl, Y_HOP, bus_y[vg] + 0.2, 0.3)
-                L.via2(xl, bus_y[vg])
+                L.via(xl, bus_y[vg], 2, 3)
                 users[vg].append(xl)
             else:
                 xu = row.pick(ux0, ux1)
                 L.vwire(M2, xu, yu, bus_y[vg] + 0.2, 0.3)
-                L.via2(xu, bus_y[vg])
+                L.via(xu, bus_y[vg], 2, 3)
                 users[vg].append(xu)
-                L.via2(lx0, yl)
+                L.via(lx0, yl, 2, 3)
                 if kind == "rst":
                     yb = YD - (3.5 if side == "a" else 1.5)
                     L.vwire(M3, lx0, yb, yl, 0.5)
-                    L.via3(lx0, yb)
+                    L.via(lx0, yb, 3, 4)
                     bridges[side] = (lx0, yb)
                 else:
                     taps[kind, side] = (lx0, yl)
@@ -486,7 +386,7 @@ def draw_row(L, taken, users, bus_y):
     for net, xs, ys in row.stubs:
         y = ch_y[net]
         L.vwire(M2, xs, y - 0.16, ys, 0.3)
-        L.via1(xs, y)
+        L.via(xs, y, 1, 2, pad=0.32)
         a, b = span.get(net, (xs, xs))
         span[net] = (min(a, xs), max(b, xs))
     for net, (a, b) in span.items():
@@ -507,7 +407,7 @@ RIN = {"A": ("dacp", "rdb", [0, 7, 8, 15]), "B": ("dacn", "rda", [1, 6, 9, 14]),
 
 
 def draw_rin(L, taps):
-    L.place("rc_rin", XR, YR)
+    place(L, "rc_rin", XR, YR)
     px = lambda p: XR - 21.08 + RIN_P * (p + 1)
     ytop, ybot = YR + 31.18, YR - 31.18          # pad centres
     ring_t, ring_b = YR + 32.945, YR - 32.945
@@ -522,14 +422,14 @@ def draw_rin(L, taps):
             continue
         yt = (ring_t + 0.1 + 0.9 * level) if top else (ring_b - 0.1 - 0.9 * level)
         for p in (a, b):
-            L.via1(px(p), y)
+            L.via(px(p), y, 1, 2, pad=0.32)
             L.vwire(M2, px(p), min(y, yt) - 0.25, max(y, yt) + 0.25, 0.5)
         L.hwire(M2, px(a) - 0.25, px(b) + 0.25, yt, 0.5)
     # inputs: up, then left to the pins on the left edge
     for k, (name, (src, dst, pos)) in enumerate(sorted(RIN.items())):
         p = pos[0]
         yi = ring_t + 3.75 + 0.7 * k
-        L.via1(px(p), ytop)
+        L.via(px(p), ytop, 1, 2, pad=0.32)
         L.vwire(M2, px(p), ytop, yi + 0.2, 0.4)
         L.hwire(M2, 0.0, px(p) + 0.2, yi, 0.4)
         L.label(src, 2, 0.3, yi)
@@ -543,8 +443,8 @@ def draw_rin(L, taps):
         yj = ring_t + 3.3 + 0.9 * level[dst]
         kind, side = ends[dst], "a" if dst in ("ria", "rda") else "b"
         xt, yt = taps[kind, side]
-        L.via1(px(p), ytop)
-        L.via2(px(p), ytop)
+        L.via(px(p), ytop, 1, 2, pad=0.32)
+        L.via(px(p), ytop, 2, 3)
         L.vwire(M3, px(p), ytop, yj + 0.2, 0.4)
         L.hwire(M3, xt - 0.2, px(p) + 0.2, yj, 0.4)
         L.vwire(M3, xt, yj - 0.2, yt, 0.4)
@@ -561,7 +461,7 @@ def draw_rin(L, taps):
 # A outp -> cms on positions 0 3 4 7 8 11 12 15, B outn -> cms on the rest;
 # ends at the top (0 outp, 1 outn, 14 and 15 cms).
 def draw_sense(L):
-    L.place("rc_rs", XS, YS)
+    place(L, "rc_rs", XS, YS)
     px = lambda p: XS - 7.055 + RS_P * (p + 1)
     ytop, ybot = YS + 31.7, YS - 31.7
     ring_t = YS + 33.46
@@ -571,8 +471,8 @@ def draw_sense(L):
     top_met1 = [(3, 4), (7, 8), (11, 12), (14, 15)]
     for pairs, y in ((bot_met2, ybot), (top_met2, ytop)):
         for a, b in pairs:
-            L.via1(px(a), y)
-            L.via1(px(b), y)
+            L.via(px(a), y, 1, 2, pad=0.32)
+            L.via(px(b), y, 1, 2, pad=0.32)
             L.hwire(M2, px(a) - 0.16, px(b) + 0.16, y, 0.32)
     for pairs, y in ((bot_met1, ybot), (top_met1, ytop)):
         for a, b in pairs:
@@ -586,21 +486,21 @@ def draw_sense(L):
     # ends: up past the ring to three lines, then right to the trunks
     lines = {"cms": (15, ring_t + 0.9), "outn": (1, ring_t + 1.7), "outp": (0, ring_t + 2.5)}
     for net, (p, y) in lines.items():
-        L.via1(px(p), ytop)
+        L.via(px(p), ytop, 1, 2, pad=0.32)
         L.vwire(M2, px(p), ytop, y + 0.2, 0.3)
         x1 = sum(TR[net]) / 2
         L.hwire(M2, px(p) - 0.15, x1 + 0.3, y, 0.4)
-        L.stack(x1, y, 2, 5 if net != "cms" else 3)
+        L.via(x1, y, 2, 5 if net != "cms" else 3, pad=0.32)
     # caps, top plate to the output, bottom plate to cms
     yc = 53.0
     for net, xc, yt in (("outp", XS + 22.0, ring_t - 4.0), ("outn", XS + 42.0, ring_t - 6.0)):
-        L.place("rc_cs", xc, yc)
+        place(L, "rc_cs", xc, yc)
         L.vwire(M4, xc - 0.73, yc, yt + 0.25, 0.33)
         x1 = sum(TR[net]) / 2
         L.hwire(M4, xc - 0.9, x1 + 0.6, yt, 0.5)
-        L.via4(x1, yt)
+        L.via(x1, yt, 4, 5)
         L.rect(M3, xc + 8.46, yc, xc + 8.78, lines["cms"][1] + 0.25)
-        L.via2(xc + 8.62, lines["cms"][1])
+        L.via(xc + 8.62, lines["cms"][1], 2, 3)
 
 
 # -- trunks and pins -------------------------------------------------------------
@@ -615,26 +515,24 @@ def draw_trunks(L, rowy, bus_y, bridges):
         L.rect(metal, x0, bottom, x1, top[net])
         L.rect(M3, x0, y - 1.0, W_CELL, y + 1.0)
         if metal == M5:
-            L.stack((x0 + x1) / 2, y, 3, 5)
+            L.via((x0 + x1) / 2, y, 3, 5, pad=0.32)
         L.label(net, 3, W_CELL - 0.5, y)
     # rails and the vss line into the trunks
-    L.stack(sum(TR["vss"]) / 2, sum(VSS_RAIL) / 2, 1, 3)
-    L.stack(sum(TR["vdd"]) / 2, sum(VDD_RAIL) / 2, 1, 3)
+    L.via(sum(TR["vss"]) / 2, sum(VSS_RAIL) / 2, 1, 3, pad=0.32)
+    L.via(sum(TR["vdd"]) / 2, sum(VDD_RAIL) / 2, 1, 3, pad=0.32)
     L.hwire(M1, 0.0, TR["vss"][1], 0.4, 0.8)
-    L.stack(sum(TR["vss"]) / 2, 0.5, 1, 3)
+    L.via(sum(TR["vss"]) / 2, 0.5, 1, 3, pad=0.32)
     # reset switches to the outputs
     for side, net in (("a", "outp"), ("b", "outn")):
         x, y = bridges[side]
         x1 = sum(TR[net]) / 2
         L.hwire(M4, x - 0.25, x1 + 0.6, y, 0.5)
-        L.via4(x1, y)
+        L.via(x1, y, 4, 5)
 
 
 def draw(library):
     """Draw integ1_rc into library and return its top cell."""
-    if not os.path.exists(os.path.join(DEVICES, "rc_cu.gds")):
-        build_devices()
-    L = Layout(library)
+    L = Layout(gdstk.Cell("integ1_rc"), library, DEVICES)
     taken = []
     users = {n: [] for n in bus_order()}
     colx, rowy, bus_y = draw_array(L, taken, users)
@@ -643,15 +541,15 @@ def draw(library):
     L.hwire(M5, colx[SIDE_A[0] + 1] + TOPX - 0.8, TR["outp"][1], rowy[13], 4.0)
     xo = colx[-1] + 9.6
     L.hwire(M5, colx[SIDE_B[0] + 1] + TOPX - 0.8, xo + 0.8, rowy[0], 4.0)
-    L.via4(xo, rowy[0])
+    L.via(xo, rowy[0], 4, 5)
     xn = sum(TR["outn"]) / 2
     L.hwire(M4, xo - 0.6, xn + 0.6, rowy[0], 1.2)
-    L.via4(xn, rowy[0])
+    L.via(xn, rowy[0], 4, 5)
 
     # ring to vss, down its left column
     xr = colx[0] + TOPX
     L.vwire(M4, xr, sum(VSS_RAIL) / 2, rowy[0], 0.5)
-    L.stack(xr, sum(VSS_RAIL) / 2, 1, 4)
+    L.via(xr, sum(VSS_RAIL) / 2, 1, 4, pad=0.32)
 
     taps, bridges = draw_row(L, taken, users, bus_y)
     for net, y in bus_y.items():
@@ -664,21 +562,11 @@ def draw(library):
     return L.top
 
 
-def build_devices():
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    rc = os.path.join(pdk, "sky130A", "libs.tech", "magic", "sky130A.magicrc")
-    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, TCL], cwd=ROOT, check=True,
-                   stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
-
-
 def main():
-    if "--devices" in sys.argv:
-        build_devices()
-    library = gdstk.Library()
+    DEVICES.generate(force="--devices" in sys.argv)
+    library = new_library("integ1_rc")
     draw(library)
-    os.makedirs(os.path.dirname(OUT), exist_ok=True)
-    library.write_gds(OUT)
-    print("wrote", os.path.relpath(OUT, ROOT))
+    print("wrote", os.path.relpath(write(library, "integ1_rc"), ROOT))
 
 
 if __name__ == "__main__":

@@ -17,39 +17,17 @@ met4 long horizontal runs and the caps' top plates.
 """
 
 import math
-import os
-import subprocess
 import sys
 
 import gdstk
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-DEVICES = os.path.join(ROOT, "build", "gds", "devices", "ota1")
-TCL = os.path.join(ROOT, "layout", "ota1_devices.tcl")
-OUT = os.path.join(ROOT, "build", "gds", "ota1.gds")
+from layout.draw import (M1, M3, NWELL, Dev, Devices, Layout, bbox, bridge, new_library, write,
+                         gate_bar, own_mos, own_res, pad_via, ring_sides, strip_via)
 
-# -- layers -------------------------------------------------------------------
-NWELL = (64, 20)
-TAP   = (65, 44)
-LICON = (66, 44)
-LI    = (67, 20)
-MCON  = (67, 44)
-M1    = (68, 20)
-VIA1  = (68, 44)
-M2    = (69, 20)
-VIA2  = (69, 44)
-M3    = (70, 20)
-VIA3  = (70, 44)
-M4    = (71, 20)
-PSDM  = (94, 20)
-TEXT  = {1: (68, 5), 2: (69, 5), 3: (70, 5), 4: (71, 5)}
-METAL = {1: M1, 2: M2, 3: M3, 4: M4}
+DEVICES = Devices("ota1")
 
 # -- wiring rules (um) ----------------------------------------------------------
-LANE  = 0.40      # met2 lane height
-TRUNK = 0.50      # met3 trunk width
 WIRE4 = 0.50      # met4 wire width
-SPACE = {M1: 0.14, M2: 0.14, M3: 0.30, M4: 0.30}
 
 # -- floor plan (um) ------------------------------------------------------------
 Y0    = 58.305    # axis: NMOS row, PMOS row and half the pair below it
@@ -63,311 +41,6 @@ X_CS, X_IB, X_VBL, X_VDD, X_VSS = 133.6, 134.8, 136.0, 137.2, 138.4
 # pin centres on the facing edge
 PIN_Y = {"vss": 5, "outp": 15, "vga": 25, "vgb": 35, "outn": 45, "cms": 55, "vdd": 65}
 PORT = {"vga": "inn", "vgb": "inp"}
-
-
-def snap(v):
-    """Round to the kit's 5 nm grid."""
-    return round(round(v / 0.005) * 0.005, 3)
-
-
-class Layout:
-    """Rectangles of one cell, each with the net it carries."""
-
-    def __init__(self, cell):
-        self.cell = cell
-        self.shapes = []          # (layer, x0, y0, x1, y1, net)
-
-    def rect(self, layer, x0, y0, x1, y1, net=None):
-        x0, x1 = sorted((snap(x0), snap(x1)))
-        y0, y1 = sorted((snap(y0), snap(y1)))
-        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-        if layer in SPACE:
-            self.shapes.append((layer, x0, y0, x1, y1, net))
-
-    def box(self, layer, x, y, w, h, net=None):
-        x, y = snap(x), snap(y)
-        self.rect(layer, x - w / 2, y - h / 2, x + w / 2, y + h / 2, net)
-
-    def hwire(self, level, x0, x1, y, w, net):
-        self.rect(METAL[level], x0, y - w / 2, x1, y + w / 2, net)
-
-    def vwire(self, level, x, y0, y1, w, net):
-        self.rect(METAL[level], x - w / 2, y0, x + w / 2, y1, net)
-
-    def lane(self, y, x0, x1, net):
-        self.hwire(2, x0, x1, y, LANE, net)
-
-    def trunk(self, x, y0, y1, net):
-        self.vwire(3, x, y0, y1, TRUNK, net)
-
-    def via(self, x, y, lo, hi, net, tall=False):
-        """Stacked vias from metal lo up to metal hi, centred on (x, y)."""
-        for k in range(lo, hi):
-            if k == 1:
-                # 0.26 wide keeps the pad narrow on a 0.23 um source-drain strip
-                if tall:
-                    self.box(M1, x, y, 0.26, 0.36, net)
-                else:
-                    self.box(M1, x, y, 0.36, 0.36, net)
-                self.box(VIA1, x, y, 0.15, 0.15)
-                self.box(M2, x, y, 0.36, 0.36, net)
-            elif k == 2:
-                self.box(M2, x, y, 0.40, 0.40, net)
-                self.box(VIA2, x, y, 0.20, 0.20)
-                self.box(M3, x, y, 0.50, 0.50, net)
-            elif k == 3:
-                self.box(M3, x, y, 0.50, 0.50, net)
-                self.box(VIA3, x, y, 0.20, 0.20)
-                self.box(M4, x, y, 0.50, 0.50, net)
-
-    def label(self, level, x, y, text):
-        layer = TEXT[level]
-        self.cell.add(gdstk.Label(text, (x, y), layer=layer[0], texttype=layer[1]))
-
-    def tap_strip(self, x0, y0, x1, y1, net):
-        """P-tap strip to the substrate, contacted up to metal 1."""
-        self.rect(TAP, x0, y0, x1, y1)
-        self.rect(LI, x0, y0, x1, y1)
-        self.rect(M1, x0, y0, x1, y1, net)
-        e = 0.125
-        self.rect(PSDM, x0 - e, y0 - e, x1 + e, y1 + e)
-        self.contacts(x0, y0, x1, y1, (LICON, MCON))
-
-    def contacts(self, x0, y0, x1, y1, layers):
-        """A row of 0.17 um cuts along a strip, 0.5 um apart, clear of its ends."""
-        horizontal = (x1 - x0) > (y1 - y0)
-        n0, n1 = (x0, x1) if horizontal else (y0, y1)
-        mid = (y0 + y1) / 2 if horizontal else (x0 + x1) / 2
-        t = n0 + 0.5
-        while t + 0.5 <= n1 + 1e-9:
-            for layer in layers:
-                if horizontal:
-                    self.box(layer, t, mid, 0.17, 0.17)
-                else:
-                    self.box(layer, mid, t, 0.17, 0.17)
-            t += 0.5
-
-    def tap_ring(self, x0, y0, x1, y1, net, width=0.29):
-        """P-tap guard ring; (x0, y0, x1, y1) is the tap's outer edge."""
-        w = width
-        x0, x1 = sorted((x0, x1))
-        y0, y1 = sorted((y0, y1))
-        self.tap_strip(x0, y0, x1, y0 + w, net)
-        self.tap_strip(x0, y1 - w, x1, y1, net)
-        self.tap_strip(x0, y0, x0 + w, y1, net)
-        self.tap_strip(x1 - w, y0, x1, y1, net)
-
-    def ring_metal(self, dev, net):
-        """Contacts and metal 1 over a generated guard ring's li."""
-        b = dev.box
-        c0, c1 = b[0] + 0.265, b[2] - 0.265
-        d0, d1 = b[1] + 0.265, b[3] - 0.265
-        h = 0.115
-        for (a, bb, c, d) in ((c0 - h, d0 - h, c1 + h, d0 + h), (c0 - h, d1 - h, c1 + h, d1 + h),
-                              (c0 - h, d0 - h, c0 + h, d1 + h), (c1 - h, d0 - h, c1 + h, d1 + h)):
-            self.rect(M1, a, bb, c, d, net)
-            self.contacts(a, bb, c, d, (MCON,))
-
-    def check(self):
-        """Spacing between shapes of different nets, per metal layer."""
-        faults = []
-        by_layer = {}
-        for s in self.shapes:
-            by_layer.setdefault(s[0], []).append(s)
-        for layer, items in by_layer.items():
-            sp = SPACE[layer]
-            items.sort(key=lambda s: s[1])
-            for i, a in enumerate(items):
-                for b in items[i + 1:]:
-                    if b[1] >= a[3] + sp:
-                        break
-                    if a[5] is None or b[5] is None or a[5] == b[5]:
-                        continue
-                    dx = max(b[1] - a[3], a[1] - b[3], 0)
-                    dy = max(b[2] - a[4], a[2] - b[4], 0)
-                    if dx < sp and dy < sp:
-                        faults.append((layer, a, b))
-        return faults
-
-
-# -- devices --------------------------------------------------------------------
-
-_CELLS = {}
-
-
-def _generate():
-    """Run the Magic generators when a device is missing or older than the Tcl."""
-    names = ["pair", "load", "rl", "m5", "m7", "ms", "rz", "cc", "tail", "mi34",
-             "mpb", "mc", "mi", "mbn", "mit", "rd", "ri"]
-    paths = [os.path.join(DEVICES, "ota1_%s.gds" % n) for n in names]
-    tcl_time = os.path.getmtime(TCL)
-    if all(os.path.exists(p) and os.path.getmtime(p) >= tcl_time for p in paths):
-        return
-    rc = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "magic",
-                      "sky130A.magicrc")
-    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, TCL],
-                   cwd=ROOT, check=True, stdout=subprocess.DEVNULL,
-                   stderr=subprocess.DEVNULL, stdin=subprocess.DEVNULL)
-
-
-def _cell(name):
-    if name not in _CELLS:
-        lib = gdstk.read_gds(os.path.join(DEVICES, name + ".gds"))
-        _CELLS[name] = lib.top_level()[0]
-    return _CELLS[name]
-
-
-def _bbox(poly):
-    (a, b), (c, d) = poly.bounding_box()
-    return (a, b, c, d)
-
-
-class Dev:
-    """A generated device placed in the cell, with its wiring points in cell um."""
-
-    def __init__(self, lay, name, x, y, rotation=0.0, x_reflection=False):
-        self.cell = _cell(name)
-        x, y = snap(x), snap(y)
-        self.x, self.y = x, y
-        self.rot, self.xref = rotation, x_reflection
-        lay.cell.add(gdstk.Reference(self.cell, (x, y), rotation=rotation,
-                                     x_reflection=x_reflection))
-        m1 = [_bbox(p) for p in self.cell.get_polygons(layer=M1[0], datatype=M1[1])]
-        diff = [_bbox(p) for p in self.cell.get_polygons(layer=65, datatype=20)]
-        self.local_box = _bbox(self.cell)
-        if diff:
-            dx0, dx1 = min(d[0] for d in diff), max(d[2] for d in diff)
-            inside = [r for r in m1 if r[0] > dx0 - 0.3 and r[2] < dx1 + 0.3]
-            self._strips = sorted((r for r in inside if abs(r[2] - r[0] - 0.23) < 0.01),
-                                  key=lambda r: r[0])
-            pads = [r for r in inside if abs(r[3] - r[1] - 0.23) < 0.01]
-            self._pads_top = sorted((r for r in pads if r[1] > 0), key=lambda r: r[0])
-            self._pads_bot = sorted((r for r in pads if r[3] < 0), key=lambda r: r[0])
-            self._other = [r for r in m1 if r not in self._strips and r not in pads]
-        else:
-            self._strips, self._pads_top, self._pads_bot = [], [], []
-            self._other = m1
-        # register the device's own metal with the nets it is given later
-        self.lay = lay
-
-    def T(self, x, y):
-        if self.xref:
-            y = -y
-        c, s = math.cos(self.rot), math.sin(self.rot)
-        return (round(c * x - s * y + self.x, 4), round(s * x + c * y + self.y, 4))
-
-    def Tr(self, r):
-        a = self.T(r[0], r[1])
-        b = self.T(r[2], r[3])
-        return (min(a[0], b[0]), min(a[1], b[1]), max(a[0], b[0]), max(a[1], b[1]))
-
-    @property
-    def box(self):
-        return self.Tr(self.local_box)
-
-    def strip(self, k):
-        return self.Tr(self._strips[k])
-
-    @property
-    def nstrips(self):
-        return len(self._strips)
-
-    def pad(self, k, side):
-        """Gate pad of finger k; side 'top' or 'bot' in the device's own frame."""
-        return self.Tr((self._pads_top if side == "top" else self._pads_bot)[k])
-
-    def terminals(self):
-        """Metal-1 terminals of a resistor, lowest (then leftmost) first."""
-        ts = [self.Tr(r) for r in self._other]
-        return sorted(ts, key=lambda r: (r[1] + r[3], r[0] + r[2]))
-
-    def own(self, nets):
-        """Record the device's metal 1 with nets: nets(kind, k) -> net."""
-        for k, r in enumerate(self._strips):
-            self.lay.shapes.append((M1,) + self.Tr(r) + (nets("s", k),))
-        for k, r in enumerate(self._pads_top):
-            self.lay.shapes.append((M1,) + self.Tr(r) + (nets("g", k),))
-        for k, r in enumerate(self._pads_bot):
-            self.lay.shapes.append((M1,) + self.Tr(r) + (nets("g", k),))
-        for r in self._other:
-            self.lay.shapes.append((M1,) + self.Tr(r) + (nets("o", r),))
-
-
-def strip_via(lay, dev, k, y, net):
-    """Source-drain strip k of dev to the met2 lane at y."""
-    r = dev.strip(k)
-    lay.via((r[0] + r[2]) / 2, y, 1, 2, net, tall=True)
-
-
-def _pad_via_y(dev, r):
-    """Via centre over a gate pad: flush with the pad's inner edge, so that
-    the via's metal-1 enclosure grows away from the source-drain strips."""
-    if (r[1] + r[3]) / 2 > dev.y:
-        return r[1] + 0.18
-    return r[3] - 0.18
-
-
-def gate_bar(lay, dev, ks, side, net):
-    """Metal-1 bar over the gate pads of fingers ks; returns x0, x1, via y."""
-    rs = [dev.pad(k, side) for k in ks]
-    x0, x1 = min(r[0] for r in rs), max(r[2] for r in rs)
-    lay.rect(M1, x0, rs[0][1], x1, rs[0][3], net)
-    return x0, x1, _pad_via_y(dev, rs[0])
-
-
-def pad_via(lay, dev, k, side, net):
-    """One gate pad to the met2 lane over the pad row; returns x, via y."""
-    r = dev.pad(k, side)
-    xc, yv = (r[0] + r[2]) / 2, _pad_via_y(dev, r)
-    lay.box(M1, xc, yv, 0.36, 0.36, net)
-    lay.box(VIA1, xc, yv, 0.15, 0.15)
-    lay.box(M2, xc, yv, 0.36, 0.36, net)
-    return xc, yv
-
-
-def bridge(lay, dev, k, side, net):
-    """Join source-drain strip k to the gate pads of its fingers (diode, dummy)."""
-    s = dev.strip(k)
-    n = len(dev._pads_top if side == "top" else dev._pads_bot)
-    pads = [dev.pad(j, side) for j in range(n)]
-    p = pads[0]
-    if p[1] > s[3]:
-        y0, y1 = s[3] - 0.1, p[3]
-    else:
-        y0, y1 = p[1], s[1] + 0.1
-    x0, x1 = s[0], s[2]
-    for q in pads:
-        if q[2] <= s[0] and s[0] - q[2] < 0.2:
-            x0 = s[0] - 0.1
-        if q[0] >= s[2] and q[0] - s[2] < 0.2:
-            x1 = s[2] + 0.1
-    lay.rect(M1, x0, y0, x1, y1, net)
-
-
-def ring_sides(dev):
-    """x of the left and right sides of a generated guard ring's metal 1."""
-    b = dev.box
-    return b[0] + 0.265, b[2] - 0.265
-
-
-def own_mos(dev, strip_nets, gate_nets, ring=None):
-    """Register a MOS device's metal with nets (lists by strip and finger)."""
-    def nets(kind, k):
-        if kind == "s":
-            return strip_nets[k]
-        if kind == "g":
-            return gate_nets[k]
-        return ring
-    dev.own(nets)
-
-
-def own_res(dev, lo_net, hi_net):
-    """Register a resistor's terminals: lower (or left) first, in cell y."""
-    ts = dev.terminals()
-    def nets(kind, r):
-        g = dev.Tr(r)
-        return lo_net if g == ts[0] else hi_net
-    dev.own(nets)
 
 
 # -- the cell -------------------------------------------------------------------
@@ -501,7 +174,7 @@ def draw_side(lay, s):
 def draw_pair(lay):
     """Input pair in two rows, ABBAABBA over BAABBAAB in two-finger units, a
     dummy finger at each end; the rows share a guard-ring side (cs)."""
-    h = _bbox(_cell("ota1_pair"))
+    h = bbox(DEVICES.cell("ota1_pair"))
     pitch = (h[3] - h[1]) - 0.53
     xc = XM + 0.29 + 0.8 + (h[2] - h[0]) / 2
     rows = []
@@ -675,8 +348,8 @@ def draw_cmfb(lay):
     lay.via(XT["vbn"], yg, 2, 3, "vbn")
 
     # -- resistors: RI1a RI2a RI2b RI1b (two bodies a side), RD1 RD2 --------------
-    hri = _bbox(_cell("ota1_ri"))[3]
-    hrd = _bbox(_cell("ota1_rd"))[3]
+    hri = bbox(DEVICES.cell("ota1_ri"))[3]
+    hrd = bbox(DEVICES.cell("ota1_rd"))[3]
     yri = 1.69 + hri
     ri = [Dev(lay, "ota1_ri", XR[k], yri) for k in range(4)]
     yrd = yri + hri - hrd
@@ -842,13 +515,12 @@ def draw_channel(lay, ya, yb):
     lay.trunk(X_VSS, 1.0, top - 1.0, "vss")
     # labels
     for net, y in PIN_Y.items():
-        lay.label(3, 1.0, y, PORT.get(net, net))
+        lay.label(PORT.get(net, net), 3, 1.0, y)
 
 
 def build(lib):
-    _generate()
     cell = gdstk.Cell("ota1")
-    lay = Layout(cell)
+    lay = Layout(cell, lib, DEVICES)
     draw_side(lay, +1)
     draw_side(lay, -1)
     ya, yb = draw_pair(lay)
@@ -857,15 +529,10 @@ def build(lib):
     top = 2 * Y0
     # vcm and ib pins at the top edge
     lay.trunk(XT["vcm"], 13.3, top, "vcm")
-    lay.label(3, XT["vcm"], top - 0.5, "vcm")
-    lay.label(3, X_IB, top - 0.5, "ib")
+    lay.label("vcm", 3, XT["vcm"], top - 0.5)
+    lay.label("ib", 3, X_IB, top - 0.5)
     # the cell's extent: a boundary from the origin
     cell.add(gdstk.rectangle((0, 0), (xr + 0.6, top), layer=235, datatype=4))
-    for c in _CELLS.values():
-        if lib is not None and c not in lib.cells:
-            lib.add(c)
-    if lib is not None:
-        lib.add(cell)
     return cell, lay
 
 
@@ -876,15 +543,14 @@ def draw(library):
 
 
 def main():
-    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    lib = new_library("ota1")
     cell, lay = build(lib)
     faults = lay.check()
     for layer, a, b in faults[:40]:
         print("short or spacing on %s: %s %s" % (layer, a, b))
-    os.makedirs(os.path.dirname(OUT), exist_ok=True)
-    lib.write_gds(OUT)
+    out = write(lib, "ota1")
     (x0, y0), (x1, y1) = cell.bounding_box()
-    print("ota1: %.2f x %.2f um, %d spacing faults, %s" % (x1 - x0, y1 - y0, len(faults), OUT))
+    print("ota1: %.2f x %.2f um, %d spacing faults, %s" % (x1 - x0, y1 - y0, len(faults), out))
     return 1 if faults else 0
 
 
