@@ -6,6 +6,7 @@ IVERILOG := iverilog -g2012
 VVP      := vvp -n
 
 FSM_RTL   := rtl/cal_fsm.sv
+FSM_COSIM := rtl/cal_fsm_cosim.sv
 FSM_BENCH := tests/fsm/tb_cal_fsm.sv
 
 .PHONY: all fsm fsm-bench flow flow-bench layout extract layout-plot tables test demo signoff crossings sweeps plots spectrum clean
@@ -17,9 +18,10 @@ all: fsm layout extract
 # ----------------------------------------------------------------------------
 fsm: build/cal_fsm.vvp
 
-build/cal_fsm.vvp: $(FSM_RTL)
+# the module that ngspice co-simulates: the FSM under its power-up reset
+build/cal_fsm.vvp: $(FSM_RTL) $(FSM_COSIM)
 	@mkdir -p build
-	$(IVERILOG) -o $@ $(FSM_RTL)
+	$(IVERILOG) -s cal_fsm_cosim -o $@ $(FSM_RTL) $(FSM_COSIM)
 
 # The bench is compiled on every run, so a patched copy never meets an old
 # build. Its figures are judged by value: the target fails only when the bench
@@ -84,9 +86,12 @@ flow-bench: $(FLOW_DONE)
 # Drawn core: the kit's Magic generators draw the devices, gdstk the cells
 # ----------------------------------------------------------------------------
 # drawn anew each time, so that a changed device list never meets old devices
+# integ1 and integ2 draw their leaves (ota1, integ1_rc; ota2, integ2_rc) too
+DRAWN := integ1 integ2 sumnet refdiv
+
 layout:
 	rm -rf build/gds
-	python3 -m layout.integ1
+	for leaf in $(DRAWN); do python3 -m layout.$$leaf || exit 1; done
 
 # The drawn leaves as the sign-off simulates them: Magic's extraction
 # (through signoff extract), with each transistor's fingers joined again as
@@ -94,7 +99,7 @@ layout:
 # benches spend their time in device evaluation, and Magic writes the OTA's
 # 29 transistors as 144. The kit's buffers at the FSM's outputs, extracted
 # from the kit's layout, are joined the same way.
-EXTRACTED := ota1 integ1_rc sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4
+EXTRACTED := ota1 integ1_rc ota2 integ2_rc sumnet refdiv sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4
 
 extract: layout
 	rm -rf build/extracted
@@ -105,6 +110,9 @@ extract: layout
 
 layout-plot: layout
 	python3 -m layout.plot build/gds/integ1.gds doc/integ1_layout.png
+	python3 -m layout.plot build/gds/integ2.gds doc/integ2_layout.png
+	python3 -m layout.plot build/gds/sumnet.gds doc/sumnet_layout.png
+	python3 -m layout.plot build/gds/refdiv.gds doc/refdiv_layout.png
 
 # ----------------------------------------------------------------------------
 # Sizing tables, tests and sign-off
@@ -123,8 +131,7 @@ demo: all
 	signoff sim signoff/hutchloop.toml dc --corner tt --samples 0
 
 signoff: all
-	signoff run signoff/hutchloop.toml
-	signoff run signoff/integ1.toml
+	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1;; esac; done
 
 # shortest benches at the crossings of the ranges, outside CI
 crossings: all

@@ -11,7 +11,9 @@
 .include $ROOT/cells/hutchloop.spice
 
 * -- supply -------------------------------------------------------------------
-vdd   vdd   0     {vdd}
+* At {vdd} from the start, or ramped from 0 over t_ramp (startup.sp sets it)
+.param t_ramp=0
+vdd   vdd   0     pwl(0 {t_ramp > 0 ? 0 : vdd} {max(t_ramp, 1n)} {vdd})
 
 * -- input --------------------------------------------------------------------
 * The deck sets node pvin to the input in units of full scale: a DC source
@@ -31,11 +33,12 @@ rbias vdd   ibias 10meg
 
 * -- clock and reset ----------------------------------------------------------
 * 2.56 MHz from 50 Ohm, 1 ns edges and 50% duty unless a row sets them;
-* rst_n rises mid-period
+* rst_n rises mid-period, at t_rst
 .param clk_edge=1n clk_duty=0.5
 vclk  sclk  0     pulse(0 {vdd} 0 {clk_edge} {clk_edge} {clk_duty*390.625n - clk_edge} 390.625n)
 rclk  sclk  clkin 50
-vrst  srst  0     pwl(0 0 1.1u 0 1.101u {vdd})
+.param t_rst=1.1u
+vrst  srst  0     pwl(0 0 {t_rst} 0 {t_rst + 1n} {vdd})
 rrst  srst  rst_n 50
 
 * -- largest time step -------------------------------------------------------

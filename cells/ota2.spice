@@ -13,19 +13,21 @@ xmpn  vbn  ib   vdd  vdd  sky130_fd_pr__pfet_01v8 w=6   l=2 nf=1  ad=1.74  as=1.
 xmbn  vbn  vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=4   l=4 nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
 
 * -- first stage --------------------------------------------------------------
-* tail 8 uA, 8 units; low-Vt pair in weak inversion, bulk on the tail node
+* tail 8 uA, 8 units; low-Vt pair in weak inversion, bulk on the tail node;
+* the pair as drawn: eight fingers of 5 um a side, ABBA over BAAB
 xmt   cs   ib   vdd  vdd  sky130_fd_pr__pfet_01v8     w=48  l=2 nf=8  ad=6.96  as=8.7   pd=50.32  ps=62.9
-xm1   xa   inp  cs   cs   sky130_fd_pr__pfet_01v8_lvt w=40  l=2 nf=2  ad=5.8   as=11.6  pd=40.58  ps=81.16
-xm2   xb   inn  cs   cs   sky130_fd_pr__pfet_01v8_lvt w=40  l=2 nf=2  ad=5.8   as=11.6  pd=40.58  ps=81.16
+xm1   xa   inp  cs   cs   sky130_fd_pr__pfet_01v8_lvt w=40  l=2 nf=8  ad=5.8   as=5.8   pd=42.32  ps=42.32
+xm2   xb   inn  cs   cs   sky130_fd_pr__pfet_01v8_lvt w=40  l=2 nf=8  ad=5.8   as=5.8   pd=42.32  ps=42.32
 
 * loads 4 uA from the CMFB mirror: four fingers of its 1 um diode
 xm3   xa   vcmfb vss vss  sky130_fd_pr__nfet_01v8 w=4   l=4 nf=4  ad=0.58  as=0.87  pd=5.16   ps=7.74
 xm4   xb   vcmfb vss vss  sky130_fd_pr__nfet_01v8 w=4   l=4 nf=4  ad=0.58  as=0.87  pd=5.16   ps=7.74
 
 * -- second stage -------------------------------------------------------------
-* 7 uA a side into Rs2 = 30 kOhm plus Rs1 to the summing node
-xm5   outp   xa   vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=1 nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
-xm6   outn   xb   vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=1 nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
+* 7 uA a side into Rs2 = 30 kOhm plus Rs1 to the summing node; M5 and M6
+* as drawn, two fingers about one drain
+xm5   outp   xa   vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=1 nf=2  ad=1.16  as=2.32  pd=8.58   ps=17.16
+xm6   outn   xb   vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=1 nf=2  ad=1.16  as=2.32  pd=8.58   ps=17.16
 xm7   outp   ib   vdd  vdd  sky130_fd_pr__pfet_01v8 w=42  l=2 nf=7  ad=6.96  as=6.96  pd=50.32  ps=50.32
 xm8   outn   ib   vdd  vdd  sky130_fd_pr__pfet_01v8 w=42  l=2 nf=7  ad=6.96  as=6.96  pd=50.32  ps=50.32
 
@@ -40,15 +42,17 @@ xccb  zb   outn   sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 * The sense network sits in integ2_rc and returns the outputs' average on
 * cms, so both loops cross the pins.
 * low-Vt NMOS pair in weak inversion for headroom over the tail; 40 kOhm
-* degeneration halves the CM loop's transconductance, for its phase
-xmc1  dc1  cms sc1  vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=5 nf=1 ad=2.32  as=2.32  pd=16.58  ps=16.58
-xmc2  dc2  vcm  sc2  vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=5 nf=1 ad=2.32  as=2.32  pd=16.58  ps=16.58
+* degeneration halves the CM loop's transconductance, for its phase;
+* the pair as drawn: two fingers of 4 um a side, ABBA
+xmc1  dc1  cms sc1  vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=5 nf=2 ad=2.32  as=2.32  pd=17.16  ps=17.16
+xmc2  dc2  vcm  sc2  vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=5 nf=2 ad=2.32  as=2.32  pd=17.16  ps=17.16
 xrd1  sc1  ct   vss  sky130_fd_pr__res_high_po w=0.35 l=40
 xrd2  sc2  ct   vss  sky130_fd_pr__res_high_po w=0.35 l=40
 xmct  ct   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=4 nf=2  ad=1.16  as=2.32  pd=8.58   ps=17.16
 * cms-side diode three times wider, so the pair can steer all its tail
-* there at ss_cold and turn the loads off during start-up
-xmc3  dc1  dc1  vdd  vdd  sky130_fd_pr__pfet_01v8 w=7.5 l=2 nf=1  ad=2.175 as=2.175 pd=15.58  ps=15.58
+* there at ss_cold and turn the loads off during start-up; xmc3 as drawn,
+* three fingers of the 2.5 um unit of xmc4 and xmc5
+xmc3  dc1  dc1  vdd  vdd  sky130_fd_pr__pfet_01v8 w=7.5 l=2 nf=3  ad=1.45  as=1.45  pd=11.16  ps=11.16
 xmc4  dc2  dc2  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.5 l=2 nf=1  ad=0.725 as=0.725 pd=5.58   ps=5.58
 xmc5  vcmfb dc2 vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.5 l=2 nf=1  ad=0.725 as=0.725 pd=5.58   ps=5.58
 xmc6  vcmfb vcmfb vss vss sky130_fd_pr__nfet_01v8 w=1   l=4 nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
@@ -57,7 +61,8 @@ xmc6  vcmfb vcmfb vss vss sky130_fd_pr__nfet_01v8 w=1   l=4 nf=1  ad=0.29  as=0.
 * With the pair off the tail pulls cs to vdd; these then carry 4 uA each
 * into the second-stage gates, more than the loads sink with the CMFB
 * steered off. In operation cs sits at least 0.17 V under vdd: they are off.
-xmsa  xa   ib   cs   vdd  sky130_fd_pr__pfet_01v8 w=24  l=2 nf=2  ad=3.48  as=6.96  pd=24.58  ps=49.16
-xmsb  xb   ib   cs   vdd  sky130_fd_pr__pfet_01v8 w=24  l=2 nf=2  ad=3.48  as=6.96  pd=24.58  ps=49.16
+* As drawn: four fingers of the 6 um unit, the height of the M7 row
+xmsa  xa   ib   cs   vdd  sky130_fd_pr__pfet_01v8 w=24  l=2 nf=4  ad=3.48  as=5.22  pd=25.16  ps=37.74
+xmsb  xb   ib   cs   vdd  sky130_fd_pr__pfet_01v8 w=24  l=2 nf=4  ad=3.48  as=5.22  pd=25.16  ps=37.74
 
 .ends ota2

@@ -172,9 +172,20 @@ xr146 d36    vrefn  vss sky130_fd_pr__res_high_po w=8 l=7.4
 
 * -- decoupling ---------------------------------------------------------------
 * 5 pF each: a 3 MHz corner with the string's 9.7 kOhm at a tap and 13 kOhm
-* at vcm, so the comparator's kickback charge divides onto 5 pF
-xdcm vcm  vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-xdtp tapp vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-xdtn tapn vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+* at vcm, so the comparator's kickback charge divides onto 5 pF. Four units
+* of 24.85 um a node, as drawn (the kit's generator stops at 30 um): with the
+* model's 0.15 um of edge, 4 x 25^2 um^2 is the 50^2 um^2 of one 49.85 um plate.
+xdcm1 vcm  vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xdcm2 vcm  vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xdcm3 vcm  vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xdcm4 vcm  vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xdtp1 tapp vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xdtp2 tapp vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xdtp3 tapp vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xdtp4 tapp vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xdtn1 tapn vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xdtn2 tapn vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xdtn3 tapn vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xdtn4 tapn vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 
 .ends refdiv

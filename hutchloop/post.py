@@ -33,8 +33,8 @@ def code_at(table, at, vdd):
 
 
 # -- dc ----------------------------------------------------------------------
-def dc(folder, vdd):
-    table = read_table(folder / "dc_wave.txt", ["time", "clk", "q", "done", "vin"] + CODE_PINS)
+def dc(folder, vdd, wave="dc_wave.txt"):
+    table = read_table(folder / wave, ["time", "clk", "q", "done", "vin"] + CODE_PINS)
     count = bits.SETTLE_BITS + bits.AVERAGE_BITS
     stream = bits.bits_after(table["time"], table["clk"], table["q"], table["done"], vdd, count)
     vin_fs = float(table["vin"][-1])
@@ -108,7 +108,12 @@ def dac_isi(folder, vdd):
     return {"skew_ps": isi.skew_ps(folder / "dac_isi_wave.txt", vdd)}
 
 
-BENCHES = {"dc": dc, "tau": tau_full, "tau_nom": tau_nominal, "noise": noise_figure, "dac_isi": dac_isi}
+def startup(folder, vdd):
+    """dc's figures after a supply ramp (startup.sp)."""
+    return dc(folder, vdd, "startup_wave.txt")
+
+
+BENCHES = {"dc": dc, "startup": startup, "tau": tau_full, "tau_nom": tau_nominal, "noise": noise_figure, "dac_isi": dac_isi}
 
 
 def main(argv):

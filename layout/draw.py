@@ -449,3 +449,45 @@ def write(library, name):
 
 def new_library(name):
     return gdstk.Library(name, unit=1e-6, precision=5e-9)
+
+
+# -- an integrator: its passives leaf and its OTA side by side ------------------
+
+# The pins that an integrator's passives leaf (right edge) and its OTA (left
+# edge) face each other with: net and centre y (um), metal-3 stubs 2 um tall.
+# The OTA's inn is the net vga and its inp is vgb.
+FACING = (("vss", 5.0), ("outp", 15.0), ("vga", 25.0), ("vgb", 35.0),
+          ("outn", 45.0), ("cms", 55.0), ("vdd", 65.0))
+PIN_HEIGHT = 2.0
+
+
+def unlabelled(leaf):
+    """A copy of a leaf without its labels: an assembly is extracted flat,
+    and a leaf's pin names would otherwise name the assembly's nets."""
+    copy = leaf.copy(leaf.name + "_core")
+    copy.remove(*copy.labels)
+    return copy
+
+
+def beside(library, name, rc, amp, ports, gap=5.0):
+    """Top cell NAME: the passives leaf rc at the origin, the OTA amp gap um
+    to its right, bottoms aligned, metal-3 straps across the gap between
+    the facing pins. ports = {leaf name: labels lifted to the top}."""
+    top = gdstk.Cell(name)
+    rc_core, amp_core = unlabelled(rc), unlabelled(amp)
+    library.remove(rc, amp)
+    library.add(rc_core, amp_core)
+    amp_x = bbox(rc)[2] + gap
+    top.add(gdstk.Reference(rc_core, (0.0, 0.0)))
+    top.add(gdstk.Reference(amp_core, (amp_x, 0.0)))
+    # straps across the gap, a little into each pin stub
+    for _, y in FACING:
+        top.add(gdstk.rectangle((amp_x - gap - 1.0, y - PIN_HEIGHT / 2),
+                                (amp_x + 1.0, y + PIN_HEIGHT / 2), layer=M3[0], datatype=M3[1]))
+    for leaf, x in ((rc, 0.0), (amp, amp_x)):
+        for label in leaf.labels:
+            if label.text in ports[leaf.name]:
+                top.add(gdstk.Label(label.text, (label.origin[0] + x, label.origin[1]),
+                                    layer=label.layer, texttype=label.texttype))
+    library.add(top)
+    return top

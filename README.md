@@ -25,26 +25,27 @@ and part still open stands in `signoff/pending`, which CI prints.
  clk, vrefp, vrefn, ibias from the bench; q is the bit stream            dsw, hold, sel, force, done
 ```
 
-Integrator 1 is the drawn core: ota1 and integ1_rc (its resistors, switches, both C1 banks in
-one common-centroid array, and the OTA's common-mode sense network) are leaf cells drawn by
-layout/, and integ1 is their assembly.
+Six analog leaves are drawn, each by a short gdstk script in layout/ on one shared drawing
+module (layout/draw.py): ota1 and integ1_rc (its resistors, switches, both C1 banks in one
+common-centroid array, and the OTA's common-mode sense network), assembled as integ1; ota2 and
+integ2_rc, assembled as integ2; sumnet; and refdiv. The comparator path (cmux, cmp, dac, qbuf,
+clkbuf, bias) and the top are not drawn yet.
 
 | Block | File | Role |
 |---|---|---|
 | bias | cells/bias.spice | mirrors the bench's 10 uA to both OTAs |
 | ota1, ota2 | cells/ota1.spice, cells/ota2.spice | two-stage Miller OTAs, low-Vt PMOS pair, CMFB amplifier from pin cms to vcm, start-up devices |
 | integ1_rc | cells/integ1_rc.spice | Rin, Rdac, hold, dsw and reset switches, both C1 banks as 134 unit MIM capacitors, CMFB sense network |
-| integ2_rc | cells/integ2_rc.spice | R2, both C2 banks (capbank, scaled), reset switches, CMFB sense network |
-| capbank | cells/capbank.spice | Cfix + binary MIM units, switches on the virtual-ground side (integrator 2) |
+| integ2_rc | cells/integ2_rc.spice | R2 in ten interleaved segments, both C2 banks as 134 unit MIM capacitors (integrator 1's scaled by 0.3), bit switches and drivers, reset switches, CMFB sense network |
 | integ1, integ2 | cells/integ1.spice, cells/integ2.spice | an OTA and its own cell (parents that decks include) |
-| sumnet | cells/sumnet.spice | passive summing network, Rs1 = 60 kOhm crossed, Rs2 = 30 kOhm |
-| refdiv | cells/refdiv.spice | 146-unit res_high_po string, 37/36/36/37: tapp, vcm = 0.75 V, tapn |
+| sumnet | cells/sumnet.spice | passive summing network from one 15 kOhm unit: Rs1 = 4 units crossed, Rs2 = 2 units straight, kickback capacitors |
+| refdiv | cells/refdiv.spice | 146-unit res_high_po string, 37/36/36/37: tapp, vcm = 0.75 V, tapn; 5 pF decoupling on each |
 | cmux | cells/cmux.spice | transmission-gate 2:1 on each of the comparator's four inputs |
 | cmp | cells/cmp.spice | two-pair preamplifier folded onto shared loads, StrongARM and NAND SR latch |
 | dac | cells/dac.spice | NRZ inverters from vrefp and vrefn, matched paths from q and qb |
 | qbuf | cells/qbuf.spice | kit buffer from the latch's q to the pin and the FSM, an equal one on qb into a dummy load |
 | clkbuf | cells/clkbuf.spice | two inverters from the bench clock |
-| calfsm | cells/fsm_cosim.spice, rtl/cal_fsm.sv | calibration FSM in d_cosim, kit buffers on its outputs |
+| calfsm | cells/fsm_cosim.spice, rtl/cal_fsm.sv, rtl/cal_fsm_cosim.sv | calibration FSM in d_cosim under its power-up reset, kit buffers on its outputs |
 | hutchloop | cells/hutchloop.spice | the top level |
 
 ## 2. Operation

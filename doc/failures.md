@@ -541,3 +541,48 @@ circuit's table gave 80.44 dB. So the model does not fall where the old transist
 because most of that fall was the simulator's handling of the slow q at the FSM's input, which
 the circuit does not have. What is left of the transistor records is inside the model's spread.
 A whole-circuit bench must keep every XSPICE input on a buffered, sharp edge.
+
+## 33. A ramping supply stopped the FSM's co-simulation
+
+**What failed.** With vdd ramped from 0 to 1.62 V over 20 us (benches/startup.sp at ss_cold),
+ngspice printed "Error: time reversal (9.966603e-06->9.966536343e-06) in Icarus Shim VPI!"
+twice more up to 9.98 us, and the sign-off took the run as failed, although the simulation went
+on and calibrated (done 17.09 us after rst_n, code 1 as with a steady supply).
+
+**Cause.** Two in series. First, Icarus starts every input of the co-simulated module at 0
+without an event, so the FSM's reset, held low from time zero, was never seen: the flops stay
+unknown, and the bridges give the switch gates vdd/2, until the first clock edge reaches the
+FSM. With a ramping supply that edge comes only when the clock buffer's swing passes the input
+bridge's threshold, near 9.97 us, halfway up the ramp. There the unknown outputs resolve, the
+co-simulation posts output and shortens the step, and ngspice, at the steepest point of every
+node's rise, rejects a step after d_cosim has already advanced Icarus. d_cosim has no support for
+abandoning a step (ngspice's source says so), and the shim reports the backward step as an
+error of 67 ps.
+
+**Fix.** The flops' asynchronous reset is a level in silicon. rtl/cal_fsm_cosim.sv, the module
+that ngspice now co-simulates, holds cal_fsm's reset high for the first picosecond and then
+follows rst_n, so a reset held low from the start falls at 1 ps and the outputs take their reset
+values at once, as in silicon. No output then changes during the ramp, and no step is shortened
+there. Bench startup runs free of the message at ss_cold and ff_hot with rst_n released 0.1 us
+after vdd reaches 1.62 V, and row startup_dc holds it at every corner. The flow and the FSM's
+own bench take rtl/cal_fsm.sv alone.
+
+## 34. Drawing integrator 2, the summing network and the reference string
+
+- **refdiv, rpm.2 and met1.2.** Rows of the string stacked on shared guard rings put the rows'
+  resistor markers 0.73 um apart (0.84 needed) and the ring's metal-1 sides 0.05 um apart. Fix:
+  a row pitch of 12.80 um instead of 12.69, rows drawn without the top strip's contacts, so that
+  each row's top tap strip merges into the next row's bottom strip, and the side metal 1 bridged
+  across the rows.
+- **ota2, m1.2 at xmc3.** A diode strip's lane via sat 0.07 um under the metal-1 bridge to its
+  gate and left a notch. Fix: that lane runs at the foot of the strip.
+- **ota2, LVS on shortened resistor bodies.** Magic extracts the fixed-width generators as the
+  res_high_po_1p41 and _0p35 models, which read higher than the schematic's generic model: Rz
+  9.72 kOhm (schematic 9.27) and Rd 45.6 kOhm (39.8) at tt. Shortening the bodies to match failed
+  LVS, which holds l within 1%. Fix: the bodies are drawn at the schematic's l; the extraction,
+  which the loop simulates, carries Rz 4.8% and Rd 14.5% high, and OTA2's phase margins on it
+  are 82.3 and 61.3 deg at tt (the least, 77.8 and 57.2 deg at ff_hot). ota1's rd (l = 18) has
+  the same gap, 11% over its schematic value; its rows have always run on that extraction.
+- **sumnet, the head.** An operating point of one w = 2 unit at tt gives 162.33 Ohm/um and a
+  200 Ohm head, not the 161 Ohm that the other w = 2 resistors' comments assume; the unit length
+  (91.17 um) is set from the measured head. Rs2/Rs1 is 0.50000 on the extraction either way.
