@@ -238,8 +238,10 @@ xc4b16 outn n4b sky130_fd_pr__cap_mim_m3_1 w=14.27 l=14.27
 
 * -- unit switches ------------------------------------------------------------
 * Low-Vt transmission gates: at ss_cold the NMOS sees only 0.87 V of gate
-* drive at vg. 1.25 um a unit, so every unit has the same Ron Cu (about
-* 0.1 ns, under 0.2% of T).
+* drive at vg. 1.25 um a unit. Ron C at ss, 1.62 V, -20 C with vg at
+* 0.75 V (an operating point of each gate): 1.56 ns (bit 4) to 2.60 ns
+* (bit 0), 0.40 to 0.67% of T, over the plan's 0.2% (signoff/pending,
+* integ_ron_cu); its zero lies above 60 MHz.
 xn0a n0a d0  vga vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.15 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 xp0a n0a d0b vga vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.35 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 xn1a n1a d1  vga vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58

@@ -1,9 +1,10 @@
 * ----------------------------------------------------------------------------
 * integ2_rc.spice  passives and switches of integrator 2
 * ----------------------------------------------------------------------------
-* Everything of integrator 2 but its OTA. tau2 = R2 C2 = 200 kOhm x 5.859 pF
-* at code 11. The C2 banks are integrator 1's scaled by 0.3, so one code
-* trims both, and are written as unit MIM capacitors, as they are drawn:
+* Everything of integrator 2 but its OTA. tau2 = R2 C2 = 196 kOhm x 5.859 pF
+* at code 11, 2% under 3 T before the drawn wiring (R2 below). The C2
+* banks are integrator 1's scaled by 0.3, so one code trims both, and are
+* written as unit MIM capacitors, as they are drawn:
 * Cu = 0.3 x 416 fF = 124.8 fF (7.75 um square, 2 fF/um2 over
 * (w + 0.15)(l + 0.15): 124.8 fF), Cfix = 36 Cu and bit k = 2^k Cu, so C2
 * runs from 0.767 to 1.427 of 5.859 pF and code 11 gives 1.001 of it. The
@@ -13,29 +14,33 @@
 .subckt integ2_rc inp inn vga vgb outp outn cms d0 d1 d2 d3 d4 rst vdd vss
 
 * -- input resistors ----------------------------------------------------------
-* 200 kOhm: 324.8 Ohm/um at w = 1 plus a 380 Ohm head (the kit's model at
+* 196 kOhm: 324.8 Ohm/um at w = 1 plus a 380 Ohm head (the kit's model at
 * tt, 27 C). Ten equal segments a side, drawn interleaved (A B B A five
-* times, a dummy at each end): 10 x (324.8 x 60.40 + 380) = 200.0 kOhm.
-xr2a01 inp  ra1  vss sky130_fd_pr__res_high_po w=1 l=60.40
-xr2a02 ra1  ra2  vss sky130_fd_pr__res_high_po w=1 l=60.40
-xr2a03 ra2  ra3  vss sky130_fd_pr__res_high_po w=1 l=60.40
-xr2a04 ra3  ra4  vss sky130_fd_pr__res_high_po w=1 l=60.40
-xr2a05 ra4  ra5  vss sky130_fd_pr__res_high_po w=1 l=60.40
-xr2a06 ra5  ra6  vss sky130_fd_pr__res_high_po w=1 l=60.40
-xr2a07 ra6  ra7  vss sky130_fd_pr__res_high_po w=1 l=60.40
-xr2a08 ra7  ra8  vss sky130_fd_pr__res_high_po w=1 l=60.40
-xr2a09 ra8  ra9  vss sky130_fd_pr__res_high_po w=1 l=60.40
-xr2a10 ra9  vga  vss sky130_fd_pr__res_high_po w=1 l=60.40
-xr2b01 inn  rb1  vss sky130_fd_pr__res_high_po w=1 l=60.40
-xr2b02 rb1  rb2  vss sky130_fd_pr__res_high_po w=1 l=60.40
-xr2b03 rb2  rb3  vss sky130_fd_pr__res_high_po w=1 l=60.40
-xr2b04 rb3  rb4  vss sky130_fd_pr__res_high_po w=1 l=60.40
-xr2b05 rb4  rb5  vss sky130_fd_pr__res_high_po w=1 l=60.40
-xr2b06 rb5  rb6  vss sky130_fd_pr__res_high_po w=1 l=60.40
-xr2b07 rb6  rb7  vss sky130_fd_pr__res_high_po w=1 l=60.40
-xr2b08 rb7  rb8  vss sky130_fd_pr__res_high_po w=1 l=60.40
-xr2b09 rb8  rb9  vss sky130_fd_pr__res_high_po w=1 l=60.40
-xr2b10 rb9  vgb  vss sky130_fd_pr__res_high_po w=1 l=60.40
+* times, a dummy at each end): 10 x (324.8 x 59.17 + 380) = 196.0 kOhm, 2%
+* under 200 kOhm: the drawn leaf's wiring (vga to outp, 44 fF, part of C2)
+* and its 10 heads a side left tau2 1.5 to 2% over tau1's error at every
+* corner in the tau bench at 200 kOhm, and 4.67% over nominal at ss_hot, where
+* the bank runs out at code 0 (doc/failures.md entry 35).
+xr2a01 inp  ra1  vss sky130_fd_pr__res_high_po w=1 l=59.17
+xr2a02 ra1  ra2  vss sky130_fd_pr__res_high_po w=1 l=59.17
+xr2a03 ra2  ra3  vss sky130_fd_pr__res_high_po w=1 l=59.17
+xr2a04 ra3  ra4  vss sky130_fd_pr__res_high_po w=1 l=59.17
+xr2a05 ra4  ra5  vss sky130_fd_pr__res_high_po w=1 l=59.17
+xr2a06 ra5  ra6  vss sky130_fd_pr__res_high_po w=1 l=59.17
+xr2a07 ra6  ra7  vss sky130_fd_pr__res_high_po w=1 l=59.17
+xr2a08 ra7  ra8  vss sky130_fd_pr__res_high_po w=1 l=59.17
+xr2a09 ra8  ra9  vss sky130_fd_pr__res_high_po w=1 l=59.17
+xr2a10 ra9  vga  vss sky130_fd_pr__res_high_po w=1 l=59.17
+xr2b01 inn  rb1  vss sky130_fd_pr__res_high_po w=1 l=59.17
+xr2b02 rb1  rb2  vss sky130_fd_pr__res_high_po w=1 l=59.17
+xr2b03 rb2  rb3  vss sky130_fd_pr__res_high_po w=1 l=59.17
+xr2b04 rb3  rb4  vss sky130_fd_pr__res_high_po w=1 l=59.17
+xr2b05 rb4  rb5  vss sky130_fd_pr__res_high_po w=1 l=59.17
+xr2b06 rb5  rb6  vss sky130_fd_pr__res_high_po w=1 l=59.17
+xr2b07 rb6  rb7  vss sky130_fd_pr__res_high_po w=1 l=59.17
+xr2b08 rb7  rb8  vss sky130_fd_pr__res_high_po w=1 l=59.17
+xr2b09 rb8  rb9  vss sky130_fd_pr__res_high_po w=1 l=59.17
+xr2b10 rb9  vgb  vss sky130_fd_pr__res_high_po w=1 l=59.17
 
 * -- reset switches -----------------------------------------------------------
 xnra vga rst  outp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -239,9 +244,10 @@ xc4b16 outn n4b sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 * -- unit switches ------------------------------------------------------------
 * Low-Vt transmission gates: at ss_cold the NMOS sees only 0.87 V of gate
 * drive at vg. 1.25 um x 0.3 = 0.375 um a unit, integrator 1's width per
-* Cu at scale 0.3; bit 0 stays at the kit's least width, 0.42 um. Ron Cu
-* (ngspice op, vg at half the supply): 1.1 ns at tt, 27 C (0.28% of T);
-* 4.4 ns (bit 4) to 7.7 ns (bit 0) at ss, 1.62 V, -20 C.
+* Cu at scale 0.3; bit 0 stays at the kit's least width, 0.42 um. Ron C
+* at ss, 1.62 V, -20 C with vg at 0.75 V (an operating point of each gate):
+* 1.65 ns (bit 4) to 3.85 ns (bit 0), 0.42 to 0.99% of T, over the plan's
+* 0.2% (signoff/pending, integ_ron_cu); its zero lies above 40 MHz.
 xn0a n0a d0  vga vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp0a n0a d0b vga vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xn1a n1a d1  vga vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08

@@ -32,11 +32,16 @@ xm7   outp   ib   vdd  vdd  sky130_fd_pr__pfet_01v8 w=42  l=2 nf=7  ad=6.96  as=
 xm8   outn   ib   vdd  vdd  sky130_fd_pr__pfet_01v8 w=42  l=2 nf=7  ad=6.96  as=6.96  pd=50.32  ps=50.32
 
 * -- compensation -------------------------------------------------------------
-* Cc 1.5 pF; Rz 9 kOhm, above 1/gm2, puts the zero in the left half plane
+* Cc 1.15 pF: at 1.5 pF the drawn integrator 2's response fell away from the
+* model's two-pole OTA near 4.5 MHz at ss_hot and ff_hot (the model bench's
+* fit missed by 0.262 and 0.282, its limit 0.25; 0.235 now). On the
+* extracted leaves the phase margins are 67.5 deg (differential) and 50.4
+* deg (CMFB) at ff_hot; 1.0 pF left the CMFB loop 47.1 deg.
+* Rz 9 kOhm, above 1/gm2, puts the zero in the left half plane
 xrza  xa   za   vss  sky130_fd_pr__res_high_po w=1.41 l=40
 xrzb  xb   zb   vss  sky130_fd_pr__res_high_po w=1.41 l=40
-xcca  za   outp   sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-xccb  zb   outn   sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcca  za   outp   sky130_fd_pr__cap_mim_m3_1 w=23.8 l=23.8
+xccb  zb   outn   sky130_fd_pr__cap_mim_m3_1 w=23.8 l=23.8
 
 * -- common-mode feedback -----------------------------------------------------
 * The sense network sits in integ2_rc and returns the outputs' average on

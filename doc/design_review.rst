@@ -3,8 +3,9 @@ Design review
 
 The plan was read against the specification before any circuit was drawn (DR1 to DR9), read
 again once the first circuits existed (R1, R2), and reviewed a second time after the first
-whole circuit met its rows on the schematic (DR10 to DR12, R3), and a third time once the
-specification stood, against transistor spectra (DR13 to DR16). Each finding below is a case
+whole circuit met its rows on the schematic (DR10 to DR12, R3), a third time once the
+specification stood, against transistor spectra (DR13 to DR16), and a fourth time as the rest
+of the IP is drawn (DR17, DR19; DR18 comes with the top, which is not drawn yet). Each finding below is a case
 worked through the design that failed, with its severity, the change made, and the run that
 shows the fix. Runs are ``signoff sim`` of the named bench at the named corner unless the row
 says otherwise. Figures marked *first circuit* are from the schematic before integrator 1 was
@@ -183,3 +184,27 @@ drawn; the current figures at every corner are in the README's results table.
        the model's DAC delays come from it.
      - Row dac_skew at both pin loads and every corner; ``dac_isi`` at ss_cold with and without
        5 fF more on q (doc/failures.md entry 32).
+   * - DR17
+     - Once sumnet is drawn, the two circuit faults that patch cells/sumnet.spice no longer
+       reach the benches, which simulate the extraction of the unpatched layout: the fault that
+       moves the model is lost.
+     - major
+     - Each fault in a drawn leaf is one slip in its SPICE file and its layout script alike,
+       built by ``make layout extract``: the kickback capacitors drawn 14.85 um square instead
+       of 4.85 (a digit in sumnet's device list and the schematic), and a metal-3 strap left
+       across the second unit of each Rs2 (15 kOhm for 30). The patched layouts pass LVS
+       against the patched schematic, so the faults are slips a drawing could carry.
+     - The faults check of signoff/hutchloop.toml (sum_rc and sndr fail at every corner) and
+       of signoff/sumnet.toml (sum_rc on the extracted leaf: 2.85 to 4.48% of T, limit 2%) in
+       the sign-off run of README section 3.
+   * - DR19
+     - OTA2's locked phase-margin rows say "schematic"; once integrator 2 is drawn they run on
+       its extraction.
+     - minor
+     - The lock's text says "its extraction once integrator 2 is drawn", stricter than the
+       specification's schematic; ota2 and integ2_rc carry their layout keys in
+       signoff/hutchloop.toml, so the ota2 bench opens the loops at the pins between the two
+       extracted leaves.
+     - ``ota2`` at every corner in the sign-off run (README section 3): ota2_pm and ota2_cmfb_pm
+       on the extracted leaves, PM_DM_RANGE and PM_CM_RANGE.
+

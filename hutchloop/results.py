@@ -21,16 +21,19 @@ from .waves import MeasureError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
-# Where each bench's figures come from: ota1 and integ1_rc, the drawn core, are
-# extracted wherever a bench holds them (signoff/hutchloop.toml, [[cell]]).
+# Where each bench's figures come from: the drawn leaves (ota1, integ1_rc,
+# ota2, integ2_rc, sumnet, refdiv) are extracted wherever a bench holds them
+# (signoff/hutchloop.toml, [[cell]]); the comparator path is drawn in none.
 SOURCES = {
-    "dc": "extracted leaves", "tau": "extracted leaves", "tau_startup": "extracted leaves",
-    "tau_nom": "extracted leaves", "ota1": "extracted leaves", "ota1_offset": "extracted leaves",
-    "ota1_startup": "extracted leaves", "noise": "extracted leaves",
-    "model": "model, blocks on the extracted leaves",
-    "ota2": "schematic", "ota2_startup": "schematic", "cmp": "schematic", "cmp_trip": "schematic",
-    "dac": "schematic",
-    "sumrc": "schematic", "fsm_cosim": "schematic, FSM in d_cosim",
+    "dc": "extracted leaves", "startup": "extracted leaves", "tau": "extracted leaves",
+    "tau_startup": "extracted leaves", "tau_nom": "extracted leaves", "ota1": "extracted leaves",
+    "ota1_offset": "extracted leaves", "ota1_startup": "extracted leaves",
+    "noise": "extracted leaves", "model": "model, blocks on the extracted leaves",
+    "ota2": "extracted leaves", "ota2_startup": "extracted leaves",
+    "cmp": "comparator and mux from their schematics, refdiv extracted",
+    "cmp_trip": "comparator and mux from their schematics, refdiv extracted", "dac": "schematic",
+    "sumrc": "sumnet extracted, mux and comparator from their schematics",
+    "fsm_cosim": "schematic, FSM in d_cosim",
     "fsm": "RTL in Icarus", "flow": "routed netlist (OpenROAD), Icarus for the bench",
 }
 BEGIN = "<!-- results: written by `make plots` (hutchloop/results.py) from the run's spec/values.csv -->"

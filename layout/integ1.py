@@ -11,7 +11,7 @@ too, into build/gds/ota1.gds and build/gds/integ1_rc.gds).
 import sys
 
 from layout import integ1_rc, ota1
-from layout.draw import beside, new_library, write
+from layout.draw import beside, write_cells
 
 # integ1's ports, by the leaf whose label names each; the leaves' other
 # labels (ota1's inp and inn are vgb and vga here) stay out of the top cell
@@ -23,15 +23,12 @@ PORTS = {
 
 
 def draw(library):
-    return beside(library, "integ1", integ1_rc.draw(library), ota1.draw(library), PORTS)
+    """Draw integ1, its passives leaf and its OTA into library; returns the top cell."""
+    return beside(library, "integ1", integ1_rc.draw(library).top, ota1.draw(library).top, PORTS)
 
 
 def main():
-    for name, module in (("ota1", ota1), ("integ1_rc", integ1_rc), ("integ1", sys.modules[__name__])):
-        library = new_library(name)
-        module.draw(library)
-        write(library, name)
-    return 0
+    return write_cells((("ota1", ota1.draw), ("integ1_rc", integ1_rc.draw), ("integ1", draw)))
 
 
 if __name__ == "__main__":

@@ -10,15 +10,7 @@
 set out build/gds/devices/integ1_rc
 file mkdir $out
 
-proc dev {name type params} {
-    global out
-    load $name -force
-    set p [sky130::sky130_fd_pr__${type}_defaults]
-    foreach {k v} $params {dict set p $k $v}
-    sky130::sky130_fd_pr__${type}_draw $p
-    select top cell
-    gds write $out/$name.gds
-}
+source layout/devices.tcl
 
 # met1 on the ring side that meets the rail: NMOS below, PMOS above
 set nring {guard 1 viagb 100}

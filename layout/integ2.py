@@ -11,7 +11,7 @@ too, into build/gds/ota2.gds and build/gds/integ2_rc.gds).
 import sys
 
 from layout import integ2_rc, ota2
-from layout.draw import beside, new_library, write
+from layout.draw import beside, write_cells
 
 # integ2's ports, by the leaf whose label names each
 PORTS = {
@@ -22,15 +22,12 @@ PORTS = {
 
 
 def draw(library):
-    return beside(library, "integ2", integ2_rc.draw(library), ota2.draw(library), PORTS)
+    """Draw integ2, its passives leaf and its OTA into library; returns the top cell."""
+    return beside(library, "integ2", integ2_rc.draw(library).top, ota2.draw(library).top, PORTS)
 
 
 def main():
-    for name, module in (("ota2", ota2), ("integ2_rc", integ2_rc), ("integ2", sys.modules[__name__])):
-        library = new_library(name)
-        module.draw(library)
-        write(library, name)
-    return 0
+    return write_cells((("ota2", ota2.draw), ("integ2_rc", integ2_rc.draw), ("integ2", draw)))
 
 
 if __name__ == "__main__":

@@ -11,15 +11,7 @@
 set out build/gds/devices/ota1
 file mkdir $out
 
-proc dev {name type params} {
-    global out
-    load $name -force
-    set p [sky130::sky130_fd_pr__${type}_defaults]
-    foreach {k v} $params {dict set p $k $v}
-    sky130::sky130_fd_pr__${type}_draw $p
-    select top cell
-    gds write $out/$name.gds
-}
+source layout/devices.tcl
 
 # guard rings in li only: ota1.py adds their contacts and metal 1, since the
 # generator's metal-1 ring leaves notches at the corners

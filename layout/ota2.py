@@ -24,8 +24,9 @@ import sys
 
 import gdstk
 
-from layout.draw import (M1, M3, M4, NWELL, Dev, Devices, Layout, bbox, bridge, gate_bar,
-                         new_library, own_mos, pad_via, ring_sides, strip_via, write)
+from layout.draw import (M1, M3, M4, NWELL, PIN_Y, Dev, Devices, Layout, Ota, abba, bbox, bridge,
+                         gate_bar, gate_to, leaf_main, mid, own_mos, ring_lane, strip_via,
+                         strips_to)
 
 DEVICES = Devices("ota2")
 
@@ -39,30 +40,15 @@ X_OUT, X_X, X_G, X_G2 = XM - 3.1, XM - 1.9, XM - 0.7, XM + 0.5
 X_CS, X_IB, X_VF, X_VDD, X_VSS = 79.6, 80.8, 82.0, 83.2, 84.4
 # column L: cap centre (side a) and the zero resistor's two bodies
 XC, YC = 24.03, 18.28
+CC_W = 23.8       # Miller cap side (cells/ota2.spice, layout/ota2_devices.tcl)
 XRZ, YRZ = (40.9, 44.0), 18.0
 # met4 runs through the gap between the caps: net -> y
 GAP = {"vss": 32.55, "inn": 33.35, "inp": 35.0, "cms": 35.85, "vdd": 36.7}
 # channel: met4 drops of vss, cms and vdd, met3 trunks of inn and inp
 XCH = {"vss": 1.5, "cms": 3.0, "vdd": 4.5, "inn": 5.5, "inp": 7.2}
-# pin centres on the facing edge
-PIN_Y = {"vss": 5, "outp": 15, "vga": 25, "vgb": 35, "outn": 45, "cms": 55, "vdd": 65}
-PORT = {"vga": "inn", "vgb": "inp"}
-
-
-def Ym(s, y):
-    """Side a's design y on side s (+1 for a, -1 for b)."""
-    return y if s > 0 else 2 * Y0 - y
-
-
-def place(lay, s, name, x, y, rotation=0.0, x_reflection=False):
-    """A device of side a's design, mirrored about the axis for side b."""
-    if s > 0:
-        return Dev(lay, name, x, y, rotation, x_reflection)
-    return Dev(lay, name, x, Ym(s, y), -rotation, not x_reflection)
-
-
-def mid(r):
-    return (r[0] + r[2]) / 2, (r[1] + r[3]) / 2
+OTA = Ota(Y0, XM, {"out": X_OUT, "x": X_X, "inp": X_G, "inn": X_G2, "cs": X_CS, "ib": X_IB,
+                   "vdd": X_VDD, "vss": X_VSS})
+Ym, place = OTA.y, OTA.place
 
 
 def draw_side(lay, s):
@@ -85,59 +71,18 @@ def draw_side(lay, s):
         strip_via(lay, load, k, Y(13.15), "vss")
     lay.via(XM + 0.145, Y(13.15), 1, 2, "vss", tall=True)
     lay.via(ring_x1 - 0.145, Y(13.15), 1, 2, "vss", tall=True)
-    lay.lane(Y(13.15), XM, X_VSS, "vss")
-    lay.via(X_VSS, Y(13.15), 2, 3, "vss")
+    lay.to_trunk(Y(13.15), XM, X_VSS, "vss")
     # load drains to x; M5's drain to out
-    for k in (1, 3):
-        strip_via(lay, load, k, Y(13.75), n["x"])
-    lay.lane(Y(13.75), X_X, load.strip(3)[2] + 0.2, n["x"])
-    lay.via(X_X, Y(13.75), 2, 3, n["x"])
-    strip_via(lay, m5, 1, Y(14.8), n["out"])
-    lay.lane(Y(14.8), X_OUT, m5.strip(1)[2] + 0.2, n["out"])
-    lay.via(X_OUT, Y(14.8), 2, 3, n["out"])
+    strips_to(lay, load, (1, 3), Y(13.75), n["x"], X_X)
+    strips_to(lay, m5, (1,), Y(14.8), n["out"], X_OUT)
     # gates: M5 from x, the load from vcmfb
-    x0, x1, yc = gate_bar(lay, m5, range(2), "top", n["x"])
-    lay.via(x0 + 0.3, yc, 1, 2, n["x"])
-    lay.lane(yc, X_X, x0 + 0.5, n["x"])
-    lay.via(X_X, yc, 2, 3, n["x"])
-    x0, x1, yc = gate_bar(lay, load, range(4), "top", "vcmfb")
-    lay.via(x1 - 0.3, yc, 1, 2, "vcmfb")
-    lay.lane(yc, x1 - 0.5, X_VF, "vcmfb")
-    lay.via(X_VF, yc, 2, 3, "vcmfb")
+    gate_to(lay, m5, range(2), n["x"], X_X)
+    gate_to(lay, load, range(4), "vcmfb", X_VF)
 
     # -- PMOS row: M7 and the start-up device MS -----------------------------------
     yp = 21.69
-    m7 = place(lay, s, "ota2_m7", XM + 8.85, yp)
-    ms = place(lay, s, "ota2_ms", m7.box[2] + 0.6 + 5.415, yp)
-    lay.rect(NWELL, XM, Y(yp - 4.095), ms.box[2], Y(yp + 4.095))
-    own_mos(m7, [("vdd" if k % 2 == 0 else n["out"]) for k in range(8)], ["ib"] * 7)
-    own_mos(ms, ["cs", n["x"], "cs", n["x"], "cs"], ["ib"] * 4)
-    lay.ring_metal(m7, "vdd")
-    lay.ring_metal(ms, "vdd")
-    for k in range(1, 8, 2):
-        strip_via(lay, m7, k, Y(yp - 2.0), n["out"])
-    lay.lane(Y(yp - 2.0), X_OUT, m7.strip(7)[2] + 0.2, n["out"])
-    lay.via(X_OUT, Y(yp - 2.0), 2, 3, n["out"])
-    for k in (1, 3):
-        strip_via(lay, ms, k, Y(yp - 1.0), n["x"])
-    lay.lane(Y(yp - 1.0), X_X, ms.strip(3)[2] + 0.2, n["x"])
-    lay.via(X_X, Y(yp - 1.0), 2, 3, n["x"])
-    for k in (0, 2, 4):
-        strip_via(lay, ms, k, Y(yp + 0.5), "cs")
-    lay.lane(Y(yp + 0.5), ms.strip(0)[0] - 0.2, X_CS, "cs")
-    lay.via(X_CS, Y(yp + 0.5), 2, 3, "cs")
-    for k in range(0, 8, 2):
-        strip_via(lay, m7, k, Y(yp + 2.0), "vdd")
-    for x in ring_sides(m7) + ring_sides(ms):
-        lay.via(x, Y(yp + 2.0), 1, 2, "vdd", tall=True)
-    lay.lane(Y(yp + 2.0), ring_sides(m7)[0] - 0.2, X_VDD, "vdd")
-    lay.via(X_VDD, Y(yp + 2.0), 2, 3, "vdd")
-    xa0, xa1, yc = gate_bar(lay, m7, range(7), "top", "ib")
-    xb0, xb1, _ = gate_bar(lay, ms, range(4), "top", "ib")
-    lay.via(xa0 + 0.3, yc, 1, 2, "ib")
-    lay.via(xb0 + 0.3, yc, 1, 2, "ib")
-    lay.lane(yc, xa0 + 0.1, X_IB, "ib")
-    lay.via(X_IB, yc, 2, 3, "ib")
+    OTA.pmos_row(lay, s, "ota2_m7", "ota2_ms", XM + 8.85, yp, 4.095, (2.0, 2.0, 1.0, 0.5),
+                 n["out"], n["x"])
 
     # -- Miller cap: top plate (met4 strip, z) faces the zero resistor -------------
     cc = place(lay, s, "ota2_cc", XC, YC, rotation=math.pi, x_reflection=True)
@@ -151,7 +96,7 @@ def draw_side(lay, s):
             if near:
                 xtop = mid(r)[0]
     # bottom plate (met3) to the output trunk
-    lay.rect(M3, XC + 14.0, Y(16.0), X_OUT + 0.25, Y(17.0), n["out"])
+    lay.rect(M3, XC + CC_W / 2 + 0.5, Y(16.0), X_OUT + 0.25, Y(17.0), n["out"])
 
     # -- zero resistor: two bodies, z at the first's top, x at the second's -------
     ends = []
@@ -169,8 +114,7 @@ def draw_side(lay, s):
     lay.hwire(4, xtop, xz + 0.25, yz, 0.5, n["z"])
     xx, yx = mid(t2)
     lay.via(xx, yx, 1, 2, n["x"])
-    lay.lane(yx, xx - 0.2, X_X, n["x"])
-    lay.via(X_X, yx, 2, 3, n["x"])
+    lay.to_trunk(yx, xx - 0.2, X_X, n["x"])
 
     # -- left trunks ---------------------------------------------------------------
     lay.trunk(X_OUT, min(Y(14.55), Y(yp - 1.75)), max(Y(14.55), Y(yp - 1.75)), n["out"])
@@ -179,69 +123,9 @@ def draw_side(lay, s):
 def draw_pair(lay):
     """Input pair in two rows, ABBA over BAAB in two-finger units, a dummy
     finger at each end; the rows share a guard-ring side (cs)."""
-    h = bbox(DEVICES.cell("ota2_pair"))
-    pitch = (h[3] - h[1]) - 0.53
-    xc = XM + 0.29 + 0.8 + (h[2] - h[0]) / 2
-    rows = []
-    for yr, units in ((Y0 - pitch / 2, "ABBA"), (Y0 + pitch / 2, "BAAB")):
-        pair = Dev(lay, "ota2_pair", xc, yr)
-        strip_nets = ["cs"] * 11
-        gate_nets = ["cs"] * 10
-        for u, c in enumerate(units):
-            strip_nets[2 + 2 * u] = "xa" if c == "A" else "xb"
-            gate_nets[1 + 2 * u] = gate_nets[2 + 2 * u] = "inp" if c == "A" else "inn"
-        own_mos(pair, strip_nets, gate_nets)
-        lay.ring_metal(pair, "cs")
-        bridge(lay, pair, 0, "top", "cs")
-        bridge(lay, pair, 10, "top", "cs")
-        rows.append((pair, strip_nets, gate_nets))
-    (p1, s1, g1), (p2, s2, g2) = rows
-    # drains: xa below and xb above each row's centre line
-    ly = lambda pair: {"xa": pair.y - 1.5, "xb": pair.y + 1.5, "cs": pair.y}
-    for pair, sn, _ in rows:
-        for k, net in enumerate(sn):
-            strip_via(lay, pair, k, ly(pair)[net], net)
-    last = lambda pair, sn, net: max(pair.strip(k)[2] for k, n in enumerate(sn) if n == net) + 0.2
-    # the rows' drains meet on met3 over the left dummies; xa leaves from
-    # row 1 to side a's trunk, xb from row 2 to side b's
-    d0 = p1.pad(0, "top")
-    xv = {"xa": mid(d0)[0] - 0.8, "xb": mid(d0)[0] + 0.8}
-    for net, outer, inner in (("xa", p1, p2), ("xb", p2, p1)):
-        so, si = (s1, s2) if outer is p1 else (s2, s1)
-        yo, yi = ly(outer)[net], ly(inner)[net]
-        lay.lane(yo, X_X, last(outer, so, net), net)
-        lay.via(X_X, yo, 2, 3, net)
-        lay.lane(yi, xv[net] - 0.2, last(inner, si, net), net)
-        lay.trunk(xv[net], min(yo, yi) - 0.25, max(yo, yi) + 0.25, net)
-        lay.via(xv[net], yo, 2, 3, net)
-        lay.via(xv[net], yi, 2, 3, net)
-    # sources: one lane a row, through the rings to the cs trunk
-    for pair, _, _ in rows:
-        rl, rr = ring_sides(pair)
-        lay.via(rl, pair.y, 1, 2, "cs", tall=True)
-        lay.via(rr, pair.y, 1, 2, "cs", tall=True)
-        lay.lane(pair.y, rl - 0.2, X_CS, "cs")
-        lay.via(X_CS, pair.y, 2, 3, "cs")
-    # gates: A (inp) from each row's lower pads, B (inn) from its upper pads
-    ys = {}
-    for pair, _, gn in rows:
-        for side, net in (("bot", "inp"), ("top", "inn")):
-            xs = [pad_via(lay, pair, f, side, net) for f, nn in enumerate(gn) if nn == net]
-            y = xs[0][1]
-            ys.setdefault(net, []).append(y)
-            x_trunk = X_G if net == "inp" else X_G2
-            lay.lane(y, x_trunk, max(x for x, _ in xs) + 0.2, net)
-            lay.via(x_trunk, y, 2, 3, net)
+    ys = OTA.pair(lay, "ota2_pair", ("ABBA", "BAAB"), 1.5, Y0 - 5.7)
     lay.trunk(X_G, min(ys["inp"]) - 0.25, max(max(ys["inp"]), GAP["inp"]) + 0.25, "inp")
     lay.trunk(X_G2, min(min(ys["inn"]), GAP["inn"]) - 0.25, max(ys["inn"]) + 0.25, "inn")
-    # outer guard ring to vss
-    g0 = p1.box[1] - 0.8 - 0.29
-    g1 = p2.box[3] + 0.8 + 0.29
-    x1 = p1.box[2] + 0.8 + 0.29
-    lay.tap_ring(XM, g0, x1, g1, "vss")
-    lay.via(x1 - 0.145, Y0 - 5.7, 1, 2, "vss", tall=True)
-    lay.lane(Y0 - 5.7, x1 - 0.3, X_VSS, "vss")
-    lay.via(X_VSS, Y0 - 5.7, 2, 3, "vss")
 
 
 def draw_cmfb(lay):
@@ -261,45 +145,22 @@ def draw_cmfb(lay):
     for d, k in ((mbn, 1), (mbn, 3), (mc6, 1)):
         strip_via(lay, d, k, y1 - 0.25, "vss")
     lay.via(x0 + 0.145, y1 - 0.25, 1, 2, "vss", tall=True)
-    lay.lane(y1 - 0.25, X_VSS, mc6.strip(1)[2] + 0.2, "vss")
-    lay.via(X_VSS, y1 - 0.25, 2, 3, "vss")
-    strip_via(lay, mc6, 0, y1 + 0.35, "vcmfb")
+    lay.to_trunk(y1 - 0.25, mc6.strip(1)[2] + 0.2, X_VSS, "vss")
+    strips_to(lay, mc6, (0,), y1 + 0.35, "vcmfb", X_VF)
     bridge(lay, mc6, 0, "top", "vcmfb")
-    lay.lane(y1 + 0.35, X_VF, mc6.strip(0)[2] + 0.2, "vcmfb")
-    lay.via(X_VF, y1 + 0.35, 2, 3, "vcmfb")
     xct = (XR[1] + XR[2]) / 2
     strip_via(lay, mbn, 2, y1 + 1.35, "ct")
     lay.lane(y1 + 1.35, mbn.strip(2)[0] - 0.2, xct + 0.2, "ct")
-    bx0, bx1, yb = gate_bar(lay, mbn, range(3), "top", "vbn")
+    _, _, yb = gate_to(lay, mbn, range(3), "vbn", XT["vbn"], over=0.2)
     bridge(lay, mbn, 0, "top", "vbn")
-    lay.via(bx1 - 0.3, yb, 1, 2, "vbn")
-    lay.lane(yb, bx1 - 0.5, XT["vbn"] + 0.2, "vbn")
-    lay.via(XT["vbn"], yb, 2, 3, "vbn")
 
     # -- row 2: CMFB pair xmc1 (A) / xmc2 (B), ABBA, drains outward ---------------
     yc = y1 + 2.46 + 1.0 + 2.46
     lane_y = {"dc1": yc - 1.5, "dc2": yc - 0.9, "sc1": yc + 0.9, "sc2": yc + 1.5}
-    xs = []
-    for k, c in enumerate("ABBA"):
-        d = Dev(lay, "ota2_mc", xi + 2.915 + 6.33 * k, yc)
-        dn, sn, gn = ("dc1", "sc1", "cms") if c == "A" else ("dc2", "sc2", "vcm")
-        sl = [dn, sn] if k < 2 else [sn, dn]
-        own_mos(d, sl, [gn])
-        for j, net in enumerate(sl):
-            strip_via(lay, d, j, lane_y[net], net)
-            xs.append(d.strip(j))
-        if c == "A":
-            _, ycm = pad_via(lay, d, 0, "top", "cms")
-        else:
-            _, yvc = pad_via(lay, d, 0, "bot", "vcm")
-    xmin = min(r[0] for r in xs) - 0.2
-    for net in ("dc1", "dc2"):
-        lay.lane(lane_y[net], xmin, XT[net] + 0.2, net)
-        lay.via(XT[net], lane_y[net], 2, 3, net)
-    lay.lane(ycm, xmin, XT["cms"] + 0.2, "cms")
-    lay.via(XT["cms"], ycm, 2, 3, "cms")
-    lay.lane(yvc, xmin, XT["vcm"] + 0.2, "vcm")
-    lay.via(XT["vcm"], yvc, 2, 3, "vcm")
+    xmin, _, ycm, yvc = abba(lay, "ota2_mc", xi + 2.915, 6.33, yc, ("dc1", "sc1", "cms"),
+                             ("dc2", "sc2", "vcm"), lane_y)
+    for y, net in ((lane_y["dc1"], "dc1"), (lane_y["dc2"], "dc2"), (ycm, "cms"), (yvc, "vcm")):
+        lay.to_trunk(y, xmin, XT[net], net, over=0.2)
 
     # -- degeneration: RD1 = RD1a + RD1b, RD2 = RD2b + RD2a; ct at the middle -----
     hrd = bbox(DEVICES.cell("ota2_rd"))[3]
@@ -316,10 +177,9 @@ def draw_cmfb(lay):
     lay.rect(M1, xct - 0.15, ylo, xct + 0.15, y1 + 1.35, "ct")
     lay.via(xct, y1 + 1.35, 1, 2, "ct")
     for k, net in ((0, "sc1"), (3, "sc2")):
-        lay.lane(lane_y[net], xmin, XR[k] + 0.2, net)
+        lay.to_trunk(lane_y[net], xmin, XR[k], net, over=0.2)
         lay.via(XR[k], ylo, 1, 3, net)
         lay.trunk(XR[k], ylo - 0.25, lane_y[net] + 0.25, net)
-        lay.via(XR[k], lane_y[net], 2, 3, net)
 
     # -- guard ring of the NMOS group ----------------------------------------------
     gx1 = XR[3] + 0.635 + 0.6 + 0.29
@@ -339,48 +199,25 @@ def draw_cmfb(lay):
     own_mos(tail, tn, ["ib"] * 11)
     lay.ring_metal(tail, "vdd")
     ty = tail.y
-    for k, net in enumerate(tn):
-        if net == "vdd":
-            strip_via(lay, tail, k, ty - 2.0, "vdd")
-        elif net == "cs":
-            strip_via(lay, tail, k, Y0 - 3.33, "cs")
-    for x in ring_sides(tail):
-        lay.via(x, ty - 2.0, 1, 2, "vdd", tall=True)
-    lay.lane(ty - 2.0, X_VDD, ring_sides(tail)[1] + 0.2, "vdd")
-    lay.via(X_VDD, ty - 2.0, 2, 3, "vdd")
+    ring_lane(lay, ((tail, [k for k, n in enumerate(tn) if n == "vdd"]),), ty - 2.0, "vdd", X_VDD)
     # cs on the pair's first row lane, which meets the cs trunk there too
+    for k in [k for k, n in enumerate(tn) if n == "cs"]:
+        strip_via(lay, tail, k, Y0 - 3.33, "cs")
     lay.lane(Y0 - 3.33, X_CS, tail.strip(10)[2] + 0.2, "cs")
-    strip_via(lay, tail, 0, ty + 1.5, "vbn")
-    lay.lane(ty + 1.5, tail.strip(0)[0] - 0.2, XT["vbn"] + 0.2, "vbn")
-    lay.via(XT["vbn"], ty + 1.5, 2, 3, "vbn")
+    strips_to(lay, tail, (0,), ty + 1.5, "vbn", XT["vbn"], over=0.2)
     lay.trunk(XT["vbn"], yb - 0.25, ty + 1.75, "vbn")
-    gx0, _, yg = gate_bar(lay, tail, range(11), "top", "ib")
+    gate_to(lay, tail, range(11), "ib", X_IB)
     bridge(lay, tail, 2, "top", "ib")
-    lay.via(gx0 + 0.3, yg, 1, 2, "ib")
-    lay.lane(yg, X_IB, gx0 + 0.5, "ib")
-    lay.via(X_IB, yg, 2, 3, "ib")
     # CMFB mirrors: xmc3 (vdd dc1 vdd dc1), xmc4 | xmc5 (dc2 vdd vcmfb)
     own_mos(mc3, ["vdd", "dc1", "vdd", "dc1"], ["dc1"] * 3)
     own_mos(mc45, ["dc2", "vdd", "vcmfb"], ["dc2"] * 2)
     my = mc3.y
     for d in (mc3, mc45):
         lay.ring_metal(d, "vdd")
-        for x in ring_sides(d):
-            lay.via(x, my + 0.9, 1, 2, "vdd", tall=True)
-    for d, k in ((mc3, 0), (mc3, 2), (mc45, 1)):
-        strip_via(lay, d, k, my + 0.9, "vdd")
-    lay.lane(my + 0.9, X_VDD, ring_sides(mc45)[1] + 0.2, "vdd")
-    lay.via(X_VDD, my + 0.9, 2, 3, "vdd")
-    strip_via(lay, mc45, 2, my - 0.3, "vcmfb")
-    lay.lane(my - 0.3, X_VF, mc45.strip(2)[2] + 0.2, "vcmfb")
-    lay.via(X_VF, my - 0.3, 2, 3, "vcmfb")
-    strip_via(lay, mc45, 0, my + 0.3, "dc2")
-    lay.lane(my + 0.3, mc45.strip(0)[0] - 0.2, XT["dc2"] + 0.2, "dc2")
-    lay.via(XT["dc2"], my + 0.3, 2, 3, "dc2")
-    for k in (1, 3):
-        strip_via(lay, mc3, k, my - 0.9, "dc1")
-    lay.lane(my - 0.9, mc3.strip(1)[0] - 0.2, XT["dc1"] + 0.2, "dc1")
-    lay.via(XT["dc1"], my - 0.9, 2, 3, "dc1")
+    ring_lane(lay, ((mc3, (0, 2)), (mc45, (1,))), my + 0.9, "vdd", X_VDD)
+    strips_to(lay, mc45, (2,), my - 0.3, "vcmfb", X_VF)
+    strips_to(lay, mc45, (0,), my + 0.3, "dc2", XT["dc2"], over=0.2)
+    strips_to(lay, mc3, (1, 3), my - 0.9, "dc1", XT["dc1"], over=0.2)
     gate_bar(lay, mc3, range(3), "top", "dc1")
     bridge(lay, mc3, 1, "top", "dc1")
     gate_bar(lay, mc45, range(2), "top", "dc2")
@@ -412,14 +249,12 @@ def draw_channel(lay, xr):
     # outputs: the stubs run into the Miller caps' bottom plates
     for net in ("outp", "outn"):
         y = PIN_Y[net]
-        lay.rect(M3, 0, y - 1, XC - 14.0, y + 1, net)
-    for net, y in PIN_Y.items():
-        lay.label(PORT.get(net, net), 3, 1.0, y)
+        lay.rect(M3, 0, y - 1, XC - CC_W / 2 - 0.5, y + 1, net)
 
 
-def build(lib):
-    cell = gdstk.Cell("ota2")
-    lay = Layout(cell, lib, DEVICES)
+def draw(library):
+    """Draw ota2 into library (gdstk.Library); returns its Layout."""
+    lay = Layout(gdstk.Cell("ota2"), library, DEVICES)
     draw_side(lay, +1)
     draw_side(lay, -1)
     draw_pair(lay)
@@ -436,30 +271,9 @@ def build(lib):
     lay.trunk(X_VF, 4.15 + 0.1, Ym(-1, 13.445 + 0.59), "vcmfb")
     lay.trunk(X_VDD, 21.69 + 1.75, Ym(-1, 21.69 + 1.75), "vdd")
     lay.trunk(X_VSS, 3.65, Ym(-1, 13.15 - 0.25), "vss")
-    # vcm and ib pins at the top edge
-    lay.label("vcm", 3, XT["vcm"], TOP - 0.5)
-    lay.label("ib", 3, X_IB, TOP - 0.5)
-    cell.add(gdstk.rectangle((0, 0), (xr + 0.6, TOP), layer=235, datatype=4))
-    return cell, lay
-
-
-def draw(library):
-    """Draw ota2 into library (gdstk.Library); returns the cell."""
-    cell, lay = build(library)
-    return cell
-
-
-def main():
-    lib = new_library("ota2")
-    cell, lay = build(lib)
-    faults = lay.check()
-    for layer, a, b in faults[:40]:
-        print("short or spacing on %s: %s %s" % (layer, a, b))
-    out = write(lib, "ota2")
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print("ota2: %.2f x %.2f um, %d spacing faults, %s" % (x1 - x0, y1 - y0, len(faults), out))
-    return 1 if faults else 0
+    OTA.pins(lay, XT["vcm"], xr + 0.6)
+    return lay
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(leaf_main("ota2", DEVICES, draw))

@@ -10,15 +10,7 @@
 set out build/gds/devices/ota2
 file mkdir $out
 
-proc dev {name type params} {
-    global out
-    load $name -force
-    set p [sky130::sky130_fd_pr__${type}_defaults]
-    foreach {k v} $params {dict set p $k $v}
-    sky130::sky130_fd_pr__${type}_draw $p
-    select top cell
-    gds write $out/$name.gds
-}
+source layout/devices.tcl
 
 # guard rings in li only: ota2.py adds their contacts and metal 1
 set ring {guard 1}
@@ -38,7 +30,7 @@ dev ota2_ms     pfet_01v8     [concat {w 6   l 2   nf 4} $ring]
 dev ota2_rz     res_high_po_1p41 {w 1.41 l 20 guard 0}
 # top-plate contact a 0.54 um strip down the middle: metal 4 over the plate
 # is wiring to Magic, and the runs from the pins pass between the caps
-dev ota2_cc     cap_mim_m3_1  {w 27 l 27 ccov 2}
+dev ota2_cc     cap_mim_m3_1  {w 23.8 l 23.8 ccov 2}
 
 # -- tail, bias and CMFB ------------------------------------------------------
 # xmpn (1 finger), xmpb (2), xmt (8) on one diffusion, unit 6/2

@@ -22,14 +22,12 @@ segments share the centre across the rows too. Every row has a dummy at each
 end. Within a row the units run in a serpentine, their heads joined on met1.
 """
 
-import os
 import sys
 
 import gdstk
 
-from layout.draw import M1, M2, M4, Devices, Layout, new_library, write
+from layout.draw import M1, M2, M4, Devices, Layout, leaf_main
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DEVICES = Devices("refdiv")
 
 # -- the row cell (um, from its centre) -------------------------------------------
@@ -86,6 +84,7 @@ def draw_row(L, i, seg, first, n):
 
 
 def draw(library):
+    """Draw refdiv into library; returns its Layout."""
     L = Layout(gdstk.Cell("refdiv"), library, DEVICES)
     left, right = {}, {}
     for i, (seg, first, n, net) in enumerate(ROWS):
@@ -140,19 +139,5 @@ def draw(library):
     return L
 
 
-def main():
-    DEVICES.generate(force="--devices" in sys.argv)
-    library = new_library("refdiv")
-    L = draw(library)
-    faults = L.check()
-    for layer, a, b in faults[:40]:
-        print("short or spacing on %s: %s %s" % (layer, a, b))
-    path = write(library, "refdiv")
-    (x0, y0), (x1, y1) = L.top.bounding_box()
-    print("refdiv: %.2f x %.2f um, %d spacing faults, %s"
-          % (x1 - x0, y1 - y0, len(faults), os.path.relpath(path, ROOT)))
-    return 1 if faults else 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(leaf_main("refdiv", DEVICES, draw))

@@ -10,15 +10,7 @@
 set out build/gds/devices/refdiv
 file mkdir $out
 
-proc dev {name type params} {
-    global out
-    load $name -force
-    set p [sky130::sky130_fd_pr__${type}_defaults]
-    foreach {k v} $params {dict set p $k $v}
-    sky130::sky130_fd_pr__${type}_draw $p
-    select top cell
-    gds write $out/$name.gds
-}
+source layout/devices.tcl
 
 # -- one row of the string: 19 unit slots and a dummy at each end ----------------
 # the unit is the schematic's (w = 8, l = 7.4). Rows are stacked 0.11 um

@@ -23,14 +23,12 @@ top to bottom, and so on; the inputs enter at the bottom and the outputs
 leave at the bottom.
 """
 
-import os
 import sys
 
 import gdstk
 
-from layout.draw import M1, M2, M3, M4, Devices, Layout, bbox, new_library, write
+from layout.draw import M1, M2, M3, M4, Devices, Layout, bbox, leaf_main
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DEVICES = Devices("sumnet")
 
 # -- floor plan (um) ------------------------------------------------------------
@@ -64,6 +62,7 @@ def chains():
 
 
 def draw(library):
+    """Draw sumnet into library; returns its Layout."""
     L = Layout(gdstk.Cell("sumnet"), library, DEVICES)
     cell = L.place("sn_rs", XR, YR)
     pd = pads(cell)
@@ -111,20 +110,14 @@ def draw(library):
         L.vwire(M2, px(ps[0]), 0.0, ybot, 0.4, src)
         L.label(src, 2, px(ps[0]), 0.3)
         ends.setdefault(dst, []).append(px(ps[-1]))
-    xs = ends["sn"]
-    for x in xs:
-        L.via(x, ybot, 1, 2, "sn")
-        L.vwire(M2, x, Y_SN - 0.2, ybot, 0.4, "sn")
-    x_sn = XC[0] - 0.73
-    L.hwire(M2, min(xs) - 0.2, x_sn + 0.2, Y_SN, 0.4, "sn")
-    xs = ends["sp"]
-    for x in xs:
-        L.via(x, ybot, 1, 3, "sp")
-        L.vwire(M3, x, Y_SP - 0.25, ybot, 0.5, "sp")
-    x_sp = XC[1] - 0.73
-    L.hwire(M3, min(xs) - 0.25, x_sp + 0.25, Y_SP, 0.5, "sp")
-    L.label("sn", 2, x_sn, Y_SN)
-    L.label("sp", 3, x_sp, Y_SP)
+    # sn on met2 and sp on met3, each lane as far as its cap's top plate
+    for net, level, y, xc, w in (("sn", 2, Y_SN, XC[0], 0.4), ("sp", 3, Y_SP, XC[1], 0.5)):
+        xs, xt = ends[net], xc - 0.73
+        for x in xs:
+            L.via(x, ybot, 1, level, net)
+            L.vwire(level, x, y - w / 2, ybot, w, net)
+        L.hwire(level, min(xs) - w / 2, xt + w / 2, y, w, net)
+        L.label(net, level, xt, y)
 
     # kickback caps: top plate up from the lane on met4, bottom plate to the ring
     for net, xc, yl, lo in (("sn", XC[0], Y_SN, 2), ("sp", XC[1], Y_SP, 3)):
@@ -140,19 +133,5 @@ def draw(library):
     return L
 
 
-def main():
-    DEVICES.generate(force="--devices" in sys.argv)
-    library = new_library("sumnet")
-    L = draw(library)
-    faults = L.check()
-    for layer, a, b in faults[:40]:
-        print("short or spacing on %s: %s %s" % (layer, a, b))
-    path = write(library, "sumnet")
-    (x0, y0), (x1, y1) = L.top.bounding_box()
-    print("sumnet: %.2f x %.2f um, %d spacing faults, %s"
-          % (x1 - x0, y1 - y0, len(faults), os.path.relpath(path, ROOT)))
-    return 1 if faults else 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(leaf_main("sumnet", DEVICES, draw))

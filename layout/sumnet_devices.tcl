@@ -10,15 +10,7 @@
 set out build/gds/devices/sumnet
 file mkdir $out
 
-proc dev {name type params} {
-    global out
-    load $name -force
-    set p [sky130::sky130_fd_pr__${type}_defaults]
-    foreach {k v} $params {dict set p $k $v}
-    sky130::sky130_fd_pr__${type}_draw $p
-    select top cell
-    gds write $out/$name.gds
-}
+source layout/devices.tcl
 
 # -- Rs1 and Rs2: 12 unit segments and a dummy at each end ----------------------
 # the unit is the schematic's (w = 2, l = 91.17); the ring is the vss tie

@@ -173,6 +173,9 @@ The design moved away from its first architecture where simulation showed a bett
 | ota1 second stage | 40 uA a side, Cc 2 pF | 50 uA a side, Cc 2.25 pF | phase margin of 59 degrees at ff_hot before any wiring (now 67.5 schematic, 64.9 extracted) |
 | C1 banks | Cfix of 0.77 Cnom and binary units | 36 + 31 unit capacitors of 416 fF a side (0.767 to 1.427 Cnom) | a common-centroid array needs whole units |
 | bias | 10 uA to each OTA | 5 uA to ota1, 2 uA to ota2 | each OTA scales its own reference |
+| C2 banks | capbank, Cfix and binary units scaled by 0.3 | 36 + 31 unit capacitors of 124.8 fF a side, written out in integ2_rc (capbank retired) | a common-centroid array needs whole units, and integ2_rc is then a leaf that can be drawn |
+| sumnet | Rs1 and Rs2 of their own lengths | one 15 kOhm unit: Rs1 four, Rs2 two, interleaved | Rs2/Rs1 = 0.5 holds with the heads counted and across a gradient (0.50000 on the extraction) |
+| FSM in d_cosim | cal_fsm as the co-simulated top | rtl/cal_fsm_cosim.sv around it, its reset held from the first picosecond | Icarus never saw a reset held low from time zero: outputs unknown until the first clock edge, and a ramping supply stopped the run (doc/failures.md entry 33) |
 | Whole-circuit benches | 4 ns maximum step (dc) | 8 ns with the 1 ns clock edges, 1 ns with 5 ns edges | with a clock of 5 ns edges, a 4 ns step flipped a latched comparator state at a clock breakpoint (doc/failures.md, entry 17); with 1 ns edges, 8 ns steps gave the codes and bits of 1 ns steps in every dc and tau run, tau within 0.006% (entry 30) |
 | Reference string | 146 units of 1.4 kOhm, 4.4 uA from the bench | 146 units of 350 Ohm, 17.6 uA | the comparator's PMOS pair pulls charge from tapn; at 38 kOhm the tap had not recovered by the decision (doc/failures.md, entry 21) |
 | Reset gates of integrator 1 | 2 um | 8 um in two fingers | a 28 pF bank kept 27 mV of the last ramp through the half-period reset at slow devices and low passives (entry 20) |

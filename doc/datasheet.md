@@ -53,7 +53,7 @@ Table 2 lists the pins of the top cell, hutchloop (cells/hutchloop.spice).
 | vrefp, vrefn | analog in | references, 1.20 V and 0.30 V; full scale is 0.9 V differential peak |
 | ibias | analog in | 10 uA bias current into the pin |
 | clkin | digital in | 2.56 MHz clock; the comparator decides on its rising edge |
-| rst_n | digital in | active-low reset; its release starts the calibration |
+| rst_n | digital in | active-low reset; its release starts the calibration; low while vdd rises, may rise once vdd is 1.62 V or more (section 4) |
 | q | digital out | bit stream, 1 for a positive input; from a kit buffer (sky130_fd_sc_hd__buf_2), at most 100 fF of load |
 | done | digital out | high once the calibration has ended and the loop converts |
 | vdd, vss | supply | 1.62 to 1.98 V; ground |
@@ -99,6 +99,17 @@ done rises on the 44th rising edge after rst_n, 16.8 to 17.2 us after it at 2.56
 whole-circuit benches release rst_n at 1.1 us and see done at 17.97 us. The power-up wait lets an OTA that starts
 latched (inputs and outputs at vdd) recover before the first trial (rows ota1_startup,
 ota2_startup, tau1_startup).
+
+**Power-up.** rst_n must be low while vdd rises, and may rise as soon as vdd is within its
+range (1.62 V or more), for a supply that rises from 0 in up to 20 us; clkin, the references
+and ibias may stand or run from the start. The FSM's flops take their reset state from rst_n's
+level while vdd rises, so the switch gates are defined throughout, and the 24 periods of the
+power-up wait (9.4 us) let the bias and both OTAs settle before the first trial. Bench startup
+(benches/startup.sp, row startup_dc) shows it on transistors, the drawn leaves extracted: vdd
+ramped from 0 over 20 us, rst_n released 0.1 us after vdd reaches 1.62 V (at the next quarter
+period before a rising clock edge), then the calibration and 160 bits of +FS/2, at every corner.
+Before the FSM's co-simulation held its reset from the start (doc/failures.md entry 33), such a
+ramp stopped the run with a time reversal in d_cosim's Icarus shim.
 
 ## 5. Results at every corner
 
@@ -323,11 +334,28 @@ of least phase margin.
 
 ## 10. Layout
 
-The drawn core is integrator 1: ota1 and integ1_rc, assembled as integ1 by layout/ (gdstk). Both
-C1 banks are one common-centroid array of 134 unit MIM capacitors. signoff/integ1.toml extracts
-the whole core flat and checks it for DRC and LVS (SIGNOFF PASS in the run of section 5).
+Six of the eleven analog leaves are drawn, each by a short gdstk script in layout/ on one shared
+drawing module (layout/draw.py), from the kit's generated devices. Each has a configuration of
+its own (kind analog, the project's rows) that checks DRC and LVS and one row on its
+extraction, and signoff/hutchloop.toml simulates every bench that holds them from their
+extractions (capacitance only, fingers joined: `make extract`).
+
+| Assembly or leaf | Size | Drawn as | Its configuration's row |
+|---|---|---|---|
+| integ1: ota1, integ1_rc | 176,070 um2 | both C1 banks one common-centroid array of 134 unit MIM capacitors with a dummy ring; Rin and Rdac in interleaved segments | ota1_gain, 60 dB or more |
+| integ2: ota2 (129 x 69 um), integ2_rc (237 x 257 um) | 95,119 um2 | ota2 as ota1 (pair ABBA in two rows, loads and second stage mirrored about the axis, CMFB pair ABBA, guard rings); both C2 banks one common-centroid array of 134 unit MIM capacitors (124.8 fF) with a dummy ring; R2 in ten interleaved segments a side with end dummies; reset switches; the sense network in 16 segments a side | ota2_gain, 50 dB or more |
+| sumnet | 53 x 105 um | one 15 kOhm unit: Rs1 four units, Rs2 two, all four resistors interleaved about one centre (A B C D A B B A D C B A) with end dummies; 50 fF kickback capacitors | sum_rc, 2% of T or less |
+| refdiv | 191 x 161 um | the 146 units in eight rows P Q R S S R Q P (the four segments about one centre) with end dummies; 5 pF on vcm, tapp and tapn, each four 1.25 pF units | tap_error, within 0.89 mV (0.2%) |
+
+The drawn assemblies and leaves:
 
 ![Layout of integ1](integ1_layout.png)
+
+![Layout of integ2](integ2_layout.png)
+
+![Layout of sumnet](sumnet_layout.png)
+
+![Layout of refdiv](refdiv_layout.png)
 
 ## 11. Transistor spectra
 

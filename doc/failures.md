@@ -586,3 +586,26 @@ own bench take rtl/cal_fsm.sv alone.
 - **sumnet, the head.** An operating point of one w = 2 unit at tt gives 162.33 Ohm/um and a
   200 Ohm head, not the 161 Ohm that the other w = 2 resistors' comments assume; the unit length
   (91.17 um) is set from the measured head. Rs2/Rs1 is 0.50000 on the extraction either way.
+
+## 35. Integrator 2 drawn: tau2 at ss_hot over its limit, and the model's fit of integrator 2
+
+**What failed.** The first sign-off run with integrator 2 extracted (commit ee6d277) read tau2
+at +4.67% at ss_hot (limit 4%; +0.52, +1.78 and +1.02% at tt, ss_cold and ff_hot), and the
+model bench stopped at ss_hot and ff_hot: "the integrator fit misses its AC transfer by 0.262"
+(0.282 at ff_hot; the fit's limit for integrator 2 is 0.25).
+
+**Cause.** tau2 stood 1.5 to 2% over tau1's error at every corner (tau1 +2.65% at ss_hot,
+where the bank runs out at code 0). The drawn leaf adds 44 fF of wiring from vga to outp,
+which is part of C2, and R2's ten segments a side carry ten heads; with the old schematic the
+same bench had put tau2 0.6 to 2.2% under tau1. The fit: integrator 2's transfer x2/x1 near
+4.5 MHz, the top of the fitted band, already missed the model's two-pole OTA by 0.233 on the
+old schematic at ss_hot; the new OTA2 fingers (0.247), integrator 2's units (0.253) and the
+extraction (0.262) each took a little more phase there. The runs were model_integ.sp of the
+ss_hot run folder with the blocks swapped between schematic and extraction, fitted by the model
+bench's own fit_integrator.
+
+**Fix.** R2 is 2% shorter (ten segments of 59.17 um, 196 kOhm): tau2 in the tau bench reads
+-1.64 to +2.37% over the four corners. OTA2's Miller capacitors are 1.15 pF instead of 1.5: the
+fit misses by 0.235 at most (ss_hot), and on the extracted leaves OTA2's phase margins are 67.5
+deg (differential) and 50.4 deg (CMFB) at ff_hot, their least. 1.0 pF gave a fit of 0.216 but
+left the CMFB loop 47.1 deg.
