@@ -146,7 +146,7 @@ sweeps:
 # Transistor spectra against the model, outside CI (spectra/spectrum.toml):
 # 1875 and 3125 Hz at tt and ss_cold, 1875 Hz at ss_cold with the input
 # phase at 90 degrees, at ss_hot and at ff_hot; seven whole-circuit runs of
-# about 40 CPU-minutes each, side by side. doc/spectrum.md is written from
+# about 50 CPU-minutes each with the drawn leaves extracted, side by side. doc/spectrum.md is written from
 # their reports, and doc/spectrum_transistor.png from the ss_cold run.
 SPECTRA := build/spectra
 

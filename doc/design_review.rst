@@ -194,9 +194,10 @@ drawn; the current figures at every corner are in the README's results table.
        of 4.85 (a digit in sumnet's device list and the schematic), and a metal-3 strap left
        across the second unit of each Rs2 (15 kOhm for 30). The patched layouts pass LVS
        against the patched schematic, so the faults are slips a drawing could carry.
-     - The faults check of signoff/hutchloop.toml (sum_rc and sndr fail at every corner) and
-       of signoff/sumnet.toml (sum_rc on the extracted leaf: 2.85 to 4.48% of T, limit 2%) in
-       the sign-off run of README section 3.
+     - The faults checks of signoff/hutchloop.toml (rows sum_rc and sndr) and of
+       signoff/sumnet.toml (row sum_rc on the extracted leaf) in the sign-off run of README
+       section 3, each fault caught; ``signoff run signoff/sumnet.toml --only spec`` on a patched
+       copy read sum_rc at 2.85 to 4.48% of T (limit 2%).
    * - DR19
      - OTA2's locked phase-margin rows say "schematic"; once integrator 2 is drawn they run on
        its extraction.
@@ -206,5 +207,7 @@ drawn; the current figures at every corner are in the README's results table.
        signoff/hutchloop.toml, so the ota2 bench opens the loops at the pins between the two
        extracted leaves.
      - ``ota2`` at every corner in the sign-off run (README section 3): ota2_pm and ota2_cmfb_pm
-       on the extracted leaves, PM_DM_RANGE and PM_CM_RANGE.
+       on the extracted leaves, 67.5 to 76.8 deg and 50.4 to 56.2 deg (least at ff_hot; limits 55
+       and 45 deg). OTA2's Miller capacitors went from 1.5 to 1.15 pF for the model's fit of the
+       drawn integrator 2 (doc/failures.md entry 35).
 

@@ -68,7 +68,7 @@ def place(entry, under, over):
 
 def render(groups, note=""):
     lines = ["# Transistor spectra against the model", "",
-             "Each row is one whole-circuit run (ota1 and integ1_rc extracted, every other block",
+             "Each row is one whole-circuit run (the drawn leaves extracted, every other block",
              "from its schematic, noiseless as every transient is): calibration, then a -6 dBFS",
              "tone, the last 4096 bits under a Hann window. Beside it stands the noiseless model",
              "at the code that the run calibrated to, from block simulations of the same corner,",

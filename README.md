@@ -65,40 +65,45 @@ error; the benches drive it from 50 Ohm a side.
 
 ## 3. Results
 
-The figures below come from one whole run of `.ci/run` on a clean clone of commit 66beffc
-(2026-12-23, an empty HOME), which ran `signoff run` on both configurations at the corners tt,
-ss_cold, ss_hot and ff_hot. It met every row but the two on the pending list. "Worst" is the
-figure nearest its limit over the corners, or over the mismatch samples where the row says so.
+The figures below come from `signoff run` of every configuration in signoff/ on commit 501af7a
+(2026-12-24), at the corners tt, ss_cold, ss_hot and ff_hot, with the six drawn leaves
+extracted. It met every row but the two on the pending list (verdict OPEN; integ1, integ2,
+sumnet and refdiv SIGNOFF PASS). "Worst" is the figure nearest its limit over the corners, or
+over the mismatch samples where the row says so. CLEAN_CI_SENTENCE
 doc/datasheet.md gives every row at every corner.
 
-In signoff/hutchloop.toml, ota1 and integ1_rc are simulated from their extracted layouts
-(Magic, capacitance only) in every bench that holds them, and every other block from its
-schematic: "extracted leaves" below. `make extract` writes those netlists with each
-transistor's fingers joined as one device and parallel MIM units as one instance, every wiring
-capacitance kept (layout/fingers.py), and signoff matches each against its schematic. The
-kit's buffers at the FSM's outputs are simulated the same way, from the kit's layout.
-signoff/integ1.toml extracts the whole drawn core flat.
+In signoff/hutchloop.toml, the six drawn leaves (ota1, integ1_rc, ota2, integ2_rc, sumnet,
+refdiv) are simulated from their extracted layouts (Magic, capacitance only) in every bench
+that holds them, and every other block from its schematic: "extracted leaves" below. `make
+extract` writes those netlists with each transistor's fingers joined as one device and
+parallel MIM units as one instance, every wiring capacitance kept (layout/fingers.py), and
+signoff matches each against its schematic. The kit's buffers at the FSM's outputs are
+simulated the same way, from the kit's layout. signoff/integ1.toml and signoff/integ2.toml
+extract each drawn integrator flat; signoff/sumnet.toml and signoff/refdiv.toml check their
+leaf alone. The wire loads that cells/hutchloop.spice still carries (sp, sn, clk, dacp, dacn,
+x1p, x1n, ql, qlb) stand for the top's wiring between leaves, which is not drawn yet; the
+estimates that stood inside integ2_rc are gone.
 
 | Row | Quantity | Limit | Worst | Where | From |
 |---|---|---|---|---|---|
 | dc_tt | DC error after calibration, +-FS/2, tt | -1 to 1 %FS | 0 %FS at both inputs | tt | extracted leaves |
 | dc | DC error after calibration, +-FS/2, every corner | -1 to 1 %FS | -0.049 %FS (range -0.049 to 0) | ff_hot, -FS/2 | extracted leaves |
-| offset | Modulator offset, 3 sigma of 8 samples (reported) | none | -0.35 to +0.34 %FS | tt | extracted leaves |
+| offset | Modulator offset, 3 sigma of 8 samples (reported) | none | -0.56 to +0.55 %FS | tt | extracted leaves |
 | tau1 | Calibrated tau1 error, every corner | -4 to 4 % | +2.65 % (range -0.95 to +2.65) | ss_hot, code 0 | extracted leaves |
 | tau1_mismatch | Calibrated tau1 error, 16 mismatch samples | -4 to 4 % | +1.10 % (range -1.09 to +1.10) | tt, sample 7 | extracted leaves |
-| tau2 | Calibrated tau2 error, every corner | -4 to 4 % | -2.13 % (range -2.13 to +1.19) | ss_cold | extracted leaves |
-| tau2_mismatch | Calibrated tau2 error, 16 mismatch samples | -4 to 4 % | -1.58 % (range -1.58 to +0.65) | tt, sample 13 | extracted leaves |
+| tau2 | Calibrated tau2 error, every corner | -4 to 4 % | +2.43 % (range -1.60 to +2.43) | ss_hot, code 0 | extracted leaves |
+| tau2_mismatch | Calibrated tau2 error, 16 mismatch samples | -4 to 4 % | -1.66 % (range -1.66 to -1.51) | tt, sample 1 | extracted leaves |
 | tau1_startup | Calibrated tau1 error from OTAs latched at vdd | -4 to 4 % | +2.65 % (range -0.95 to +2.65) | ss_hot | extracted leaves |
 | tau1_uncal | tau1 error at code 11, before calibration (reported) | none | -21.3 to +33.8 % | ff_hot, ss_hot | extracted leaves |
 | ota1_gain | OTA1 DC gain with its integrator load | at least 60 dB | 71.85 dB | ff_hot | extracted leaves |
 | ota1_pm | OTA1 differential phase margin | at least 55 deg | 65.09 deg | ff_hot | extracted leaves |
 | ota1_cmfb_pm | OTA1 CMFB phase margin | at least 45 deg | 58.78 deg | ff_hot | extracted leaves |
-| ota2_pm | OTA2 differential phase margin | at least 55 deg | 77.9 deg | ff_hot | schematic |
-| ota2_cmfb_pm | OTA2 CMFB phase margin | at least 45 deg | 61.8 deg | ff_hot | schematic |
+| ota2_pm | OTA2 differential phase margin | at least 55 deg | 67.45 deg | ff_hot | extracted leaves |
+| ota2_cmfb_pm | OTA2 CMFB phase margin | at least 45 deg | 50.42 deg | ff_hot | extracted leaves |
 | noise | Input-referred noise, 20 Hz to 10 kHz (.noise estimate) | at most 12 uV | 7.26 uV | ss_hot | extracted leaves |
 | power | Power while converting, 1.8 V, 27 C | at most 450 uW | 415.3 uW | tt | extracted leaves |
-| sndr | SNDR at -6 dBFS and 3.20 kHz in 10 kHz, eight 2^15-bit records averaged | at least 76 dB | 80.44 dB (range 80.44 to 82.55; worst record 79.46) | ss_cold | model, blocks on extracted leaves |
-| sndr_stretch | The same, stretch | at least 82 dB | 80.44 dB: missed at ss_cold and ss_hot (81.62); a stretch row gates nothing | ss_cold | model, blocks on extracted leaves |
+| sndr | SNDR at -6 dBFS and 3.20 kHz in 10 kHz, eight 2^15-bit records averaged | at least 76 dB | 80.47 dB (range 80.47 to 82.50; worst record 79.42) | ss_cold | model, blocks on extracted leaves |
+| sndr_stretch | The same, stretch | at least 82 dB | 80.47 dB: missed at ss_cold, ss_hot (81.34) and tt (81.89); a stretch row gates nothing | ss_cold | model, blocks on extracted leaves |
 | model_match | Model against transistors, sinc-squared average at +FS/2, -FS/2, 0.3 FS | at most 0.3 %FS | 0.098 %FS (range 0.049 to 0.098) | ss_cold, ss_hot, ff_hot | model and extracted leaves |
 | fsm_bench | FSM self-checking bench failures | 0 | 0 | Icarus | RTL |
 | fsm_reset | FSM outputs unknown after reset | 0 | 0 | Icarus | RTL |
@@ -106,14 +111,20 @@ signoff/integ1.toml extracts the whole drawn core flat.
 | flow_slack_slow | Worst setup or hold slack, slow corner (ss, 100 C, 1.60 V), 5% derate | at least 0 ns | 0.771 ns (hold) | | routed FSM |
 | flow_slack_fast | Worst setup or hold slack, fast corner (ff, -40 C, 1.95 V), 5% derate | at least 0 ns | 0.212 ns | | routed FSM |
 | ota1_gain (integ1) | OTA1 DC gain in the whole drawn core | at least 60 dB | 71.86 dB | ff_hot | extracted core |
-| drc, lvs (integ1) | Magic and KLayout DRC, netgen LVS of the drawn core | clean, match | clean, match (176,070 um2) | | layout |
+| drc, lvs (integ1) | Magic and KLayout DRC, netgen LVS of drawn integrator 1 | clean, match | clean, match (176,070 um2) | | layout |
+| ota2_gain (integ2) | OTA2 DC gain with its integrator load and Rs2, the whole drawn integrator 2 (project row) | at least 50 dB | 55.38 dB (range 55.38 to 61.00) | ff_hot | extracted integrator |
+| drc, lvs (integ2) | Magic and KLayout DRC, netgen LVS of drawn integrator 2 | clean, match | clean, match (95,119 um2) | | layout |
+| sum_rc (sumnet) | Summing-node RC on the extracted sumnet alone (project row) | at most 2 % of T | 1.76 % of T (range 1.20 to 1.76) | ss_hot | extracted leaf |
+| tap_error (refdiv) | tapp - tapn less 0.4438 V on the extracted refdiv (project row) | -0.89 to 0.89 mV | +0.036 mV at every corner | every corner | extracted leaf |
+| drc, lvs (sumnet, refdiv) | Magic and KLayout DRC, netgen LVS of each leaf | clean, match | clean, match (5,590 and 30,755 um2) | | layout |
 
 The project's own rows follow.
 
 | Row | Quantity | Limit | Worst | Where | From |
 |---|---|---|---|---|---|
+| startup_dc | DC error at +FS/2 after a supply ramp from 0 over 20 us, rst_n 0.1 us after vdd reaches 1.62 V | -1 to 1 %FS | 0 %FS at every corner | every corner | extracted leaves |
 | ota1_startup | OTA1 recovery from every node at vdd | at most 9 us | 6.40 us | ss_cold | extracted leaves |
-| ota2_startup | OTA2 recovery from every node at vdd | at most 9 us | 1.89 us | ss_cold | schematic |
+| ota2_startup | OTA2 recovery from every node at vdd | at most 9 us | 2.17 us | ss_cold | extracted leaves |
 | tau1_low_rc | Calibrated tau1 error, ff_hot at 1.62 V, -20 C | -4 to 4 % | -0.04 % (code 27) | ff_hot | extracted leaves |
 | ota1_offset | OTA1 input offset, sigma of 16 samples | at most 0.7 mV | 0.40 mV | tt | extracted leaves |
 | ota1_cmfb_offset | OTA1 output common mode less vcm, sigma of 16 samples | at most 0.5 mV | 3.27 mV: missed, pending after four recorded attempts | tt | extracted leaves |
@@ -121,27 +132,28 @@ The project's own rows follow.
 | fsm_cosim_code | FSM code through d_cosim, decisions 10110 | 22 | 22 | tt | schematic |
 | flow_gate_bench | FSM bench on the routed netlist, cases with a resolved q | 0 | 0 | Icarus | routed FSM |
 | flow_gate_unknown | Outputs of the routed netlist unknown after reset, cases with a resolved q | 0 | 0 | Icarus | routed FSM |
-| sum_rc | Summing-node RC with its real load | at most 2 % of T | 1.79 % of T | ss_hot | schematic |
-| cmp_delay | Comparator delay at 1 mV | at most 3 ns | 1.57 ns | ss_cold | schematic |
-| cmp_trip | Calibration trip point less tapp - tapn, x1 common mode 10 mV off | -1 to 1 mV | 0.47 mV | ss_hot | schematic |
-| cmp_trip_mismatch | The same, 16 mismatch samples | -1 to 1 mV | +5.26 mV (range -2.02 to +5.26): missed, pending after four recorded attempts | tt, sample 3 | schematic |
+| sum_rc | Summing-node RC with its real load | at most 2 % of T | 1.76 % of T | ss_hot | sumnet extracted, mux and comparator from their schematics |
+| cmp_delay | Comparator delay at 1 mV | at most 3 ns | 1.57 ns | ss_cold | comparator from its schematic, refdiv extracted |
+| cmp_trip | Calibration trip point less tapp - tapn, x1 common mode 10 mV off | -1 to 1 mV | 0.47 mV | ss_hot | comparator from its schematic, refdiv extracted |
+| cmp_trip_mismatch | The same, 16 mismatch samples | -1 to 1 mV | -3.72 mV (range -3.72 to +2.85): missed, pending after four recorded attempts | tt, sample 8 | comparator from its schematic, refdiv extracted |
 | cmp_errors_slow_clock | Comparator wrong decisions, 45% and 55% duty, 5 ns edges | 0 | 0 | every corner | schematic |
 | cmp_errors | Comparator wrong decisions at 1 mV | 0 | 0 | every corner | schematic |
 | dac_skew | DAC rise-fall skew, the latch loaded as in the circuit, q pin at 1 and 100 fF | -50 to 50 ps | -0.21 ps | ss_cold, 1 fF | schematic |
 | dac_ron | DAC output-device on-resistance | at most 80 Ohm | 63.0 Ohm | ss_hot | schematic |
 
-The calibration ends at code 10 at tt (tau1 -0.95%, tau2 -1.55%), at code 1 at ss_cold, at 0 at
+The calibration ends at code 10 at tt (tau1 -0.95%, tau2 -1.60%), at code 1 at ss_cold, at 0 at
 ss_hot (the bank's lower end) and at 24 at ff_hot, where the dc bench's runs ended at 23 (+FS/2)
-and 24 (-FS/2) and the model bench's three runs at 23, 24 and 23. The planted faults (the FSM's inverted decision, the summing node's kickback
-capacitor, sumnet's Rs2 drawn at half length for row sndr, an unstrapped bank unit in the layout)
+and 24 (-FS/2) and the model bench's three runs at 23, 24 and 23. The planted faults (the FSM's
+inverted decision; sumnet's kickback capacitors drawn 14.85 um square and a strap across one
+Rs2 unit, each in its schematic and its layout script alike and built by `make layout extract`,
+for rows sum_rc and sndr; an unstrapped bank unit in the layout, for LVS of both integrators)
 each fail their row or LVS.
 
-`make spectrum` set 4096-bit transistor spectra of a -6 dBFS tone (1875 and 3125 Hz) against
-the model's spread over 16 input phases at every corner (doc/spectrum.md, datasheet section 11,
-runs on the circuit of commit 1ec8634). At ss_cold the records read 78.4 and 82.3 dB in the band
-at two input phases with the second harmonic at -91.6 and -88.5 dBc, inside the model's spread;
-before q and qb were balanced the same record read 74.8 dB and -78.8 dBc (doc/failures.md,
-entry 32). At tt two figures lie just past the model's better end.
+`make spectrum`, run as one target on commit 501af7a, set 4096-bit transistor spectra of a
+-6 dBFS tone (1875 and 3125 Hz) against the model's spread over 16 input phases at every corner
+(doc/spectrum.md, datasheet section 11), the six drawn leaves extracted. The lowest record reads
+79.2 dB in the band at ss_cold; every second harmonic lies inside the model's spread, and every
+in-band figure but tt's at 1875 Hz, which reads 89.0 dB, 3.9 dB over the model's best.
 
 The FSM's bench on the routed netlist is a listed miss in two of its cases, which drive q to x
 or z in mid-search: the RTL writes such a decision as 0, while the gates in Icarus carry the x
@@ -196,13 +208,13 @@ the averages) and pass the tests:
     python3 -m pip install -r requirements.txt && make demo
     make test
 
-`make signoff` runs the whole sign-off of both configurations; `.ci/run` is what CI runs.
-`make layout` draws the core into build/gds/ and `make layout-plot` redraws
-doc/integ1_layout.png from it. `make crossings` runs each block's shortest bench at the crossings
+`make signoff` runs the whole sign-off of every configuration in signoff/; `.ci/run` is what CI
+runs. `make layout` draws the six leaves and the two integrators into build/gds/, `make extract`
+writes their netlists, and `make layout-plot` redraws the layout pictures in doc/ from them. `make crossings` runs each block's shortest bench at the crossings
 of the specification's ranges and writes doc/crossings.md. `make tables` rebuilds the gm/ID and
 delay tables in tables/ from ngspice sweeps. `make spectrum` runs the whole circuit for
 4096 bits of a tone at tt, ss_cold, ss_hot and ff_hot against the model's spread over 16 input
-phases (about 45 minutes on 7 cores) and writes doc/spectrum.md. `make flow` runs the calibration FSM through the
+phases (about 90 minutes on 7 cores with the drawn leaves extracted) and writes doc/spectrum.md. `make flow` runs the calibration FSM through the
 OpenROAD flow (flow/), and `make flow-bench` runs the FSM's bench on the routed netlist. After a
 sign-off run, `make sweeps` runs the loop model over input amplitude at every corner
 (doc/sweeps.md, doc/sweeps.csv) and `make plots` draws the datasheet's curves and writes its
@@ -214,12 +226,12 @@ results table from that run.
 |---|---|
 | cells/ | one block a file, hand-written SPICE |
 | benches/ | ngspice decks of the sign-off benches |
-| layout/ | gdstk scripts of the drawn core (ota1, integ1_rc, their assembly integ1) and the Magic device lists they place |
+| layout/ | the shared drawing module (draw.py, devices.tcl), one gdstk script and one Magic device list a drawn leaf (ota1, integ1_rc, ota2, integ2_rc, sumnet, refdiv), the two integrators' assemblies, the finger joiner of the extractions and the layout pictures |
 | rtl/ | the calibration FSM |
 | flow/ | the FSM through OpenROAD-flow-scripts (sky130hd): configuration, constraints, the figures of the flow bench |
 | hutchloop/ | Python: sizing sweeps, measurements of the benches (bits, slopes, loop gain, noise), the crossing runs, the loop model (model.py) and its bench (modelbench.py), the datasheet's sweeps, curves and results table |
-| signoff/ | sign-off configurations (hutchloop, kind models; integ1, kind analog), the locked limits and the pending list |
+| signoff/ | sign-off configurations (hutchloop, kind models; integ1, integ2, sumnet and refdiv, kind analog), the locked limits and the pending list |
 | crossings/ | the configuration of passives against transistors, for the crossing runs only |
 | spectra/ | the configuration of the long transistor spectra and the dac_isi bench, outside CI |
 | tests/ | pytest tests, the FSM bench (tests/fsm), planted faults (tests/faults), cases and fixtures |
-| doc/ | datasheet (datasheet.md) with its curves, SNDR sweeps (sweeps.md), design review (design_review.rst), design failures (failures.md), the records of the attempts at the pending rows (attempts/), crossing runs (crossings.md), layout picture |
+| doc/ | datasheet (datasheet.md) with its curves, SNDR sweeps (sweeps.md), design review (design_review.rst), design failures (failures.md), the records of the attempts at the pending rows (attempts/), crossing runs (crossings.md), layout pictures |

@@ -123,16 +123,16 @@ a fixed seed.
 | ss_hot | slow | 1.62 V | 85 C | high |
 | ff_hot | fast | 1.98 V | 85 C | low |
 
-Table 6 comes from one run of `.ci/run` on a clean clone of commit 66beffc (2026-12-23, an
-empty HOME), which ran `signoff run` on signoff/hutchloop.toml and signoff/integ1.toml. Tables
-7 to 9 and figures 1 to 4 come from the same kind of run on commit f96b69c, before the latch's
-q and qb were buffered (cells/qbuf.spice) and before row sndr moved to 3.20 kHz; they were not
-run again on the new circuit. Rows without corners (the FSM, the flow) stand in the tt column.
+Table 6 comes from `signoff run` of every configuration in signoff/ on commit 501af7a
+(2026-12-24), the six drawn leaves extracted. Figures 1 to 4 and table 9 come from `make plots`
+on that run; table 7 comes from the same run. Table 8 comes from an earlier run, named where it
+stands. Rows without corners (the FSM, the flow) stand in the tt column.
 
 Table 6 gives each row's figure at each corner, the one nearest its limit over the inputs and
 mismatch samples of that corner ("-" where the row is not run at that corner). "Extracted
-leaves" means that ota1 and integ1_rc, the drawn core, are simulated from their extracted
-layouts (Magic, capacitance only) and every other block from its schematic. Those netlists
+leaves" means that the six drawn leaves (ota1, integ1_rc, ota2, integ2_rc, sumnet, refdiv) are
+simulated from their extracted layouts (Magic, capacitance only) wherever a bench holds them,
+and every other block from its schematic. Those netlists
 have each transistor's fingers joined as one device and parallel MIM units as one instance,
 every wiring capacitance kept (layout/fingers.py); signoff matches each against its schematic.
 The kit's buffers at the FSM's outputs are simulated the same way from the kit's layout. Model
@@ -148,43 +148,44 @@ rated 100 fF and at 1 fF.
 |---|---|---|---|---|---|---|---|
 | dc_tt | %FS | -1 to 1 | 0 | - | - | - | extracted leaves |
 | dc | %FS | -1 to 1 | 0 | 0 | 0 | -0.04883 | extracted leaves |
-| offset (stretch) | %FS | reported | -0.3513 to 0.3391 (3sigma of 8 samples) | - | - | - | extracted leaves |
-| tau1 | % | -4 to 4 | -0.9534 | 0.0858 | 2.648 | 0.3196 | extracted leaves |
-| tau1_mismatch | % | -4 to 4 | 1.103 (16 samples) | - | - | - | extracted leaves |
-| tau2 | % | -4 to 4 | -1.545 | -2.134 | 0.5742 | 1.187 | extracted leaves |
-| tau2_mismatch | % | -4 to 4 | -1.584 (16 samples) | - | - | - | extracted leaves |
-| tau1_startup | % | -4 to 4 | -0.9534 | 0.0858 | 2.647 | 0.3191 | extracted leaves |
+| offset (stretch) | %FS | reported | -0.5622 to 0.55 (3sigma of 8 samples) | - | - | - | extracted leaves |
+| tau1 | % | -4 to 4 | -0.9537 | 0.08586 | 2.647 | 0.317 | extracted leaves |
+| tau1_mismatch | % | -4 to 4 | -1.066 (16 samples) | - | - | - | extracted leaves |
+| tau2 | % | -4 to 4 | -1.6 | -0.3735 | 2.43 | -1.108 | extracted leaves |
+| tau2_mismatch | % | -4 to 4 | -1.656 (16 samples) | - | - | - | extracted leaves |
+| tau1_startup | % | -4 to 4 | -0.9537 | 0.08586 | 2.647 | 0.317 | extracted leaves |
 | tau1_uncal (stretch) | % | reported | 1.086 | 26.91 | 33.77 | -21.3 | extracted leaves |
 | ota1_gain | dB | at least 60 | 75.71 | 77.45 | 75.73 | 71.85 | extracted leaves |
 | ota1_pm | deg | at least 55 | 75.14 | 79.71 | 75.6 | 65.09 | extracted leaves |
 | ota1_cmfb_pm | deg | at least 45 | 68.27 | 66.96 | 70.69 | 58.78 | extracted leaves |
-| ota2_pm | deg | at least 55 | 82.86 | 88.19 | 83.46 | 77.91 | schematic |
-| ota2_cmfb_pm | deg | at least 45 | 65.36 | 63.9 | 66.31 | 61.76 | schematic |
+| ota2_pm | deg | at least 55 | 71.82 | 76.77 | 72.9 | 67.45 | extracted leaves |
+| ota2_cmfb_pm | deg | at least 45 | 54.98 | 53 | 56.16 | 50.42 | extracted leaves |
 | noise | uV | at most 12 | 6.332 | 5.987 | 7.257 | 6.745 | extracted leaves |
 | power | uW | at most 450 | 415.3 | - | - | - | extracted leaves |
-| sndr | dB | at least 76 | 82.53 | 80.44 | 81.62 | 82.55 | model, blocks on the extracted leaves |
-| sndr_stretch (stretch) | dB | at least 82 | 82.53 | 80.44 | 81.62 | 82.55 | model, blocks on the extracted leaves |
-| model_match | %FS | at most 0.3 | 0.04883 | 0.09766 | 0.09766 | 0.09766 | model, blocks on the extracted leaves |
+| sndr | dB | at least 76 | 81.89 | 80.47 | 81.34 | 82.5 | model, blocks on the extracted leaves |
+| sndr_stretch (stretch) | dB | at least 82 | 81.89 | 80.47 | 81.34 | 82.5 | model, blocks on the extracted leaves |
+| model_match | %FS | at most 0.3 | 0 | 0.09766 | 0.09766 | 0.09766 | model, blocks on the extracted leaves |
 | fsm_bench |  | at most 0 | 0 | - | - | - | RTL in Icarus |
 | fsm_reset |  | at most 0 | 0 | - | - | - | RTL in Icarus |
 | flow_violations |  | at most 0 | 0 | - | - | - | routed netlist (OpenROAD), Icarus for the bench |
 | flow_slack_slow | ns | at least 0 | 0.7706 | - | - | - | routed netlist (OpenROAD), Icarus for the bench |
 | flow_slack_fast | ns | at least 0 | 0.2118 | - | - | - | routed netlist (OpenROAD), Icarus for the bench |
+| startup_dc | %FS | -1 to 1 | 0 | 0 | 0 | 0 | extracted leaves |
 | ota1_startup | us | at most 9 | 5.689 | 6.401 | 5.496 | 4.592 | extracted leaves |
-| ota2_startup | us | at most 9 | 1.671 | 1.895 | 1.543 | 1.468 | schematic |
-| tau1_low_rc | % | -4 to 4 | - | - | - | -0.03586 | extracted leaves |
+| ota2_startup | us | at most 9 | 1.854 | 2.168 | 1.739 | 1.715 | extracted leaves |
+| tau1_low_rc | % | -4 to 4 | - | - | - | -0.03679 | extracted leaves |
 | ota1_offset | mV | at most 0.7 | 0.4015 (sigma of 16 samples) | - | - | - | extracted leaves |
 | ota1_cmfb_offset | mV | at most 0.5 | 3.275 (sigma of 16 samples) | - | - | - | extracted leaves |
-| tau1_slow_clock | % | -4 to 4 | -0.957 | - | - | - | extracted leaves |
+| tau1_slow_clock | % | -4 to 4 | -0.9576 | - | - | - | extracted leaves |
 | fsm_cosim_code |  | 22 to 22 | 22 | - | - | - | schematic, FSM in d_cosim |
 | flow_gate_bench |  | at most 0 | 0 | - | - | - | routed netlist (OpenROAD), Icarus for the bench |
 | flow_gate_unknown |  | at most 0 | 0 | - | - | - | routed netlist (OpenROAD), Icarus for the bench |
-| sum_rc | % of T | at most 2 | 1.444 | 1.679 | 1.792 | 1.201 | schematic |
-| cmp_delay | ns | at most 3 | 0.9186 | 1.571 | 1.393 | 0.7005 | schematic |
-| cmp_trip | mV | -1 to 1 | 0.0997 | 0.2746 | 0.4656 | 0.3555 | schematic |
-| cmp_trip_mismatch | mV | -1 to 1 | 5.262 (16 samples) | - | - | - | schematic |
-| cmp_errors_slow_clock |  | at most 0 | 0 | 0 | 0 | 0 | schematic |
-| cmp_errors |  | at most 0 | 0 | 0 | 0 | 0 | schematic |
+| sum_rc | % of T | at most 2 | 1.433 | 1.651 | 1.761 | 1.203 | sumnet extracted, mux and comparator from their schematics |
+| cmp_delay | ns | at most 3 | 0.9186 | 1.571 | 1.393 | 0.7005 | comparator and mux from their schematics, refdiv extracted |
+| cmp_trip | mV | -1 to 1 | 0.0998 | 0.2746 | 0.4656 | 0.3555 | comparator and mux from their schematics, refdiv extracted |
+| cmp_trip_mismatch | mV | -1 to 1 | -3.716 (16 samples) | - | - | - | comparator and mux from their schematics, refdiv extracted |
+| cmp_errors_slow_clock |  | at most 0 | 0 | 0 | 0 | 0 | comparator and mux from their schematics, refdiv extracted |
+| cmp_errors |  | at most 0 | 0 | 0 | 0 | 0 | comparator and mux from their schematics, refdiv extracted |
 | dac_skew | ps | -50 to 50 | 0.08 | -0.21 | 0.08 | -0.04 | schematic |
 | dac_ron | Ohm | at most 80 | 41.66 | 58.09 | 62.95 | 41.01 | schematic |
 <!-- end of results -->
@@ -204,8 +205,8 @@ conditions, so they add up to the total only roughly.
 
 | Part | Current | Power | Source |
 |---|---|---|---|
-| Whole circuit, converting +FS/2 | 215.9 uA from vdd, 28.7 uA from vrefp to vrefn | 414.5 uW (limit 450 uW) | bench dc, row power |
-| of which the vdd supply | 215.9 uA | 388.7 uW | bench dc |
+| Whole circuit, converting +FS/2 | 216.0 uA from vdd, 28.7 uA from vrefp to vrefn | 414.7 uW (limit 450 uW) | bench dc, row power |
+| of which the vdd supply | 216.0 uA | 388.9 uW | bench dc |
 | of which the references (string and DAC) | 28.7 uA | 25.8 uW | bench dc |
 | OTA1 | 150.3 uA | 270.5 uW | bench ota1 |
 | OTA2 | 28.1 uA | 50.6 uW | bench ota2 |
@@ -244,33 +245,32 @@ transistors, a little over half of it flicker noise.
 ## 7. Maximum stable input
 
 Table 9 gives the model's SNDR against input amplitude at every corner, from `make sweeps`
-(doc/sweeps.md, doc/sweeps.csv) on the block tables of the run of section 5, which are
-byte-identical to those of commit 91345e4's run that first wrote the sweep (the sweep rerun on
-the equal tables of commit 1342f36's run wrote the same doc/sweeps.csv), for the tone of row
-sndr at the time (7.27 kHz) and for a tone under 5 kHz (3.20 kHz), whose DAC second harmonic
-falls in the band and which row sndr has used since commit 66beffc. The maximum stable input is the last amplitude before SNDR falls 10 dB under its best or
-the loop diverges. The sweep's -6 dBFS point is 0.501 FS and row sndr's is 0.500 FS, so the two
-differ by up to 1 dB (a different input gives a different pattern of quantisation noise).
+(doc/sweeps.md, doc/sweeps.csv) on the block tables of the sign-off run of section 5 (commit
+501af7a, the six drawn leaves extracted), for a 7.27 kHz tone, whose harmonics fall out of the
+band, and for row sndr's 3.20 kHz tone, whose second and third harmonics fall in it. The
+maximum stable input is the last amplitude before SNDR falls 10 dB under its best or the loop
+diverges. The sweep's -6 dBFS point is 0.501 FS and row sndr's is 0.500 FS, so the two differ by
+up to 1.5 dB (a different input gives a different pattern of quantisation noise, and the sweep
+runs one record where row sndr averages eight).
 
 | Corner | Tone | SNDR at -6 dBFS (dB) | Peak SNDR (dB) | Maximum stable input (dBFS) |
 |---|---|---|---|---|
-| tt | 7.27 kHz | 83.2 | 83.4 | -1 |
-| tt | 3.20 kHz, tone under 5 kHz | 83.0 | 83.0 | -2 |
-| ss_cold | 7.27 kHz | 81.8 | 82.1 | -0.5 |
-| ss_cold | 3.20 kHz, tone under 5 kHz | 80.8 | 80.8 | -1.5 |
-| ss_hot | 7.27 kHz | 82.4 | 82.7 | -1 |
-| ss_hot | 3.20 kHz, tone under 5 kHz | 81.8 | 82.0 | -2 |
-| ff_hot | 7.27 kHz | 83.7 | 85.0 | -1 |
-| ff_hot | 3.20 kHz, tone under 5 kHz | 83.5 | 83.5 | -2 |
+| tt | 7.27 kHz | 83.0 | 83.3 | -1 |
+| tt | 3.20 kHz, row sndr's tone | 82.6 | 82.6 | -2 |
+| ss_cold | 7.27 kHz | 81.6 | 81.8 | -0.5 |
+| ss_cold | 3.20 kHz, row sndr's tone | 81.1 | 81.1 | -1.5 |
+| ss_hot | 7.27 kHz | 81.9 | 83.1 | -1 |
+| ss_hot | 3.20 kHz, row sndr's tone | 79.9 | 81.2 | -2 |
+| ff_hot | 7.27 kHz | 81.9 | 84.1 | -0.5 |
+| ff_hot | 3.20 kHz, row sndr's tone | 83.8 | 83.8 | -2 |
 
-The maximum stable input is -1 dBFS for the 7.27 kHz tone at tt, ss_hot and ff_hot (-0.5 dBFS
-at ss_cold, where SNDR at -0.5 dBFS stays just within 10 dB of its best) and -2 to -1.5 dBFS
-for the 3.20 kHz tone. At -0.5 dBFS SNDR falls to 71.9 to 74.1 dB for the 7.27 kHz tone and
-60.1 to 61.0 dB for the 3.20 kHz tone, where the loop overloads. The datasheet's maximum stable
-input is therefore -2 dBFS (0.79 FS, 0.71 V differential peak). From -6 to -3 dBFS SNDR is at
-least 77.9 dB for both tones at every corner; above it the 3.20 kHz tone's in-band harmonics
-take SNDR under 76 dB (74.6 to 75.9 dB at -2 dBFS), so -3 dBFS is the largest input for
-full-band SNDR.
+The maximum stable input is -1 to -0.5 dBFS for the 7.27 kHz tone and -2 to -1.5 dBFS for the
+3.20 kHz tone. At -0.5 dBFS SNDR falls to 71.7 to 74.6 dB for the 7.27 kHz tone and 60.1 to 61.0
+dB for the 3.20 kHz tone, where the loop overloads. The datasheet's maximum stable input is
+therefore -2 dBFS (0.79 FS, 0.71 V differential peak). From -6 to -3 dBFS SNDR is at least
+78.6 dB for both tones at every corner; at -2 dBFS the 3.20 kHz tone's in-band harmonics take
+it to 73.3 to 76.7 dB (80.5 to 82.2 dB for the 7.27 kHz tone), so -3 dBFS is the largest input
+for full-band SNDR.
 
 ## 8. Not met
 
@@ -278,20 +278,25 @@ Every row of the specification's locked limits is met in the run of section 5. T
 project's own budget rows are missed and stand in signoff/pending with their figures, after
 four recorded attempts each. Each attempt has its record in doc/attempts/ (the change, the runs
 and the figures), which the row's out_of_reach in signoff/hutchloop.toml names, and
-doc/failures.md (entries 28 and 29) gives the analysis. The run of section 5 read the six
-records of the first three attempts of each and reported both rows as unmet and recorded as out
-of reach (verdict OPEN); the fourth record of each came after that run, and the clean-clone
-run of commit 3597946 read all eight and reported both rows the same way:
+doc/failures.md (entries 28 and 29) gives the analysis. The run of section 5 read all eight
+records and reported both rows as unmet and recorded as out of reach (verdict OPEN):
 
 | Row | Budget | Figure | Reason |
 |---|---|---|---|
 | ota1_cmfb_offset | sigma at most 0.5 mV | 3.27 mV sigma over 16 samples (extracted leaves) | The slow load-gate integrator sets OTA1's output common mode, and its mirror's mismatch, referred back through a pair degenerated by 100 kOhm, dominates. A longer mirror gave 1.29 mV on the schematic; a larger pair with less degeneration gave 0.75 and 0.64 mV but no longer recovered from a start with every node at vdd. 100 kOhm under each mirror device gave 1.02 mV on the schematic with the other OTA1 bench rows held (runs of doc/attempts/ota1_cmfb_offset_4.md); it is not drawn yet. |
-| cmp_trip_mismatch | -1 to 1 mV | +5.26 mV at sample 3 (16 samples from -2.02 to +5.26 mV, sigma 2.03 mV; schematic) | The comparator's static offset, set mostly by its NMOS pair A, which also takes the summing node while converting and is held to 40 um2 a side by row sum_rc. Larger pairs B and StrongARM inputs left the spread as it was; pair A at 80 and 160 um2 narrowed it to -1.58 to +2.57 mV but missed sum_rc (2.44 and 3.62% of T). Every signal device at 2 to 40 times its area left 1.32 mV sigma; larger bias mirrors cut x1's common-mode term from 1.72 to 0.63 mV at most and left the static offset (schematic runs of doc/attempts/cmp_trip_mismatch_4.md). |
+| cmp_trip_mismatch | -1 to 1 mV | -3.72 mV at sample 8 (16 samples from -3.72 to +2.85 mV, sigma 1.86 mV; comparator from its schematic, refdiv extracted; +5.26 mV at sample 3 with refdiv from its schematic) | The comparator's static offset, set mostly by its NMOS pair A, which also takes the summing node while converting and is held to 40 um2 a side by row sum_rc. Larger pairs B and StrongARM inputs left the spread as it was; pair A at 80 and 160 um2 narrowed it to -1.58 to +2.57 mV but missed sum_rc (2.44 and 3.62% of T). Every signal device at 2 to 40 times its area left 1.32 mV sigma; larger bias mirrors cut x1's common-mode term from 1.72 to 0.63 mV at most and left the static offset (schematic runs of doc/attempts/cmp_trip_mismatch_4.md). |
 
 Both budgets were set to protect the time-constant rows, which hold with margin over the same
-mismatch samples: tau1 within -1.09 to +1.10% and tau2 within -1.58 to +0.65% of nominal (limit
+mismatch samples: tau1 within -1.07 to -0.87% and tau2 within -1.66 to -1.51% of nominal (limit
 4%), comparator and OTA1 included. Meeting cmp_trip_mismatch would take cancelling the
 comparator's offset in the calibration connection (doc/attempts/cmp_trip_mismatch_4.md).
+
+A budget of the architecture, not a row, is missed too and stands in signoff/pending
+(integ_ron_cu): the bank switches' Ron C is 0.40 to 0.99% of T at ss, 1.62 V, -20 C (operating
+points of each gate with vg at 0.75 V, schematic sizes), against the plan's 0.2%. Its zero lies
+at 40 MHz or more, and the rows that the budget protects (tau1, tau2, the dc rows and sndr, on a
+model fitted to the integrators' own response) hold at every corner with it. The switches were
+not resized.
 
 The FSM's bench on the routed netlist passes every case with a resolved comparator output. Two
 of its cases drive q to x or z in mid-search, which the RTL writes as a 0 (keep is q === 1); the
@@ -360,8 +365,8 @@ The drawn assemblies and leaves:
 ## 11. Transistor spectra
 
 The model signs off the SNDR (row sndr). Its agreement with the transistors on a spectrum is
-shown by `make spectrum` (spectra/spectrum.toml, outside CI): the whole circuit, ota1 and
-integ1_rc extracted and every other block from its schematic, calibrates and then converts a
+shown by `make spectrum` (spectra/spectrum.toml, outside CI): the whole circuit, the six drawn
+leaves extracted and every other block from its schematic, calibrates and then converts a
 -6 dBFS tone, and the last 4096 of its 4152 bits after done go under a Hann window. Beside each
 record stands the model, from block simulations of the same corner at the code that the run
 calibrated to, over 16 input phases of the same tone. One 4096-bit record holds 16 bins in the
@@ -369,25 +374,30 @@ band, so its in-band figure is placed in the model's spread rather than matched 
 record, and the harmonics and the noise in octave bands above the band are compared too. Every
 transient is noiseless, so these figures are the loop's quantisation and distortion alone.
 
-Table 12 gives the in-band figures of the runs in doc/spectrum.md, the benches of `make spectrum`
-on the circuit of commit 1ec8634 (its circuits are those of the sign-off run of section 5).
+Table 12 gives the in-band figures of the runs in doc/spectrum.md: `make spectrum` as one target
+on commit 501af7a (2026-12-24), the circuit of the sign-off run of section 5, its seven records
+run side by side in 87 minutes.
 
 | Corner | Tone | Input phase | SNDR, circuit | SNDR, model (16 phases) | H2, circuit | H2, model |
 |---|---|---|---|---|---|---|
-| tt | 1875 Hz | 0 | 84.4 dB | 79.4 to 87.6 dB | -93.5 dBc | -103.5 to -93.7 dBc |
-| tt | 3125 Hz | 0 | 87.1 dB | 80.1 to 85.9 dB | -94.3 dBc | -99.2 to -87.4 dBc |
-| ss_cold | 1875 Hz | 0 | 78.4 dB | 77.5 to 83.9 dB | -91.6 dBc | -99.6 to -85.2 dBc |
-| ss_cold | 1875 Hz | 90 deg | 82.3 dB | 77.5 to 83.9 dB | -88.5 dBc | -99.6 to -85.2 dBc |
-| ss_cold | 3125 Hz | 0 | 79.4 dB | 78.6 to 88.5 dB | -86.4 dBc | -100.7 to -83.8 dBc |
-| ss_hot | 1875 Hz | 0 | 82.8 dB | 79.3 to 84.9 dB | -91.8 dBc | -99.4 to -89.5 dBc |
-| ff_hot | 1875 Hz | 0 | 81.7 dB | 79.7 to 86.6 dB | -98.4 dBc | -108.0 to -94.1 dBc |
+| tt | 1875 Hz | 0 | 89.0 dB | 79.8 to 85.1 dB | -97.6 dBc | -103.9 to -92.7 dBc |
+| tt | 3125 Hz | 0 | 82.0 dB | 78.2 to 87.2 dB | -87.6 dBc | -98.3 to -85.3 dBc |
+| ss_cold | 1875 Hz | 0 | 79.2 dB | 78.3 to 84.0 dB | -87.7 dBc | -99.3 to -87.6 dBc |
+| ss_cold | 1875 Hz | 90 deg | 81.4 dB | 78.3 to 84.0 dB | -89.5 dBc | -99.3 to -87.6 dBc |
+| ss_cold | 3125 Hz | 0 | 79.9 dB | 78.5 to 85.2 dB | -86.2 dBc | -96.8 to -83.1 dBc |
+| ss_hot | 1875 Hz | 0 | 81.6 dB | 79.2 to 87.7 dB | -97.9 dBc | -99.0 to -90.1 dBc |
+| ff_hot | 1875 Hz | 0 | 82.5 dB | 78.1 to 89.2 dB | -106.5 dBc | -108.2 to -92.1 dBc |
 
-At ss_cold, ss_hot and ff_hot every record's in-band figure and second harmonic lie inside the
-model's spread. At tt the 3125 Hz record's SNDR lies 1.1 dB over the model's best, and the
-1875 Hz record's second harmonic 0.3 dB over the model's highest, at -93.5 dBc. The noise in the
-octave bands from 20 to 320 kHz lies inside the model's spread in every record
-(doc/spectrum.md). The lowest transistor figure, 78.4 dB at ss_cold, is 2.4 dB over the
-specification's 76 dB before any thermal noise, which row sndr's model adds.
+Every record's second harmonic lies inside the model's spread, and so does every in-band figure
+but one: at tt the 1875 Hz record reads 89.0 dB, 3.9 dB over the model's best, which the
+model's spread over phase does not reach (one record holds 16 in-band bins). The noise in the
+octave bands from 20 to 320 kHz lies inside the model's spread in 25 of the 28 band figures;
+the other three lie 0.7 and 0.4 dB under the model's lowest (ss_cold at 3125 Hz, 20 to 40 kHz;
+ss_cold at phase 90, 40 to 80 kHz) and 0.1 dB over its highest (ff_hot, 160 to 320 kHz). The
+lowest transistor figure, 79.2 dB at ss_cold, is 3.2 dB over the specification's 76 dB before any
+thermal noise, which row sndr's model adds. The spectra of the circuit of commit 1ec8634, with
+only integrator 1 drawn, read 78.4 to 87.1 dB in the same records (the previous version of
+doc/spectrum.md, in the repository's history).
 
 Before the latch's q and qb were balanced (cells/qbuf.spice), the same run at ss_cold gave 74.8
 dB with H2 at -78.8 dBc, under the model's spread and 6 dB over its highest harmonic: q drove

@@ -580,9 +580,14 @@ own bench take rtl/cal_fsm.sv alone.
   res_high_po_1p41 and _0p35 models, which read higher than the schematic's generic model: Rz
   9.72 kOhm (schematic 9.27) and Rd 45.6 kOhm (39.8) at tt. Shortening the bodies to match failed
   LVS, which holds l within 1%. Fix: the bodies are drawn at the schematic's l; the extraction,
-  which the loop simulates, carries Rz 4.8% and Rd 14.5% high, and OTA2's phase margins on it
-  are 82.3 and 61.3 deg at tt (the least, 77.8 and 57.2 deg at ff_hot). ota1's rd (l = 18) has
-  the same gap, 11% over its schematic value; its rows have always run on that extraction.
+  which the loop simulates, carries Rz 4.8% and Rd 14.5% high (entry 35 gives OTA2's phase
+  margins on it). ota1's rd (l = 18) has the same gap, 11% over its schematic value; its rows
+  have always run on that extraction.
+- **integ2_rc, m1 and m2 spacing in the narrow switches.** One-finger transmission gates of
+  w = 0.42 and 0.75 um failed metal-1 and metal-2 spacing: the diffusion is too short for two
+  0.32 um via pads a strip, and the gate vias sat under the strips' metal 2. Fix: one narrow
+  via a strip at the row's centre, bars 0.55 um above and below, and the gate vias stepped
+  sideways (Row.tg_narrow in layout/draw.py, taken for any gate under 0.45 um).
 - **sumnet, the head.** An operating point of one w = 2 unit at tt gives 162.33 Ohm/um and a
   200 Ohm head, not the 161 Ohm that the other w = 2 resistors' comments assume; the unit length
   (91.17 um) is set from the measured head. Rs2/Rs1 is 0.50000 on the extraction either way.

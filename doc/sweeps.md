@@ -8,11 +8,11 @@ falls 10 dB under its best or the loop diverges.
 
 | Corner | Tone | SNDR at -6 dBFS (dB) | Peak SNDR (dB) | Maximum stable input (dBFS) |
 |---|---|---|---|---|
-| tt | 7.27 kHz, row sndr's tone | 83.2 | 83.4 | -1 |
-| tt | 3.20 kHz, tone under 5 kHz | 83.0 | 83.0 | -2 |
-| ss_cold | 7.27 kHz, row sndr's tone | 81.8 | 82.1 | -0.5 |
-| ss_cold | 3.20 kHz, tone under 5 kHz | 80.8 | 80.8 | -1.5 |
-| ss_hot | 7.27 kHz, row sndr's tone | 82.4 | 82.7 | -1 |
-| ss_hot | 3.20 kHz, tone under 5 kHz | 81.8 | 82.0 | -2 |
-| ff_hot | 7.27 kHz, row sndr's tone | 83.7 | 85.0 | -1 |
-| ff_hot | 3.20 kHz, tone under 5 kHz | 83.5 | 83.5 | -2 |
+| tt | 7.27 kHz, 7.27 kHz, harmonics out of band | 83.0 | 83.3 | -1 |
+| tt | 3.20 kHz, row sndr's tone, under 5 kHz | 82.6 | 82.6 | -2 |
+| ss_cold | 7.27 kHz, 7.27 kHz, harmonics out of band | 81.6 | 81.8 | -0.5 |
+| ss_cold | 3.20 kHz, row sndr's tone, under 5 kHz | 81.1 | 81.1 | -1.5 |
+| ss_hot | 7.27 kHz, 7.27 kHz, harmonics out of band | 81.9 | 83.1 | -1 |
+| ss_hot | 3.20 kHz, row sndr's tone, under 5 kHz | 79.9 | 81.2 | -2 |
+| ff_hot | 7.27 kHz, 7.27 kHz, harmonics out of band | 81.9 | 84.1 | -0.5 |
+| ff_hot | 3.20 kHz, row sndr's tone, under 5 kHz | 83.8 | 83.8 | -2 |
