@@ -69,7 +69,8 @@ The figures below come from `signoff run` of every configuration in signoff/ on 
 (2026-12-24), at the corners tt, ss_cold, ss_hot and ff_hot, with the six drawn leaves
 extracted. It met every row but the two on the pending list (verdict OPEN; integ1, integ2,
 sumnet and refdiv SIGNOFF PASS). "Worst" is the figure nearest its limit over the corners, or
-over the mismatch samples where the row says so. CLEAN_CI_SENTENCE
+over the mismatch samples where the row says so. The clean-clone run of `.ci/run` on commit 809228b (the same circuits, 2026-12-24,
+an empty HOME) wrote the same results, value for value, and exited 0.
 doc/datasheet.md gives every row at every corner.
 
 In signoff/hutchloop.toml, the six drawn leaves (ota1, integ1_rc, ota2, integ2_rc, sumnet,
@@ -166,9 +167,9 @@ again on this commit. The largest RC product with
 fast devices (1.98 V, 85 C, passives high) ends at code 0 with tau1 at +3.41%, the least margin
 of any calibration; slow devices with low passives reach code 27 (-0.67%).
 
-CI took 1,338 s for the clean-clone run of commit 171dff4 on this machine (8 cores, nothing
-else running), with the same results table; doc/datasheet.md, section 8, gives each check's
-share.
+CI took 1,745 s for the clean-clone run of commit 809228b on this machine (8 cores, nothing
+else running), with the same results table; doc/datasheet.md, section 8, gives each
+configuration's share.
 
 ## 4. Departures from the first architecture
 

@@ -303,18 +303,31 @@ of its cases drive q to x or z in mid-search, which the RTL writes as a 0 (keep 
 gate netlist in Icarus carries the x into the code register instead, and those cases print
 133 mismatched and 2 unknown outputs (flow.gate_unresolved_q_failures and _unknown) as a listed miss, not a row.
 
-CI's time is that of the clean-clone run of commit 171dff4 (2026-12-23, an empty HOME, 8
-cores, nothing else running): 1,338 s from the clone to CI's exit, of which `signoff run
-signoff/hutchloop.toml` took 1,284 s (873 s for the spec check, 410 s for the faults check) and
-signoff/integ1.toml 17 s. It wrote the same results table as the run of commit 66beffc that
-table 6 comes from, which took 1,850 s with other runs sharing the machine. The clean-clone
-runs of commits 13453b9 and 3597946 had taken 1,021 and 898 s. Since then the model bench averages eight
-records at every corner and in each of the model fault's four runs (59.6 to 62.6 dB with Rs2 at
-half length, so row sndr failed and the fault was caught), and the dac bench runs at two pin
-loads. The 55 whole-circuit runs that the rows need (16 dc and 12 in the model bench of
-81.5 us, 27 tau and tau_startup of 18.5 us) set the time, and most of each time step is device
-evaluation. doc/failures.md, entries 27 and 30, records how the sign-off came down from over
-an hour.
+CI's time is that of the clean-clone run of commit 809228b (2026-12-24, an empty HOME, 8 cores,
+nothing else running): 1,745 s from the clone to CI's exit, under the 30-minute aim. Table 10
+gives each configuration's share. Its results table equals that of the run of commit 501af7a
+that table 6 comes from, value for value.
+
+| Part of CI | Time | Share |
+|---|---|---|
+| installs, `make all` (layout and extraction), `make test` | 43 s | 2% |
+| `signoff run signoff/hutchloop.toml` | 1,638 s (spec check 1,162 s, faults check 475 s) | 94% |
+| `signoff run signoff/integ1.toml` | 22 s | 1% |
+| `signoff run signoff/integ2.toml` | 15 s | 1% |
+| `signoff run signoff/sumnet.toml` | 16 s | 1% |
+| `signoff run signoff/refdiv.toml` | 11 s | 1% |
+
+The clean-clone run of commit 171dff4, with integrator 1 alone drawn, took 1,338 s (hutchloop
+1,284 s: spec 873 s, faults 410 s). The rest of the rise is the whole-circuit runs on more
+extracted leaves and the four runs of bench startup. One dc run at tt, run four side by side
+on the idle machine with the leaves extracted in turn, took 124 s with integrator 1 alone
+extracted, 134 s with integrator 2 too, 136 s with sumnet and 150 s with refdiv (the string's
+146 resistor units and its decoupling units); the extraction keeps each transistor's fingers
+joined and parallel MIM units as one instance (layout/fingers.py). The faults check now builds
+the layout and its extraction for each of sumnet's two faults. The 59 whole-circuit runs that
+the rows need (16 dc, 4 startup and 12 in the model bench, 27 tau and tau_startup) set the
+time, and most of each time step is device evaluation. doc/failures.md, entries 27 and 30,
+records how the sign-off came down from over an hour.
 
 ## 9. Curves
 
@@ -343,14 +356,15 @@ Six of the eleven analog leaves are drawn, each by a short gdstk script in layou
 drawing module (layout/draw.py), from the kit's generated devices. Each has a configuration of
 its own (kind analog, the project's rows) that checks DRC and LVS and one row on its
 extraction, and signoff/hutchloop.toml simulates every bench that holds them from their
-extractions (capacitance only, fingers joined: `make extract`).
+extractions (capacitance only, fingers joined: `make extract`). Table 11 lists them, with the
+figures of the sign-off run of section 5.
 
 | Assembly or leaf | Size | Drawn as | Its configuration's row |
 |---|---|---|---|
-| integ1: ota1, integ1_rc | 176,070 um2 | both C1 banks one common-centroid array of 134 unit MIM capacitors with a dummy ring; Rin and Rdac in interleaved segments | ota1_gain, 60 dB or more |
-| integ2: ota2 (129 x 69 um), integ2_rc (237 x 257 um) | 95,119 um2 | ota2 as ota1 (pair ABBA in two rows, loads and second stage mirrored about the axis, CMFB pair ABBA, guard rings); both C2 banks one common-centroid array of 134 unit MIM capacitors (124.8 fF) with a dummy ring; R2 in ten interleaved segments a side with end dummies; reset switches; the sense network in 16 segments a side | ota2_gain, 50 dB or more |
-| sumnet | 53 x 105 um | one 15 kOhm unit: Rs1 four units, Rs2 two, all four resistors interleaved about one centre (A B C D A B B A D C B A) with end dummies; 50 fF kickback capacitors | sum_rc, 2% of T or less |
-| refdiv | 191 x 161 um | the 146 units in eight rows P Q R S S R Q P (the four segments about one centre) with end dummies; 5 pF on vcm, tapp and tapn, each four 1.25 pF units | tap_error, within 0.89 mV (0.2%) |
+| integ1: ota1, integ1_rc | 176,070 um2 | both C1 banks one common-centroid array of 134 unit MIM capacitors with a dummy ring; Rin and Rdac in interleaved segments | ota1_gain, 60 dB or more: 71.86 dB at ff_hot, its least |
+| integ2: ota2 (129 x 69 um), integ2_rc (237 x 257 um) | 95,119 um2 | ota2 as ota1 (pair ABBA in two rows, loads and second stage mirrored about the axis, CMFB pair ABBA, guard rings); both C2 banks one common-centroid array of 134 unit MIM capacitors (124.8 fF) with a dummy ring; R2 in ten interleaved segments a side with end dummies; reset switches; the sense network in 16 segments a side | ota2_gain, 50 dB or more: 55.38 dB at ff_hot, its least |
+| sumnet | 53 x 105 um | one 15 kOhm unit: Rs1 four units, Rs2 two, all four resistors interleaved about one centre (A B C D A B B A D C B A) with end dummies; 50 fF kickback capacitors | sum_rc, 2% of T or less: 1.76% at ss_hot, its most |
+| refdiv | 191 x 161 um | the 146 units in eight rows P Q R S S R Q P (the four segments about one centre) with end dummies; 5 pF on vcm, tapp and tapn, each four 1.25 pF units | tap_error, within 0.89 mV (0.2%): +0.036 mV at every corner |
 
 The drawn assemblies and leaves:
 
