@@ -1,21 +1,30 @@
 # ----------------------------------------------------------------------------
-# modelbench.py  the model bench: one corner's block simulations, then the model
+# modelbench.py  the model benches: block simulations, then the model
 # ----------------------------------------------------------------------------
 # Run by signoff once a corner, in $SIGNOFF_DIR, with the corner's models in
-# $SIGNOFF_HEADER and the cells in $SIGNOFF_NETLIST. Every figure comes from
-# this run's own simulations; nothing is read from another bench's results.
-#   dc           the whole circuit calibrates, then converts +FS/2, -FS/2 or
-#                0.3 FS: three runs side by side, giving the code and the
-#                circuit's averages
-#   model_integ  both integrators at that code: AC transfers and DC sweeps
+# $SIGNOFF_HEADER and the cells in $SIGNOFF_NETLIST, as one of two parts:
+#   python3 -m hutchloop.modelbench sndr    (bench model)
+#   python3 -m hutchloop.modelbench match   (bench model_match)
+# Every figure comes from the part's own simulations; nothing is read from
+# another bench's results. Both parts run the block simulations:
+#   model_integ  both integrators at the calibrated code: AC transfers and
+#                DC sweeps
 #   dac          clock edge to the DAC's crossing at 1, 10 and 100 mV
 #   cmp_lag      the preamplifier's tracking lag
 #   sumrc        the summing node's RC
 #   noise        integrator 1's input-referred noise density
-# It prints sndr_db (the signal and noise powers of eight 2^15-bit records at
-# -6 dBFS averaged, Hann window, 10 kHz), sndr_worst_db (the worst record) and
-# match_pct (model against circuit, worst of the three inputs, %FS), and
-# exits non-zero when a simulation or a measurement fails.
+# and each takes the code from whole-circuit runs beside them:
+#   sndr   one tau run, calibration and verify only (18.5 us), for the code.
+#          It prints the code, tau1_rc_pct and tau2_rc_pct (the fitted
+#          integrators against 2T and 3T), sndr_db (the signal and noise
+#          powers of eight 2^15-bit records at -6 dBFS averaged, Hann
+#          window, 10 kHz) and sndr_worst_db (the worst record).
+#   match  three dc runs side by side, calibrating, then converting +FS/2,
+#          -FS/2 and 0.3 FS: the code of the first and the circuit's
+#          averages. It prints the codes, the model's and the circuit's
+#          averages and match_pct (worst of the three inputs, %FS).
+# Each part writes model_blocks.json, and exits non-zero when a simulation or
+# a measurement fails.
 import math
 import os
 import re
@@ -26,7 +35,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from . import bits, model
+from . import bits, model, post
 from .waves import MeasureError, crossings, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -163,11 +172,15 @@ def circuit_dc(folder, vdd, level):
         raise MeasureError(f"{folder.name}: the input is not {level} FS")
     stream = bits.bits_after(table["time"], table["clk"], table["q"], table["done"], vdd, per)
     average = bits.sinc2_average(stream[bits.SETTLE_BITS:])
-    code = 0
-    for index in range(5):
-        level_v = float(np.interp(table["time"][-1], table["time"], table[f"code{index}"]))
-        code |= int(level_v > vdd / 2) << index
-    return code, average
+    return post.code_at(table, table["time"][-1], vdd), average
+
+
+def calibrated_code(folder, vdd):
+    """Code after calibration from one run of the tau deck: code0 to code4 at
+    the end of the verify window, which follows the search's five trials."""
+    table = read_table(folder / "tau_wave.txt", ["time", "dsw", "rst2"] + post.CODE_PINS)
+    _, (_, verify_end), _ = post.search_windows(table, vdd)
+    return post.code_at(table, verify_end, vdd)
 
 
 # -- fits ----------------------------------------------------------------------------
@@ -246,31 +259,25 @@ def worst_mismatch_pct(model_averages, circuit_averages):
 
 
 # -- the bench -------------------------------------------------------------------
-def blocks(folder, vdd):
-    """Every block simulation of this corner; returns the parameters, the codes
-    and the circuit's DC averages."""
+def beside_whole_circuit(folder, runs):
+    """The feedback blocks, run in turn while the whole-circuit runs (folder:
+    deck and .params) go side by side, each in a folder of its own; returns
+    the blocks' figures once every run has ended."""
     (folder / ".spiceinit").write_text(SPICEINIT)
-    # The three whole-circuit runs are the bench's longest, so they run side
-    # by side, each in a folder of its own, while the blocks run in turn.
-    whole = {}
-    for name, level in DC_LEVELS.items():
-        (folder / name).mkdir(exist_ok=True)
-        (folder / name / ".spiceinit").write_text(SPICEINIT)
-        whole[name] = start("benches/dc.sp", folder / name, "dc", {"vin_fs": level})
+    jobs = []
     try:
+        for name, (deck, params) in runs.items():
+            (folder / name).mkdir(exist_ok=True)
+            (folder / name / ".spiceinit").write_text(SPICEINIT)
+            jobs.append(start(deck, folder / name, Path(deck).stem, params))
         timing = feedback_blocks(folder)
-        for job in whole.values():
+        for job in jobs:
             finish(job)
     except BaseException:
-        for job in whole.values():
+        for job in jobs:
             job[0].kill()
         raise
-    codes, averages = [], []
-    for name, level in DC_LEVELS.items():
-        code, average = circuit_dc(folder / name, vdd, level)
-        codes.append(code)
-        averages.append(average)
-    return integrator_blocks(folder, codes[0], timing), codes, averages
+    return timing
 
 
 def feedback_blocks(folder):
@@ -331,7 +338,52 @@ def integrator_blocks(folder, code, timing):
         noise_v=[float(v) for v in spectrum["inoise_spectrum"]])
 
 
-def main():
+def model_params(folder, code, timing):
+    """The model's parameters at the code, as written to model_blocks.json
+    and read back (hutchloop/sweeps.py reads the same table)."""
+    model.write_table(integrator_blocks(folder, code, timing), folder / "model_blocks.json")
+    return model.read_table(folder / "model_blocks.json")
+
+
+def sndr_part(folder, vdd, seed):
+    """The code from one tau run, the blocks at it, then the model's SNDR."""
+    timing = beside_whole_circuit(folder, {"tau": ("benches/tau.sp", None)})
+    code = calibrated_code(folder / "tau", vdd)
+    params = model_params(folder, code, timing)
+    sndr, worst, stream = model.sndr_averaged(params, 0.5, model.TONE_BIN, seed)
+    np.savetxt(folder / "model_bits.txt", stream, fmt="%d")
+    return [f"code = {code}",
+            f"tau1_rc_pct = {100 * (params.tau_in / (2 * model.PERIOD) - 1):.4g}",
+            f"tau2_rc_pct = {100 * (params.tau2 / (3 * model.PERIOD) - 1):.4g}",
+            f"sndr_db = {sndr:.4g}",
+            f"sndr_worst_db = {worst:.4g}"]
+
+
+def match_part(folder, vdd, seed):
+    """Three dc runs, the blocks at the first one's code, then the model's DC
+    averages against the circuit's."""
+    runs = {name: ("benches/dc.sp", {"vin_fs": level}) for name, level in DC_LEVELS.items()}
+    timing = beside_whole_circuit(folder, runs)
+    codes, circuit = zip(*(circuit_dc(folder / name, vdd, level) for name, level in DC_LEVELS.items()))
+    params = model_params(folder, codes[0], timing)
+    averages = model.dc_averages(params, list(DC_LEVELS.values()), seed)
+    match = worst_mismatch_pct(averages, list(circuit))
+    # the model takes the code of the first run; the others are shown beside it
+    runs_codes = ", ".join(f"{v:+g} FS: {c}" for v, c in zip(DC_LEVELS.values(), codes))
+    lines = [f"code = {codes[0]}", f"codes of the runs at {runs_codes}"]
+    lines += [f"average at {level:+g} FS: model {a:.6f}, circuit {b:.6f}"
+              for level, a, b in zip(DC_LEVELS.values(), averages, circuit)]
+    return lines + [f"match_pct = {match:.4g}"]
+
+
+PARTS = {"sndr": sndr_part, "match": match_part}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in PARTS:
+        print(f"usage: python3 -m hutchloop.modelbench {{{'|'.join(PARTS)}}}", file=sys.stderr)
+        return 2
+    part = argv[0]
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
@@ -340,31 +392,16 @@ def main():
             if not Path(os.environ[name]).is_file():
                 raise MeasureError(f"{name} names no file")
     except (KeyError, ValueError, MeasureError) as error:
-        print(f"model: the bench's environment is incomplete: {error}", file=sys.stderr)
+        print(f"model {part}: the bench's environment is incomplete: {error}", file=sys.stderr)
         return 2
     try:
-        params, codes, circuit = blocks(folder, vdd)
-        model.write_table(params, folder / "model_blocks.json")
-        params = model.read_table(folder / "model_blocks.json")
-        sndr, worst, stream = model.sndr_averaged(params, 0.5, model.TONE_BIN, seed)
-        np.savetxt(folder / "model_bits.txt", stream, fmt="%d")
-        averages = model.dc_averages(params, list(DC_LEVELS.values()), seed)
-        match = worst_mismatch_pct(averages, circuit)
+        lines = PARTS[part](folder, vdd, seed)
     except MeasureError as error:
-        print(f"model: {error}", file=sys.stderr)
+        print(f"model {part}: {error}", file=sys.stderr)
         return 1
-    # the model takes the code of the first run; the others are shown beside it
-    print(f"code = {codes[0]}")
-    print("codes of the runs at " + ", ".join(f"{v:+g} FS: {c}" for v, c in zip(DC_LEVELS.values(), codes)))
-    print(f"tau1_rc_pct = {100 * (params.tau_in / (2 * model.PERIOD) - 1):.4g}")
-    print(f"tau2_rc_pct = {100 * (params.tau2 / (3 * model.PERIOD) - 1):.4g}")
-    for level, a, b in zip(DC_LEVELS.values(), averages, circuit):
-        print(f"average at {level:+g} FS: model {a:.6f}, circuit {b:.6f}")
-    print(f"sndr_db = {sndr:.4g}")
-    print(f"sndr_worst_db = {worst:.4g}")
-    print(f"match_pct = {match:.4g}")
+    print("\n".join(lines))
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

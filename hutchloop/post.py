@@ -52,8 +52,10 @@ TAU_COLUMNS = ["time", "dsw", "x1p", "x1n", "vga", "vgb", "dacp", "dacn", "vcm"]
 TAU2_COLUMNS = ["rst2", "x2p", "x2n", "vg2a", "vg2b", "clk"]
 
 
-def tau_full(folder, vdd):
-    table = read_table(folder / "tau_wave.txt", TAU_COLUMNS + TAU2_COLUMNS + CODE_PINS)
+def search_windows(table, vdd):
+    """The five trials' dsw windows, the verify window (integrator 2
+    released) and the dsw windows inside it; no verify or not five trials
+    fails."""
     time = table["time"]
     released = tau.pulses(time, vdd - table["rst2"], vdd)
     if not released:
@@ -66,6 +68,13 @@ def tau_full(folder, vdd):
         raise MeasureError(f"{len(calibration)} calibration windows before verify, 5 expected")
     if not verify:
         raise MeasureError("no dsw window in verify")
+    return calibration, (verify_start, verify_end), verify
+
+
+def tau_full(folder, vdd):
+    table = read_table(folder / "tau_wave.txt", TAU_COLUMNS + TAU2_COLUMNS + CODE_PINS)
+    time = table["time"]
+    calibration, (verify_start, verify_end), verify = search_windows(table, vdd)
     start, stop = verify[0]
     tau1 = tau.integrator1(table, start, stop)
     tau2 = tau.integrator2(table, verify_start + 10e-9, verify_end - 10e-9)

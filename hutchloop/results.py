@@ -29,6 +29,7 @@ SOURCES = {
     "tau_startup": "extracted leaves", "tau_nom": "extracted leaves", "ota1": "extracted leaves",
     "ota1_offset": "extracted leaves", "ota1_startup": "extracted leaves",
     "noise": "extracted leaves", "model": "model, blocks on the extracted leaves",
+    "model_match": "model, blocks on the extracted leaves",
     "ota2": "extracted leaves", "ota2_startup": "extracted leaves",
     "cmp": "comparator and mux from their schematics, refdiv extracted",
     "cmp_trip": "comparator and mux from their schematics, refdiv extracted", "dac": "schematic",

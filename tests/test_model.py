@@ -269,6 +269,55 @@ def test_circuit_dc_fails_without_its_wave(tmp_path):
         modelbench.circuit_dc(tmp_path, 1.8, 0.5)
 
 
+# -- the calibration-only tau run -----------------------------------------------------
+def tau_wave(folder, code=3, trials=5, verify=True, vdd=1.8):
+    """A tau_wave.txt of the search: trials dsw windows of one period, every
+    fourth, with integrator 2 held (rst2 high); then, if verify, rst2 low for
+    four periods around one more dsw window. The code pins hold 16 during the
+    search and code from the verify window on, as the FSM sets them."""
+    step = T / 20
+    time = np.arange(0, (4 * trials + 12) * T, step)
+    period = np.floor(time / T + 1e-9).astype(int)
+    dsw = np.where((period % 4 == 1) & (period < 4 * trials), vdd, 0.0)
+    first, last = 4 * trials + 1, 4 * trials + 5
+    rst2 = np.full(time.size, vdd)
+    if verify:
+        rst2[(period >= first) & (period < last)] = 0.0
+        dsw[period == first + 1] = vdd
+    final = time >= first * T
+    codes = [np.where(final, vdd * ((code >> i) & 1), vdd * ((16 >> i) & 1)) for i in range(5)]
+    header = "time dsw rst2 code0 code1 code2 code3 code4"
+    np.savetxt(folder / "tau_wave.txt", np.column_stack([time, dsw, rst2] + codes), header=header,
+               comments="")
+
+
+def test_calibrated_code_at_the_end_of_verify(tmp_path):
+    # 3 and 22 read backwards would be 24 and 13
+    tau_wave(tmp_path, code=3)
+    assert modelbench.calibrated_code(tmp_path, 1.8) == 3
+    tau_wave(tmp_path, code=22)
+    assert modelbench.calibrated_code(tmp_path, 1.8) == 22
+
+
+def test_calibrated_code_fails_without_verify_or_a_trial(tmp_path):
+    tau_wave(tmp_path, verify=False)
+    with pytest.raises(MeasureError, match="verify"):
+        modelbench.calibrated_code(tmp_path, 1.8)
+    tau_wave(tmp_path, trials=4)
+    with pytest.raises(MeasureError, match="4 calibration windows"):
+        modelbench.calibrated_code(tmp_path, 1.8)
+
+
+def test_calibrated_code_fails_on_a_missing_or_garbled_wave(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        modelbench.calibrated_code(tmp_path, 1.8)
+    tau_wave(tmp_path)
+    path = tmp_path / "tau_wave.txt"
+    path.write_text(path.read_text().replace("code4", "code5", 1))
+    with pytest.raises(MeasureError, match="no column code4"):
+        modelbench.calibrated_code(tmp_path, 1.8)
+
+
 # -- the averaged SNDR ---------------------------------------------------------------
 def test_averaged_sndr_of_the_ideal_loop_and_its_worst_record():
     average, worst, first = model.sndr_averaged(model.Params(), records=4)

@@ -68,3 +68,11 @@ def test_the_table_goes_between_the_markers():
     assert results.replace_between(text, ["new"]) == f"# Datasheet\n{results.BEGIN}\nnew\n{results.END}\nafter\n"
     with pytest.raises(MeasureError, match="markers"):
         results.replace_between("# Datasheet\n", ["new"])
+
+
+def test_every_row_of_the_configuration_has_a_source():
+    rows = results.read_rows([results.ROOT / "signoff/hutchloop.limits.toml",
+                              results.ROOT / "signoff/hutchloop.toml"])
+    assert results.source(rows["model_match"]) == results.SOURCES["model"]
+    for spec in rows.values():
+        assert results.source(spec)
