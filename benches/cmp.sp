@@ -74,8 +74,8 @@ xcmp_a   ap_a an_a bp_a bn_a clk_a q_a qb_a vcmp_a 0  cmp
 cq_a     q_a    0  20f
 cqb_a    qb_a   0  20f
 xdac_a   q_a qb_a force vrefp vrefn dacp_a dacn_a vdac_a 0  dac
-xrp_a    dacp_a vgx 0  sky130_fd_pr__res_high_po w=1.41 l=172.5
-xrn_a    dacn_a vgx 0  sky130_fd_pr__res_high_po w=1.41 l=172.5
+xrp_a    dacp_a vgx 0  sky130_fd_pr__res_high_po w=1.41 l=164.4
+xrn_a    dacn_a vgx 0  sky130_fd_pr__res_high_po w=1.41 l=164.4
 
 * -- case b: calibration decisions ---------------------------------------------
 rck_b    ck     clkin_b 50
@@ -91,8 +91,8 @@ xcmp_b   ap_b an_b bp_b bn_b clk_b q_b qb_b vdd 0  cmp
 cq_b     q_b    0  20f
 cqb_b    qb_b   0  20f
 xdac_b   q_b qb_b force vrefp vrefn dacp_b dacn_b vdd 0  dac
-xrp_b    dacp_b vgx 0  sky130_fd_pr__res_high_po w=1.41 l=172.5
-xrn_b    dacn_b vgx 0  sky130_fd_pr__res_high_po w=1.41 l=172.5
+xrp_b    dacp_b vgx 0  sky130_fd_pr__res_high_po w=1.41 l=164.4
+xrn_b    dacn_b vgx 0  sky130_fd_pr__res_high_po w=1.41 l=164.4
 
 * -- preamplifier lag: a 2 mV step (1 ns edges) at stiff inputs, clock low ------
 vsp_l    sp_l   0  pulse(0.749 0.751 99.5n 1n 1n 1u 2u)

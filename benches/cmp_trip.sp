@@ -64,8 +64,8 @@ xcmp_b   ap_b an_b bp_b bn_b clk_b q_b qb_b vdd 0  cmp
 cq_b     q_b    0  20f
 cqb_b    qb_b   0  20f
 xdac_b   q_b qb_b force vrefp vrefn dacp_b dacn_b vdd 0  dac
-xrp_b    dacp_b vgx 0  sky130_fd_pr__res_high_po w=1.41 l=172.5
-xrn_b    dacn_b vgx 0  sky130_fd_pr__res_high_po w=1.41 l=172.5
+xrp_b    dacp_b vgx 0  sky130_fd_pr__res_high_po w=1.41 l=164.4
+xrn_b    dacn_b vgx 0  sky130_fd_pr__res_high_po w=1.41 l=164.4
 
 .control
 * 1 mV decisions need a tolerance well under 1 mV: at the default reltol

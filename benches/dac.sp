@@ -4,7 +4,7 @@ dac.sp  feedback DAC delay, skew and on-resistance
 * ----------------------------------------------------------------------------
 * The comparator toggles every cycle (+-5 mV at 0.75 V from 20 kOhm, its
 * second pair at vcm as in conversion) and drives the DAC into Rdac =
-* 40 kOhm a side to 0.75 V. Each side has its own 0.75 V source so that its
+* 38.2 kOhm a side to 0.75 V. Each side has its own 0.75 V source so that its
 * current can be read.
 
 .param period    = 390.625n
@@ -52,8 +52,8 @@ cwq      q     0  5f
 cwqb     qb    0  5f
 cqout    qout  0  {q_load}
 xdac     q qb force vrefp vrefn dacp dacn vdac 0  dac
-xrp      dacp  vgp 0  sky130_fd_pr__res_high_po w=1.41 l=172.5
-xrn      dacn  vgn 0  sky130_fd_pr__res_high_po w=1.41 l=172.5
+xrp      dacp  vgp 0  sky130_fd_pr__res_high_po w=1.41 l=164.4
+xrn      dacn  vgn 0  sky130_fd_pr__res_high_po w=1.41 l=164.4
 
 .control
 * at the default reltol the edge search lost a transition at ff_hot

@@ -102,10 +102,10 @@ let x1_im = imag(x1)
 wrdata ac_dac.txt x1_re x1_im
 
 * -- DC sweeps: integrator 1 at gain -1, integrator 2 at gain -1 after it ---------
-alter rf1a = 40e3
-alter rf1b = 40e3
-alter rf2a = 200e3
-alter rf2b = 200e3
+alter rf1a = 38.2e3
+alter rf1b = 38.2e3
+alter rf2a = 189.4e3
+alter rf2b = 189.4e3
 dc vud -0.9 0.9 0.02
 let x1 = v(x1p) - v(x1n)
 let g1 = v(xint1.vgb) - v(xint1.vga)

@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------------
 * modulator.inc  bench sources around the whole modulator
 * ----------------------------------------------------------------------------
-* The input comes from 50 Ohm a side, so its 40 kOhm input resistors see a
-* 0.125% gain error from the source. vin_fs is the differential input in
+* The input comes from 50 Ohm a side, so its 38.2 kOhm input resistors see a
+* 0.13% gain error from the source. vin_fs is the differential input in
 * units of full scale (0.9 V), from node pvin.
 
 .include $ROOT/cells/fsm_cosim.spice

@@ -19,7 +19,7 @@ rbias vdd   ibias 10meg
 xbias ibias vdd 0 ib1 ib2 bias
 
 * -- integrator 2 -------------------------------------------------------------
-* R2 200 kOhm a side from integrator 1's outputs, held at vcm here
+* R2 from integrator 1's outputs, held at vcm here
 vinp  sinp  0     0.75 ac 0
 vinn  sinn  0     0.75 ac 0
 

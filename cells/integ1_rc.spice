@@ -11,25 +11,21 @@
 .subckt integ1_rc inp inn dacp dacn vga vgb outp outn cms d0 d1 d2 d3 d4 rst dsw hold vdd vss
 
 * -- input and DAC resistors --------------------------------------------------
-* 40 kOhm: 162.3 Ohm/um at w = 2 plus a 161 Ohm head; w = 2 for matching.
-* Four equal segments each, drawn interleaved (A B C D D C B A twice); the
-* three extra heads take 3.7 um off the body, so the total stays 40.0 kOhm.
-xrina1  inp  ria1 vss sky130_fd_pr__res_high_po w=2 l=60.37
-xrina2  ria1 ria2 vss sky130_fd_pr__res_high_po w=2 l=60.37
-xrina3  ria2 ria3 vss sky130_fd_pr__res_high_po w=2 l=60.37
-xrina4  ria3 ria  vss sky130_fd_pr__res_high_po w=2 l=60.37
-xrinb1  inn  rib1 vss sky130_fd_pr__res_high_po w=2 l=60.37
-xrinb2  rib1 rib2 vss sky130_fd_pr__res_high_po w=2 l=60.37
-xrinb3  rib2 rib3 vss sky130_fd_pr__res_high_po w=2 l=60.37
-xrinb4  rib3 rib  vss sky130_fd_pr__res_high_po w=2 l=60.37
-xrdaca1 dacn rda1 vss sky130_fd_pr__res_high_po w=2 l=60.37
-xrdaca2 rda1 rda2 vss sky130_fd_pr__res_high_po w=2 l=60.37
-xrdaca3 rda2 rda3 vss sky130_fd_pr__res_high_po w=2 l=60.37
-xrdaca4 rda3 rda  vss sky130_fd_pr__res_high_po w=2 l=60.37
-xrdacb1 dacp rdb1 vss sky130_fd_pr__res_high_po w=2 l=60.37
-xrdacb2 rdb1 rdb2 vss sky130_fd_pr__res_high_po w=2 l=60.37
-xrdacb3 rdb2 rdb3 vss sky130_fd_pr__res_high_po w=2 l=60.37
-xrdacb4 rdb3 rdb  vss sky130_fd_pr__res_high_po w=2 l=60.37
+* 38.2 kOhm, 0.955 of the 40 kOhm that gives tau1 = 2T with C1 at code 11,
+* so that the kit's RC spread over the corners and crossings (0.70 to 1.30
+* of nominal after the 0.955) lies inside the bank's reach. Two segments
+* each of R2's width and nearly its length, w = 1 at 324.8 Ohm/um plus a
+* 380 Ohm head (tt, 27 C): 2 x (324.8 x 57.64 + 380) = 38.2 kOhm, so that
+* R2/Rin keeps its head share and does not move with the poly width of the
+* process corners. Drawn interleaved, A B C D D C B A.
+xrina1 inp  ria1 vss sky130_fd_pr__res_high_po w=1 l=57.64
+xrina2 ria1 ria  vss sky130_fd_pr__res_high_po w=1 l=57.64
+xrinb1 inn  rib1 vss sky130_fd_pr__res_high_po w=1 l=57.64
+xrinb2 rib1 rib  vss sky130_fd_pr__res_high_po w=1 l=57.64
+xrdaca1 dacn rda1 vss sky130_fd_pr__res_high_po w=1 l=57.64
+xrdaca2 rda1 rda  vss sky130_fd_pr__res_high_po w=1 l=57.64
+xrdacb1 dacp rdb1 vss sky130_fd_pr__res_high_po w=1 l=57.64
+xrdacb2 rdb1 rdb  vss sky130_fd_pr__res_high_po w=1 l=57.64
 
 * -- hold and dsw switches ----------------------------------------------------
 * One transmission gate for both paths, so Rin and Rdac see equal Ron and

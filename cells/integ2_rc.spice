@@ -1,46 +1,46 @@
 * ----------------------------------------------------------------------------
 * integ2_rc.spice  passives and switches of integrator 2
 * ----------------------------------------------------------------------------
-* Everything of integrator 2 but its OTA. tau2 = R2 C2 = 196 kOhm x 5.859 pF
-* at code 11, 2% under 3 T before the drawn wiring (R2 below). The C2
-* banks are integrator 1's scaled by 0.3, so one code trims both, and are
-* written as unit MIM capacitors, as they are drawn:
-* Cu = 0.3 x 416 fF = 124.8 fF (7.75 um square, 2 fF/um2 over
-* (w + 0.15)(l + 0.15): 124.8 fF), Cfix = 36 Cu and bit k = 2^k Cu, so C2
-* runs from 0.767 to 1.427 of 5.859 pF and code 11 gives 1.001 of it. The
-* top plate faces the output; the bottom plate, with the larger substrate
-* parasitic, sits on the virtual-ground side.
+* Everything of integrator 2 but its OTA. tau2 = R2 C2 = 189.4 kOhm x
+* 5.859 pF at code 11, 0.947 of 3T, as integrator 1 stands at 0.955 of 2T
+* (integ1_rc.spice). The C2 banks are integrator 1's scaled by 0.3, so one
+* code trims both, and are written as unit MIM capacitors, as they are
+* drawn: Cu = 0.3 x 416 fF = 124.8 fF (7.75 um square, 2 fF/um2 over
+* (w + 0.15)(l + 0.15)), Cfix = 36 Cu and bit k = 2^k Cu, so C2 runs from
+* 0.767 to 1.427 of 5.859 pF and code 11 gives 1.001 of it. The top plate
+* faces the output; the bottom plate, with the larger substrate parasitic,
+* sits on the virtual-ground side.
 
 .subckt integ2_rc inp inn vga vgb outp outn cms d0 d1 d2 d3 d4 rst vdd vss
 
 * -- input resistors ----------------------------------------------------------
-* 196 kOhm: 324.8 Ohm/um at w = 1 plus a 380 Ohm head (the kit's model at
-* tt, 27 C). Ten equal segments a side, drawn interleaved (A B B A five
-* times, a dummy at each end): 10 x (324.8 x 59.17 + 380) = 196.0 kOhm, 2%
-* under 200 kOhm: the drawn leaf's wiring (vga to outp, 44 fF, part of C2)
-* and its 10 heads a side left tau2 1.5 to 2% over tau1's error at every
-* corner in the tau bench at 200 kOhm, and 4.67% over nominal at ss_hot, where
-* the bank runs out at code 0 (doc/failures.md entry 35).
-xr2a01 inp  ra1  vss sky130_fd_pr__res_high_po w=1 l=59.17
-xr2a02 ra1  ra2  vss sky130_fd_pr__res_high_po w=1 l=59.17
-xr2a03 ra2  ra3  vss sky130_fd_pr__res_high_po w=1 l=59.17
-xr2a04 ra3  ra4  vss sky130_fd_pr__res_high_po w=1 l=59.17
-xr2a05 ra4  ra5  vss sky130_fd_pr__res_high_po w=1 l=59.17
-xr2a06 ra5  ra6  vss sky130_fd_pr__res_high_po w=1 l=59.17
-xr2a07 ra6  ra7  vss sky130_fd_pr__res_high_po w=1 l=59.17
-xr2a08 ra7  ra8  vss sky130_fd_pr__res_high_po w=1 l=59.17
-xr2a09 ra8  ra9  vss sky130_fd_pr__res_high_po w=1 l=59.17
-xr2a10 ra9  vga  vss sky130_fd_pr__res_high_po w=1 l=59.17
-xr2b01 inn  rb1  vss sky130_fd_pr__res_high_po w=1 l=59.17
-xr2b02 rb1  rb2  vss sky130_fd_pr__res_high_po w=1 l=59.17
-xr2b03 rb2  rb3  vss sky130_fd_pr__res_high_po w=1 l=59.17
-xr2b04 rb3  rb4  vss sky130_fd_pr__res_high_po w=1 l=59.17
-xr2b05 rb4  rb5  vss sky130_fd_pr__res_high_po w=1 l=59.17
-xr2b06 rb5  rb6  vss sky130_fd_pr__res_high_po w=1 l=59.17
-xr2b07 rb6  rb7  vss sky130_fd_pr__res_high_po w=1 l=59.17
-xr2b08 rb7  rb8  vss sky130_fd_pr__res_high_po w=1 l=59.17
-xr2b09 rb8  rb9  vss sky130_fd_pr__res_high_po w=1 l=59.17
-xr2b10 rb9  vgb  vss sky130_fd_pr__res_high_po w=1 l=59.17
+* Segments of Rin's width and nearly its length (w = 1, 324.8 Ohm/um plus a
+* 380 Ohm head at tt, 27 C), so that R2/Rin keeps its head share and does not move with the poly width of
+* the process corners: ten segments a side, drawn interleaved (A B B A five
+* times, a dummy at each end), 10 x (324.8 x 57.14 + 380) = 189.4 kOhm.
+* C2's small units still move 1.0% against C1's with the MIM corner; R2 sits
+* where tau2/tau1 is 1 in the middle of its spread over the corners and
+* crossings (0.981 to 1.019 in the tau bench, drawn leaves extracted).
+xr2a01 inp  ra1  vss sky130_fd_pr__res_high_po w=1 l=57.14
+xr2a02 ra1  ra2  vss sky130_fd_pr__res_high_po w=1 l=57.14
+xr2a03 ra2  ra3  vss sky130_fd_pr__res_high_po w=1 l=57.14
+xr2a04 ra3  ra4  vss sky130_fd_pr__res_high_po w=1 l=57.14
+xr2a05 ra4  ra5  vss sky130_fd_pr__res_high_po w=1 l=57.14
+xr2a06 ra5  ra6  vss sky130_fd_pr__res_high_po w=1 l=57.14
+xr2a07 ra6  ra7  vss sky130_fd_pr__res_high_po w=1 l=57.14
+xr2a08 ra7  ra8  vss sky130_fd_pr__res_high_po w=1 l=57.14
+xr2a09 ra8  ra9  vss sky130_fd_pr__res_high_po w=1 l=57.14
+xr2a10 ra9  vga  vss sky130_fd_pr__res_high_po w=1 l=57.14
+xr2b01 inn  rb1  vss sky130_fd_pr__res_high_po w=1 l=57.14
+xr2b02 rb1  rb2  vss sky130_fd_pr__res_high_po w=1 l=57.14
+xr2b03 rb2  rb3  vss sky130_fd_pr__res_high_po w=1 l=57.14
+xr2b04 rb3  rb4  vss sky130_fd_pr__res_high_po w=1 l=57.14
+xr2b05 rb4  rb5  vss sky130_fd_pr__res_high_po w=1 l=57.14
+xr2b06 rb5  rb6  vss sky130_fd_pr__res_high_po w=1 l=57.14
+xr2b07 rb6  rb7  vss sky130_fd_pr__res_high_po w=1 l=57.14
+xr2b08 rb7  rb8  vss sky130_fd_pr__res_high_po w=1 l=57.14
+xr2b09 rb8  rb9  vss sky130_fd_pr__res_high_po w=1 l=57.14
+xr2b10 rb9  vgb  vss sky130_fd_pr__res_high_po w=1 l=57.14
 
 * -- reset switches -----------------------------------------------------------
 xnra vga rst  outp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -42,8 +42,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DC_LEVELS = {"dc_p": 0.5, "dc_n": -0.5, "dc_m": 0.3}   # run folder: input in FS
 DONE_EDGE = 46                 # the rising clock edge on which done rises
 OVERDRIVES = [1e-3, 10e-3, 100e-3]
-R_IN = 40e3               # Rin = Rdac, the DC sweep's feedback resistor
-R2 = 200e3
+R_IN = 38.2e3             # Rin = Rdac
 FIT_TOLERANCE = 0.05        # largest |log ratio| or phase (rad) of fit to AC
 FIT_TOLERANCE_2 = 0.25      # integrator 2: its errors reach the input divided by integrator 1's gain
 FIT_TOP = 5e6               # Hz: twice the clock; the loop sees little above

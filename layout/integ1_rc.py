@@ -42,8 +42,12 @@ BANK = Bank("rc_cu",
             riser=7.9)            # output riser's via, from the end row
 
 # -- Rin, Rdac and the sense network ------------------------------------------
-XR, YR   = 24.0, 37.3     # Rin and Rdac array centre
-RIN_P    = 2.48           # segment pitch
+RIN_L    = 57.64          # segment length (cells/integ1_rc.spice, the device list)
+RIN_P    = 1.48           # segment pitch
+RIN_X0   = -6.66          # centre of the first (dummy) head, array frame
+RIN_Y    = RIN_L / 2 + 0.9975  # head centres above and below the array's centre
+RIN_RING = RIN_L / 2 + 2.76    # ring's outer edge
+XR, YR   = 10.0, 4.34 + RIN_RING   # Rin and Rdac array centre; the ring's foot at y = 4.34
 XS, YS   = 213.0, 39.0    # sense-resistor array centre
 RS_P     = 0.83
 
@@ -66,31 +70,28 @@ PINS = ["hold", "dsw", "rst", "d0", "d1", "d2", "d3", "d4"]
 
 
 # -- Rin and Rdac ---------------------------------------------------------------
-# Positions 0..15 (segments 1..16; 0 and 17 are dummies), A B C D D C B A twice:
-# A dacp -> rdb, B dacn -> rda, C inn -> rib, D inp -> ria. Both ends of every
-# resistor are at the top; jumpers alternate bottom, top, bottom.
-RIN = {"A": ("dacp", "rdb", [0, 7, 8, 15]), "B": ("dacn", "rda", [1, 6, 9, 14]),
-       "C": ("inn", "rib", [2, 5, 10, 13]), "D": ("inp", "ria", [3, 4, 11, 12])}
+# Positions 0..7 (-1 and 8 are dummies), A B C D D C B A: A dacp -> rdb,
+# B dacn -> rda, C inn -> rib, D inp -> ria. Each resistor's two segments
+# meet at the bottom, so both its ends are at the top.
+RIN = {"A": ("dacp", "rdb", [0, 7]), "B": ("dacn", "rda", [1, 6]),
+       "C": ("inn", "rib", [2, 5]), "D": ("inp", "ria", [3, 4])}
 
 
 def draw_rin(L, taps):
     device(L, "rc_rin", XR, YR)
-    px = lambda p: XR - 21.08 + RIN_P * (p + 1)
-    ytop, ybot = YR + 31.18, YR - 31.18          # pad centres
-    ring_t, ring_b = YR + 32.945, YR - 32.945
-    # jumpers: (pos, pos, top?, level); level 0 is a met1 bridge
-    jumps = [(7, 8, 1, 0), (6, 9, 1, 1), (5, 10, 1, 2), (4, 11, 1, 3),
-             (3, 4, 0, 0), (2, 5, 0, 1), (1, 6, 0, 2), (0, 7, 0, 3),
-             (11, 12, 0, 0), (10, 13, 0, 1), (9, 14, 0, 2), (8, 15, 0, 3)]
-    for a, b, top, level in jumps:
-        y = ytop if top else ybot
+    px = lambda p: XR + RIN_X0 + RIN_P * (p + 1)
+    ytop, ybot = YR + RIN_Y, YR - RIN_Y          # pad centres
+    ring_t, ring_b = YR + RIN_RING, YR - RIN_RING
+    # jumpers at the bottom: (pos, pos, level); level 0 is a met1 bridge,
+    # the others met2 below the ring, the outer pairs lower
+    for a, b, level in ((3, 4, 0), (2, 5, 1), (1, 6, 2), (0, 7, 3)):
         if level == 0:
-            L.rect(M1, px(a) + 0.9, y - 0.9, px(b) - 0.9, y + 0.9)
+            L.rect(M1, px(a), ybot - 0.5, px(b), ybot + 0.5)
             continue
-        yt = (ring_t + 0.1 + 0.9 * level) if top else (ring_b - 0.1 - 0.9 * level)
+        yt = ring_b - 0.1 - 0.9 * level
         for p in (a, b):
-            L.via(px(p), y, 1, 2, pad=0.32)
-            L.vwire(M2, px(p), min(y, yt) - 0.25, max(y, yt) + 0.25, 0.5)
+            L.via(px(p), ybot, 1, 2, pad=0.32)
+            L.vwire(M2, px(p), yt - 0.25, ybot + 0.25, 0.5)
         L.hwire(M2, px(a) - 0.25, px(b) + 0.25, yt, 0.5)
     # inputs: up, then left to the pins on the left edge
     for k, (name, (src, dst, pos)) in enumerate(sorted(RIN.items())):
@@ -100,13 +101,13 @@ def draw_rin(L, taps):
         L.vwire(M2, px(p), ytop, yi + 0.2, 0.4)
         L.hwire(M2, 0.0, px(p) + 0.2, yi, 0.4)
         L.label(src, 2, 0.3, yi)
-    # outputs: up on met3, across to their gates' lower bars. The hold gates
-    # lie left of the pads and the dsw gates right of them; the levels keep
-    # each route's climb clear of the others' runs.
+    # outputs: up on met3, then right to their gates' lower bars, which lie
+    # right of the pads in the pads' order; the leftmost pad runs highest,
+    # so that no route's climb meets another's run
     ends = {"ria": "hold", "rib": "hold", "rda": "dsw", "rdb": "dsw"}
-    level = {"ria": 0, "rib": 1, "rdb": 2, "rda": 3}
+    level = {"ria": 3, "rib": 2, "rda": 1, "rdb": 0}
     for name, (src, dst, pos) in RIN.items():
-        p = pos[3]
+        p = pos[-1]
         yj = ring_t + 3.3 + 0.9 * level[dst]
         kind, side = ends[dst], "a" if dst in ("ria", "rda") else "b"
         xt, yt = taps[kind, side]
@@ -117,7 +118,7 @@ def draw_rin(L, taps):
         L.vwire(M3, xt, yj - 0.2, yt, 0.4)
     # dummies at both ends: both terminals on the ring; the ring to the vss
     # line below
-    resistor_dummies(L, px, 16, ytop, ybot, 1.8, (XR - 22.76, YR - 32.7))
+    resistor_dummies(L, px, 8, ytop, ybot, 1.3, (XR + RIN_X0 - 1.18, YR - RIN_RING + 0.26))
 
 
 # -- sense network ---------------------------------------------------------------

@@ -24,8 +24,8 @@ dev rc_cu    cap_mim_m3_1 {w 14.27 l 14.27 ccov +2}
 dev rc_cs    cap_mim_m3_1 {w 15.7  l 15.7  ccov 2}
 
 # -- resistor arrays -----------------------------------------------------------
-# 16 segments and a dummy at each end; l per segment from the model's head
-dev rc_rin   res_high_po_2p85 {w 2.0  l 60.37 nx 18 guard 1 viagl 100 viagr 100}
+# 8 segments and a dummy at each end; l per segment from the model's head
+dev rc_rin   res_high_po_1p41 {w 1.0  l 57.64 nx 10 guard 1 viagl 100 viagr 100}
 dev rc_rs    res_high_po_0p35 {w 0.35 l 61.40 nx 18 guard 1 viagl 100 viagr 100}
 
 # -- bit switches (1.25 um a unit) --------------------------------------------

@@ -47,7 +47,7 @@ BANK = Bank("i2_cu",
             riser=4.75)           # output riser's via, half a pitch from the end row
 
 # -- R2 and the sense network -----------------------------------------------
-R2_L     = 59.17          # segment length (cells/integ2_rc.spice, the device list)
+R2_L     = 57.14          # segment length (cells/integ2_rc.spice, the device list)
 R2_P     = 1.48           # segment pitch
 R2_X0    = -15.54         # centre of the first (dummy) head, array frame
 R2_Y     = R2_L / 2 + 0.9975   # head centres above and below the array's centre

@@ -24,7 +24,7 @@ dev i2_cs    cap_mim_m3_1 {w 10   l 10   ccov 2}
 
 # -- resistor arrays -----------------------------------------------------------
 # R2: 20 segments and a dummy at each end; sense: 32 and two dummies
-dev i2_rin   res_high_po_1p41 {w 1.0  l 59.17 nx 22 guard 1 viagl 100 viagr 100}
+dev i2_rin   res_high_po_1p41 {w 1.0  l 57.14 nx 22 guard 1 viagl 100 viagr 100}
 dev i2_rs    res_high_po_0p35 {w 0.35 l 61.85 nx 34 guard 1 viagl 100 viagr 100}
 
 # -- bit switches (0.375 um a unit, none under 0.42) ---------------------------
