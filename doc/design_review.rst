@@ -5,7 +5,7 @@ The plan was read against the specification before any circuit was drawn (DR1 to
 again once the first circuits existed (R1, R2), and reviewed a second time after the first
 whole circuit met its rows on the schematic (DR10 to DR12, R3), a third time once the
 specification stood, against transistor spectra (DR13 to DR16), and a fourth time as the rest
-of the IP is drawn (DR17, DR19; DR18 comes with the top, which is not drawn yet). Each finding below is a case
+of the IP is drawn (DR17, DR19, DR26; DR18 comes with the top, which is not drawn yet). Each finding below is a case
 worked through the design that failed, with its severity, the change made, and the run that
 shows the fix. Runs are ``signoff sim`` of the named bench at the named corner unless the row
 says otherwise. Figures marked *first circuit* are from the schematic before integrator 1 was
@@ -210,4 +210,8 @@ drawn; the current figures at every corner are in the README's results table.
        on the extracted leaves, 67.5 to 76.8 deg and 50.4 to 56.2 deg (least at ff_hot; limits 55
        and 45 deg). OTA2's Miller capacitors went from 1.5 to 1.15 pF for the model's fit of the
        drawn integrator 2 (doc/failures.md entry 35).
-
+   * - DR26
+     - Fast devices, 1.98 V, 85 C, passives high: the bank runs out at code 0, tau2 +4.72%.
+     - major
+     - Rin and Rdac at 0.955, R2 at 0.947 of nominal, from one w = 1 segment.
+     - signoff/largest_rc.toml; ``make crossings``.

@@ -115,7 +115,7 @@ def tau_corners(rows, out):
                     color=f"C{index}", label=label if k == 0 else None)
     ax.axhspan(-4, 4, color="0.9", zorder=0)
     ax.set_xticks(x, CORNERS)
-    ax.set(ylabel="Time-constant error (%)", title="Time constants before and after calibration")
+    ax.set(ylabel="RC product error (%)", title="Integrators' RC products before and after calibration")
     ax.grid(True, axis="y", lw=0.3)
     ax.legend(fontsize=7)
     fig.tight_layout()

@@ -60,7 +60,13 @@ tapn, so each pair sees only a few mV and x1's common mode drops out. A steep ra
 bit. One more window with integrator 2 released serves the tau bench, and the loop then
 starts converting with done high, 44 clock periods (17 us) after rst_n.
 
-The IP's input is resistive (40 kOhm a side), so each kOhm of source resistance adds a 2.5% gain
+The integrators' resistors are 0.955 (Rin, Rdac) and 0.947 (R2) of the values that give 2T and
+3T at code 11. The kit's RC product runs from 0.745 to 1.35 of nominal over the corners and
+crossings, and the bank corrects 0.70 to 1.30, so at about 0.95 the whole spread lies inside
+the bank's reach. Rin, Rdac and R2 are drawn from one w = 1 um segment, so that tau2/tau1 does
+not move with the poly width of the process corners.
+
+The IP's input is resistive (38.2 kOhm a side), so each kOhm of source resistance adds a 2.6% gain
 error; the benches drive it from 50 Ohm a side.
 
 ## 3. Results
@@ -187,6 +193,7 @@ The design moved away from its first architecture where simulation showed a bett
 | C1 banks | Cfix of 0.77 Cnom and binary units | 36 + 31 unit capacitors of 416 fF a side (0.767 to 1.427 Cnom) | a common-centroid array needs whole units |
 | bias | 10 uA to each OTA | 5 uA to ota1, 2 uA to ota2 | each OTA scales its own reference |
 | C2 banks | capbank, Cfix and binary units scaled by 0.3 | 36 + 31 unit capacitors of 124.8 fF a side, written out in integ2_rc (capbank retired) | a common-centroid array needs whole units, and integ2_rc is then a leaf that can be drawn |
+| Resistors of both integrators | Rin = Rdac = 40 kOhm at w = 2 um, R2 = 200 kOhm at w = 1 um: 2T and 3T at code 11 | 38.2 and 189.4 kOhm, 0.955 and 0.947 of those, all from one w = 1 um segment of nearly one length | the kit's RC spread, 0.745 to 1.35 of nominal, ran off the bank's low end (tau2 +4.72% at fast devices, 1.98 V, 85 C, passives high), and R2 at another width than Rin moved tau2/tau1 by 0.6% with the process corner (doc/failures.md entry 36) |
 | sumnet | Rs1 and Rs2 of their own lengths | one 15 kOhm unit: Rs1 four, Rs2 two, interleaved | Rs2/Rs1 = 0.5 holds with the heads counted and across a gradient (0.50000 on the extraction) |
 | FSM in d_cosim | cal_fsm as the co-simulated top | rtl/cal_fsm_cosim.sv around it, its reset held from the first picosecond | Icarus never saw a reset held low from time zero: outputs unknown until the first clock edge, and a ramping supply stopped the run (doc/failures.md entry 33) |
 | Whole-circuit benches | 4 ns maximum step (dc) | 8 ns with the 1 ns clock edges, 1 ns with 5 ns edges | with a clock of 5 ns edges, a 4 ns step flipped a latched comparator state at a clock breakpoint (doc/failures.md, entry 17); with 1 ns edges, 8 ns steps gave the codes and bits of 1 ns steps in every dc and tau run, tau within 0.006% (entry 30) |

@@ -49,7 +49,7 @@ Table 2 lists the pins of the top cell, hutchloop (cells/hutchloop.spice).
 
 | Pin | Direction | Function |
 |---|---|---|
-| inp, inn | analog in | differential input, 40 kOhm a side to integrator 1's virtual ground |
+| inp, inn | analog in | differential input, 38.2 kOhm a side to integrator 1's virtual ground |
 | vrefp, vrefn | analog in | references, 1.20 V and 0.30 V; full scale is 0.9 V differential peak |
 | ibias | analog in | 10 uA bias current into the pin |
 | clkin | digital in | 2.56 MHz clock; the comparator decides on its rising edge |
@@ -71,8 +71,8 @@ Table 3 gives the conditions under which the figures of section 5 hold.
 | Input | common mode 0.75 V, differential up to the maximum stable input of section 7; source 50 Ohm a side in every bench |
 | Bias | 10 uA into ibias |
 
-The input is resistive, so a source resistance of R a side gives a gain error of R / 40 kOhm
-(2.5% a kOhm). The q pin may drive up to 100 fF (a decimator's input and its wire), and every
+The input is resistive, so a source resistance of R a side gives a gain error of R / 38.2 kOhm
+(2.6% a kOhm). The q pin may drive up to 100 fF (a decimator's input and its wire), and every
 whole-circuit bench loads it with exactly that. The pin is driven by a buffer of its own, which
 also feeds the FSM, and the latch's qb drives an equal buffer into a 50 fF dummy, so the latch's
 q and qb carry equal loads whatever the pin drives. A load on q alone skews the DAC's

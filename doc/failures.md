@@ -614,3 +614,48 @@ bench's own fit_integrator.
 fit misses by 0.235 at most (ss_hot), and on the extracted leaves OTA2's phase margins are 67.5
 deg (differential) and 50.4 deg (CMFB) at ff_hot, their least. 1.0 pF gave a fit of 0.216 but
 left the CMFB loop 47.1 deg.
+
+## 36. tau2 over its limit at the largest RC product, where the bank ran out
+
+**What failed.** Fast devices at 1.98 V and 85 C with both passives high (the crossing with the
+largest RC product) read tau1 +3.42% and tau2 +4.72% (limit 4%) in the tau bench on the
+extracted leaves (commit d70100e, signoff/largest_rc.toml). The search ended at code 0, the
+bank's low end. The corner runs had passed: they pair fast devices with low passives, and the
+crossing runs of doc/crossings.md predated integrator 2's layout.
+
+**Cause.** Two things. The bank corrects RC products from 0.70 to 1.30 of nominal, but the
+kit's spread ran from 0.745 to 1.35, so the largest products ran off the low end and the top
+codes went unused. And tau2/tau1 moved from 0.967 to 1.013 with the corner, because R2 and C2
+do not track Rin and C1. R2 was drawn at w = 1 um against 2 um for Rin and Rdac, so the
+process corners' poly width moved R2/Rin by +-0.6%. C2's 7.75 um units move 1.0% against
+C1's 14.27 um units with the MIM corner's edge term.
+
+**Fix.** Rin and Rdac are 38.2 kOhm and R2 189.4 kOhm, 0.955 and 0.947 of their nominal
+values, with both banks unchanged, so the spread lands inside the bank's reach. Rin and Rdac
+are two segments of w = 1 um and R2 ten of the same width and nearly the same length, so R2/Rin
+keeps its head share at every corner. On the extracted leaves, at the four corners and four
+crossings, tau1 reads -2.47 to +0.26%, tau2 -2.12 to +1.45% and tau2/tau1 0.981 to 1.019.
+
+Two tries were dropped. R2 and Rin both at w = 2 um gave tau2/tau1 0.988 to 1.031. R2's
+poly-to-substrate capacitance, four times that at w = 1, delays integrator 2's current by about
+8 ns, and the delay moves with the passives' corner. Integrator 2's bank switches at twice
+their width moved tau2/tau1 by +0.1% at every corner and cut none of its spread. The C2 units'
+edge term is left: units of C1's size would put 19.5 pF on OTA2's output, against its 50.4 deg
+CMFB margin.
+
+## 37. OTA2's CMFB margin at slow devices with low passives
+
+**What failed.** `make crossings` on commit a8e3868 read OTA2's CMFB phase margin at 37.5 deg
+at slow devices, 1.62 V, -20 C with both passives low (row ota2_cmfb_pm, limit 45 deg; ota2
+bench, extracted leaves). The circuit of commit d70100e gave the same 37.5 deg there, so the
+resistors of entry 36 did not cause it. The crossing runs before (doc/crossings.md of
+2026-12-22) read 52.0 deg, on integrator 2 from its schematic with OTA2's Miller capacitors at
+1.5 pF.
+
+**Cause.** Not yet traced. The CM loop's unity-gain frequency there is 2.18 MHz against 1.54 MHz
+at ss_cold, where the passives are high: the low corner shortens the 40 kOhm degeneration of
+the CMFB pair and the sense network's 1 MOhm, and OTA2's Miller capacitors went from 1.5 to
+1.15 pF for the model's fit of integrator 2 (entry 35).
+
+**Fix.** None yet. The miss stands in signoff/pending (ota2_cmfb_pm_slow_low_rc) and in
+doc/crossings.md; the four sign-off corners hold 50.4 deg or more.
