@@ -71,13 +71,12 @@ error; the benches drive it from 50 Ohm a side.
 
 ## 3. Results
 
-The figures below come from `signoff run` of every configuration in signoff/ on commit 501af7a
-(2026-12-24), at the corners tt, ss_cold, ss_hot and ff_hot, with the six drawn leaves
-extracted. It met every row but the two on the pending list (verdict OPEN; integ1, integ2,
-sumnet and refdiv SIGNOFF PASS). "Worst" is the figure nearest its limit over the corners, or
-over the mismatch samples where the row says so. The clean-clone run of `.ci/run` on commit 809228b (the same circuits, 2026-12-24,
-an empty HOME) wrote the same results, value for value, and exited 0.
-doc/datasheet.md gives every row at every corner.
+The figures below come from the clean-clone run of `.ci/run` on commit 4e97894 (2026-12-24, an
+empty HOME), which ran `signoff run` on every configuration in signoff/ at the corners tt,
+ss_cold, ss_hot and ff_hot, with the six drawn leaves extracted, and exited 0. It met every row
+but the two on the pending list (hutchloop SIGNOFF OPEN; largest_rc, integ1, integ2, sumnet and
+refdiv SIGNOFF PASS). "Worst" is the figure nearest its limit over the corners, or over the
+mismatch samples where the row says so. doc/datasheet.md gives every row at every corner.
 
 In signoff/hutchloop.toml, the six drawn leaves (ota1, integ1_rc, ota2, integ2_rc, sumnet,
 refdiv) are simulated from their extracted layouts (Magic, capacitance only) in every bench
@@ -87,31 +86,36 @@ parallel MIM units as one instance, every wiring capacitance kept (layout/finger
 signoff matches each against its schematic. The kit's buffers at the FSM's outputs are
 simulated the same way, from the kit's layout. signoff/integ1.toml and signoff/integ2.toml
 extract each drawn integrator flat; signoff/sumnet.toml and signoff/refdiv.toml check their
-leaf alone. The wire loads that cells/hutchloop.spice still carries (sp, sn, clk, dacp, dacn,
+leaf alone. signoff/largest_rc.toml holds the calibration rows at the crossing with the largest
+RC product, with the same circuit (signoff/parts/circuit.toml, which both configurations
+include). The wire loads that cells/hutchloop.spice still carries (sp, sn, clk, dacp, dacn,
 x1p, x1n, ql, qlb) stand for the top's wiring between leaves, which is not drawn yet; the
 estimates that stood inside integ2_rc are gone.
 
+tau1 and tau2 are the integrators' RC products, read in the verify window from each output less
+its virtual-ground difference, so they exclude the OTAs' finite gain-bandwidth.
+
 | Row | Quantity | Limit | Worst | Where | From |
 |---|---|---|---|---|---|
-| dc_tt | DC error after calibration, +-FS/2, tt | -1 to 1 %FS | 0 %FS at both inputs | tt | extracted leaves |
-| dc | DC error after calibration, +-FS/2, every corner | -1 to 1 %FS | -0.049 %FS (range -0.049 to 0) | ff_hot, -FS/2 | extracted leaves |
-| offset | Modulator offset, 3 sigma of 8 samples (reported) | none | -0.56 to +0.55 %FS | tt | extracted leaves |
-| tau1 | Calibrated tau1 error, every corner | -4 to 4 % | +2.65 % (range -0.95 to +2.65) | ss_hot, code 0 | extracted leaves |
-| tau1_mismatch | Calibrated tau1 error, 16 mismatch samples | -4 to 4 % | +1.10 % (range -1.09 to +1.10) | tt, sample 7 | extracted leaves |
-| tau2 | Calibrated tau2 error, every corner | -4 to 4 % | +2.43 % (range -1.60 to +2.43) | ss_hot, code 0 | extracted leaves |
-| tau2_mismatch | Calibrated tau2 error, 16 mismatch samples | -4 to 4 % | -1.66 % (range -1.66 to -1.51) | tt, sample 1 | extracted leaves |
-| tau1_startup | Calibrated tau1 error from OTAs latched at vdd | -4 to 4 % | +2.65 % (range -0.95 to +2.65) | ss_hot | extracted leaves |
-| tau1_uncal | tau1 error at code 11, before calibration (reported) | none | -21.3 to +33.8 % | ff_hot, ss_hot | extracted leaves |
+| dc_tt | DC error after calibration, +-FS/2, tt | -1 to 1 %FS | -0.049 %FS (0 at +FS/2) | tt, -FS/2 | extracted leaves |
+| dc | DC error after calibration, +-FS/2, every corner | -1 to 1 %FS | -0.049 %FS (range -0.049 to 0) | tt and ff_hot, -FS/2 | extracted leaves |
+| offset | Modulator offset, 3 sigma of 8 samples (reported) | none | -0.61 to +0.50 %FS | tt | extracted leaves |
+| tau1 | Calibrated tau1 (integrator 1's RC product) error, every corner | -4 to 4 % | -2.47 % (range -2.47 to +0.26) | ss_hot, code 0 | extracted leaves |
+| tau1_mismatch | Calibrated tau1 (integrator 1's RC product) error, 16 mismatch samples | -4 to 4 % | -1.50 % (range -1.50 to +0.60) | tt, sample 2 | extracted leaves |
+| tau2 | Calibrated tau2 (integrator 2's RC product) error, every corner | -4 to 4 % | +1.45 % (range -1.14 to +1.45) | ss_cold, code 3 | extracted leaves |
+| tau2_mismatch | Calibrated tau2 (integrator 2's RC product) error, 16 mismatch samples | -4 to 4 % | -1.06 % (range -1.06 to +1.04) | tt, sample 5 | extracted leaves |
+| tau1_startup | Calibrated tau1 error from OTAs latched at vdd | -4 to 4 % | -2.47 % (range -2.47 to +0.26) | ss_hot | extracted leaves |
+| tau1_uncal | tau1 error at code 11, before calibration (reported) | none | -24.4 to +27.1 % | ff_hot, ss_hot | extracted leaves |
 | ota1_gain | OTA1 DC gain with its integrator load | at least 60 dB | 71.85 dB | ff_hot | extracted leaves |
-| ota1_pm | OTA1 differential phase margin | at least 55 deg | 65.09 deg | ff_hot | extracted leaves |
+| ota1_pm | OTA1 differential phase margin | at least 55 deg | 65.28 deg | ff_hot | extracted leaves |
 | ota1_cmfb_pm | OTA1 CMFB phase margin | at least 45 deg | 58.78 deg | ff_hot | extracted leaves |
-| ota2_pm | OTA2 differential phase margin | at least 55 deg | 67.45 deg | ff_hot | extracted leaves |
-| ota2_cmfb_pm | OTA2 CMFB phase margin | at least 45 deg | 50.42 deg | ff_hot | extracted leaves |
-| noise | Input-referred noise, 20 Hz to 10 kHz (.noise estimate) | at most 12 uV | 7.26 uV | ss_hot | extracted leaves |
-| power | Power while converting, 1.8 V, 27 C | at most 450 uW | 415.3 uW | tt | extracted leaves |
-| sndr | SNDR at -6 dBFS and 3.20 kHz in 10 kHz, eight 2^15-bit records averaged | at least 76 dB | 80.47 dB (range 80.47 to 82.50; worst record 79.42) | ss_cold | model, blocks on extracted leaves |
-| sndr_stretch | The same, stretch | at least 82 dB | 80.47 dB: missed at ss_cold, ss_hot (81.34) and tt (81.89); a stretch row gates nothing | ss_cold | model, blocks on extracted leaves |
-| model_match | Model against transistors, sinc-squared average at +FS/2, -FS/2, 0.3 FS | at most 0.3 %FS | 0.098 %FS (range 0.049 to 0.098) | ss_cold, ss_hot, ff_hot | model and extracted leaves |
+| ota2_pm | OTA2 differential phase margin | at least 55 deg | 67.55 deg | ff_hot | extracted leaves |
+| ota2_cmfb_pm | OTA2 CMFB phase margin | at least 45 deg | 50.45 deg | ff_hot | extracted leaves |
+| noise | Input-referred noise, 20 Hz to 10 kHz (.noise estimate) | at most 12 uV | 7.13 uV | ss_hot | extracted leaves |
+| power | Power while converting, 1.8 V, 27 C | at most 450 uW | 415.7 uW | tt, -FS/2 | extracted leaves |
+| sndr | SNDR at -6 dBFS and 3.20 kHz in 10 kHz, eight 2^15-bit records averaged | at least 76 dB | 80.89 dB (range 80.89 to 82.40; worst record 80.02) | ss_hot | model, blocks on extracted leaves |
+| sndr_stretch | The same, stretch | at least 82 dB | 80.89 dB: missed at ss_hot and ss_cold (81.05); a stretch row gates nothing | ss_hot | model, blocks on extracted leaves |
+| model_match | Model against transistors, sinc-squared average at +FS/2, -FS/2, 0.3 FS | at most 0.3 %FS | 0.146 %FS (range 0.049 to 0.146) | tt | model and extracted leaves |
 | fsm_bench | FSM self-checking bench failures | 0 | 0 | Icarus | RTL |
 | fsm_reset | FSM outputs unknown after reset | 0 | 0 | Icarus | RTL |
 | flow_violations | Routing and antenna violations of the FSM, stock OpenROAD flow, sky130hd | 0 | 0 | | routed FSM |
@@ -123,6 +127,7 @@ estimates that stood inside integ2_rc are gone.
 | drc, lvs (integ2) | Magic and KLayout DRC, netgen LVS of drawn integrator 2 | clean, match | clean, match (95,119 um2) | | layout |
 | sum_rc (sumnet) | Summing-node RC on the extracted sumnet alone (project row) | at most 2 % of T | 1.76 % of T (range 1.20 to 1.76) | ss_hot | extracted leaf |
 | tap_error (refdiv) | tapp - tapn less 0.4438 V on the extracted refdiv (project row) | -0.89 to 0.89 mV | +0.036 mV at every corner | every corner | extracted leaf |
+| tau1, tau2 (largest_rc) | Calibrated tau1 and tau2 errors, fast devices, 1.98 V, 85 C, passives high (project rows) | -4 to 4 % | tau1 -0.67 %, tau2 +1.16 % (code 0) | ff_highrc | extracted leaves |
 | drc, lvs (sumnet, refdiv) | Magic and KLayout DRC, netgen LVS of each leaf | clean, match | clean, match (5,590 and 30,755 um2) | | layout |
 
 The project's own rows follow.
@@ -132,26 +137,25 @@ The project's own rows follow.
 | startup_dc | DC error at +FS/2 after a supply ramp from 0 over 20 us, rst_n 0.1 us after vdd reaches 1.62 V | -1 to 1 %FS | 0 %FS at every corner | every corner | extracted leaves |
 | ota1_startup | OTA1 recovery from every node at vdd | at most 9 us | 6.40 us | ss_cold | extracted leaves |
 | ota2_startup | OTA2 recovery from every node at vdd | at most 9 us | 2.17 us | ss_cold | extracted leaves |
-| tau1_low_rc | Calibrated tau1 error, ff_hot at 1.62 V, -20 C | -4 to 4 % | -0.04 % (code 27) | ff_hot | extracted leaves |
-| ota1_offset | OTA1 input offset, sigma of 16 samples | at most 0.7 mV | 0.40 mV | tt | extracted leaves |
+| tau1_low_rc | Calibrated tau1 error, ff_hot at 1.62 V, -20 C | -4 to 4 % | -0.97 % (code 29) | ff_hot | extracted leaves |
+| ota1_offset | OTA1 input offset, sigma of 16 samples | at most 0.7 mV | 0.39 mV | tt | extracted leaves |
 | ota1_cmfb_offset | OTA1 output common mode less vcm, sigma of 16 samples | at most 0.5 mV | 3.27 mV: missed, pending after four recorded attempts | tt | extracted leaves |
-| tau1_slow_clock | Calibrated tau1 error, 45% and 55% duty, 5 ns edges | -4 to 4 % | -0.96 % | tt | extracted leaves |
+| tau1_slow_clock | Calibrated tau1 error, 45% and 55% duty, 5 ns edges | -4 to 4 % | -1.33 % | tt | extracted leaves |
 | fsm_cosim_code | FSM code through d_cosim, decisions 10110 | 22 | 22 | tt | schematic |
 | flow_gate_bench | FSM bench on the routed netlist, cases with a resolved q | 0 | 0 | Icarus | routed FSM |
 | flow_gate_unknown | Outputs of the routed netlist unknown after reset, cases with a resolved q | 0 | 0 | Icarus | routed FSM |
 | sum_rc | Summing-node RC with its real load | at most 2 % of T | 1.76 % of T | ss_hot | sumnet extracted, mux and comparator from their schematics |
 | cmp_delay | Comparator delay at 1 mV | at most 3 ns | 1.57 ns | ss_cold | comparator from its schematic, refdiv extracted |
-| cmp_trip | Calibration trip point less tapp - tapn, x1 common mode 10 mV off | -1 to 1 mV | 0.47 mV | ss_hot | comparator from its schematic, refdiv extracted |
-| cmp_trip_mismatch | The same, 16 mismatch samples | -1 to 1 mV | -3.72 mV (range -3.72 to +2.85): missed, pending after four recorded attempts | tt, sample 8 | comparator from its schematic, refdiv extracted |
+| cmp_trip | Calibration trip point less tapp - tapn, x1 common mode 10 mV off | -1 to 1 mV | 0.46 mV | ss_hot | comparator from its schematic, refdiv extracted |
+| cmp_trip_mismatch | The same, 16 mismatch samples | -1 to 1 mV | -3.71 mV (range -3.71 to +2.84): missed, pending after four recorded attempts | tt, sample 8 | comparator from its schematic, refdiv extracted |
 | cmp_errors_slow_clock | Comparator wrong decisions, 45% and 55% duty, 5 ns edges | 0 | 0 | every corner | schematic |
 | cmp_errors | Comparator wrong decisions at 1 mV | 0 | 0 | every corner | schematic |
-| dac_skew | DAC rise-fall skew, the latch loaded as in the circuit, q pin at 1 and 100 fF | -50 to 50 ps | -0.21 ps | ss_cold, 1 fF | schematic |
+| dac_skew | DAC rise-fall skew, the latch loaded as in the circuit, q pin at 1 and 100 fF | -50 to 50 ps | -0.12 ps | ss_cold | schematic |
 | dac_ron | DAC output-device on-resistance | at most 80 Ohm | 63.0 Ohm | ss_hot | schematic |
 
-The calibration ends at code 10 at tt (tau1 -0.95%, tau2 -1.60%), at code 1 at ss_cold, at 0 at
-ss_hot (the bank's lower end) and at 24 at ff_hot, where the dc bench's runs ended at 23 (+FS/2)
-and 24 (-FS/2) and the model bench's three runs at 23, 24 and 23. The planted faults (the FSM's
-inverted decision; sumnet's kickback capacitors drawn 14.85 um square and a strap across one
+The calibration ends at code 12 at tt (tau1 -1.33%, tau2 -0.95%), at code 3 at ss_cold, at 0 at
+ss_hot and at 26 at ff_hot, the same in every dc, tau and model run of a corner. The planted
+faults (the FSM's inverted decision; sumnet's kickback capacitors drawn 14.85 um square and a strap across one
 Rs2 unit, each in its schematic and its layout script alike and built by `make layout extract`,
 for rows sum_rc and sndr; an unstrapped bank unit in the layout, for LVS of both integrators)
 each fail their row or LVS.
@@ -160,22 +164,30 @@ each fail their row or LVS.
 -6 dBFS tone (1875 and 3125 Hz) against the model's spread over 16 input phases at every corner
 (doc/spectrum.md, datasheet section 11), the six drawn leaves extracted. The lowest record reads
 79.2 dB in the band at ss_cold; every second harmonic lies inside the model's spread, and every
-in-band figure but tt's at 1875 Hz, which reads 89.0 dB, 3.9 dB over the model's best.
+in-band figure but tt's at 1875 Hz, which reads 89.0 dB, 3.9 dB over the model's best. That
+circuit had Rin and Rdac at 40 kOhm and R2 at 196 kOhm; `make spectrum` has not been run on the
+present one.
 
 The FSM's bench on the routed netlist is a listed miss in two of its cases, which drive q to x
 or z in mid-search: the RTL writes such a decision as 0, while the gates in Icarus carry the x
 into the code (133 mismatched and 2 unknown outputs, printed as flow.gate_unresolved_q_*, with
 no row). Rows flow_gate_bench and flow_gate_unknown hold every case with a resolved q.
 
-`make crossings` ran every block's shortest bench at the five crossings of the ranges on the
-circuit before the q buffer (doc/crossings.md, extracted leaves): no row missed. It was not run
-again on this commit. The largest RC product with
-fast devices (1.98 V, 85 C, passives high) ends at code 0 with tau1 at +3.41%, the least margin
-of any calibration; slow devices with low passives reach code 27 (-0.67%).
+`make crossings` ran every block's shortest bench at the five crossings of the ranges on commit
+a8e3868, the circuits of the CI run above (doc/crossings.md, extracted leaves). tau1 and tau2
+hold at every crossing: at the largest RC product (fast devices, 1.98 V, 85 C, passives high)
+the search ends at code 0 with tau1 -0.67% and tau2 +1.16%, and at the smallest for slow
+devices (1.62 V, -20 C, passives low) at code 31 with tau1 +0.19% and tau2 -1.68%. At both ends
+the residual lies inside the last code's step: the RC product could rise about 0.9% or fall
+about 1.4% further before the bank ran out. tau2/tau1 runs from 0.981 to 1.019 over the corners
+and crossings. One row misses there: OTA2's CMFB phase margin reads 37.5 deg (limit 45 deg) at
+slow devices, 1.62 V, -20 C with low passives, as it did on the circuit before this one; it
+stands in signoff/pending (ota2_cmfb_pm_slow_low_rc, doc/failures.md entry 37).
 
-CI took 1,745 s for the clean-clone run of commit 809228b on this machine (8 cores, nothing
-else running), with the same results table; doc/datasheet.md, section 8, gives each
-configuration's share.
+CI took 3,268 s for the clean-clone run of commit 4e97894 on this machine (8 cores, nothing else
+running), with 21,613 s of user and 181 s of system time (/usr/bin/time): 6.05 CPU-hours, over
+the 3 hours that a 2-core machine allows, which stands in signoff/pending (ci_cpu_time).
+doc/datasheet.md, section 8, gives each configuration's share.
 
 ## 4. Departures from the first architecture
 
@@ -238,7 +250,7 @@ results table from that run.
 | rtl/ | the calibration FSM |
 | flow/ | the FSM through OpenROAD-flow-scripts (sky130hd): configuration, constraints, the figures of the flow bench |
 | hutchloop/ | Python: sizing sweeps, measurements of the benches (bits, slopes, loop gain, noise), the crossing runs, the loop model (model.py) and its bench (modelbench.py), the datasheet's sweeps, curves and results table |
-| signoff/ | sign-off configurations (hutchloop, kind models; integ1, integ2, sumnet and refdiv, kind analog), the locked limits and the pending list |
+| signoff/ | sign-off configurations (hutchloop and largest_rc, kind models, on the circuit of parts/circuit.toml; integ1, integ2, sumnet and refdiv, kind analog), the locked limits and the pending list |
 | crossings/ | the configuration of passives against transistors, for the crossing runs only |
 | spectra/ | the configuration of the long transistor spectra and the dac_isi bench, outside CI |
 | tests/ | pytest tests, the FSM bench (tests/fsm), planted faults (tests/faults), cases and fixtures |

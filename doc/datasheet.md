@@ -17,7 +17,10 @@ the continuous-time image of the noise transfer function (1 - z^-1)^2, with T = 
 Absolute RC products of the kit move by up to 30% over process and temperature. After reset, a
 calibration FSM trims both integrators' capacitor banks (0.77 to 1.43 of nominal, 5 bits) by a
 successive-approximation search, one bit a step, against a tap of the reference divider, and
-then releases the loop.
+then releases the loop. The integrators' resistors are 0.955 (Rin, Rdac) and 0.947 (R2) of the
+values that give 2T and 3T at the nominal code, so that the kit's spread of RC products, 0.745
+to 1.35 of nominal over the corners and the crossings of the operating ranges, lies inside the
+bank's reach of 0.70 to 1.30.
 
 ```
  inp ─Rin─┬─ [ota1 + C1 bank] ─ x1 ─┬─ R2 ─ [ota2 + C2 bank] ─ x2 ─Rs2─┐
@@ -123,13 +126,15 @@ a fixed seed.
 | ss_hot | slow | 1.62 V | 85 C | high |
 | ff_hot | fast | 1.98 V | 85 C | low |
 
-Table 6 comes from `signoff run` of every configuration in signoff/ on commit 501af7a
-(2026-12-24), the six drawn leaves extracted. Figures 1 to 4 and table 9 come from `make plots`
-on that run; table 7 comes from the same run. Table 8 comes from an earlier run, named where it
-stands. Rows without corners (the FSM, the flow) stand in the tt column.
+Table 6 comes from the clean-clone run of `.ci/run` on commit 4e97894 (2026-12-24), which ran
+`signoff run` on every configuration in signoff/, the six drawn leaves extracted. Tables 7 and 8
+come from the same run, and figures 1 to 4 and table 9 from `make plots` on its run folder. Rows
+without corners (the FSM, the flow) stand in the tt column.
 
 Table 6 gives each row's figure at each corner, the one nearest its limit over the inputs and
-mismatch samples of that corner ("-" where the row is not run at that corner). "Extracted
+mismatch samples of that corner ("-" where the row is not run at that corner). tau1 and tau2 are
+the integrators' RC products, read in the verify window from each output less its
+virtual-ground difference, so they exclude the OTAs' finite gain-bandwidth. "Extracted
 leaves" means that the six drawn leaves (ota1, integ1_rc, ota2, integ2_rc, sumnet, refdiv) are
 simulated from their extracted layouts (Magic, capacitance only) wherever a bench holds them,
 and every other block from its schematic. Those netlists
@@ -139,62 +144,79 @@ The kit's buffers at the FSM's outputs are simulated the same way from the kit's
 rows come from the loop model, whose parameters are block simulations of that corner on the
 same netlists. Row sndr is the SNDR of the signal and noise powers of eight 2^15-bit records
 averaged (a -6 dBFS tone at 3.20 kHz, input phases 0 to 315 degrees in steps of 45, noise seeds
-1 to 8). The worst of the eight records (model.sndr_worst_db) was 81.69, 79.46, 80.65 and
-81.39 dB at tt, ss_cold, ss_hot and ff_hot in the same run. Row dac_skew holds at the q pin's
+1 to 8). The worst of the eight records (model.sndr_worst_db) was 81.17, 80.50, 80.02 and
+81.37 dB at tt, ss_cold, ss_hot and ff_hot in the same run. Row dac_skew holds at the q pin's
 rated 100 fF and at 1 fF.
 
 <!-- results: written by `make plots` (hutchloop/results.py) from the run's spec/values.csv -->
 | Row | Unit | Limit | tt | ss_cold | ss_hot | ff_hot | From |
 |---|---|---|---|---|---|---|---|
-| dc_tt | %FS | -1 to 1 | 0 | - | - | - | extracted leaves |
-| dc | %FS | -1 to 1 | 0 | 0 | 0 | -0.04883 | extracted leaves |
-| offset (stretch) | %FS | reported | -0.5622 to 0.55 (3sigma of 8 samples) | - | - | - | extracted leaves |
-| tau1 | % | -4 to 4 | -0.9537 | 0.08586 | 2.647 | 0.317 | extracted leaves |
-| tau1_mismatch | % | -4 to 4 | -1.066 (16 samples) | - | - | - | extracted leaves |
-| tau2 | % | -4 to 4 | -1.6 | -0.3735 | 2.43 | -1.108 | extracted leaves |
-| tau2_mismatch | % | -4 to 4 | -1.656 (16 samples) | - | - | - | extracted leaves |
-| tau1_startup | % | -4 to 4 | -0.9537 | 0.08586 | 2.647 | 0.317 | extracted leaves |
-| tau1_uncal (stretch) | % | reported | 1.086 | 26.91 | 33.77 | -21.3 | extracted leaves |
+| dc_tt | %FS | -1 to 1 | -0.04883 | - | - | - | extracted leaves |
+| dc | %FS | -1 to 1 | -0.04883 | 0 | 0 | -0.04883 | extracted leaves |
+| offset (stretch) | %FS | reported | -0.6055 to 0.4956 (3sigma of 8 samples) | - | - | - | extracted leaves |
+| tau1 | % | -4 to 4 | -1.331 | 0.2573 | -2.469 | -0.3937 | extracted leaves |
+| tau1_mismatch | % | -4 to 4 | -1.497 (16 samples) | - | - | - | extracted leaves |
+| tau2 | % | -4 to 4 | -0.9539 | 1.445 | -1.047 | -1.141 | extracted leaves |
+| tau2_mismatch | % | -4 to 4 | -1.06 (16 samples) | - | - | - | extracted leaves |
+| tau1_startup | % | -4 to 4 | -1.331 | 0.2573 | -2.469 | -0.3937 | extracted leaves |
+| tau1_uncal (stretch) | % | reported | -3.446 | 20.59 | 27.1 | -24.42 | extracted leaves |
 | ota1_gain | dB | at least 60 | 75.71 | 77.45 | 75.73 | 71.85 | extracted leaves |
-| ota1_pm | deg | at least 55 | 75.14 | 79.71 | 75.6 | 65.09 | extracted leaves |
-| ota1_cmfb_pm | deg | at least 45 | 68.27 | 66.96 | 70.69 | 58.78 | extracted leaves |
-| ota2_pm | deg | at least 55 | 71.82 | 76.77 | 72.9 | 67.45 | extracted leaves |
-| ota2_cmfb_pm | deg | at least 45 | 54.98 | 53 | 56.16 | 50.42 | extracted leaves |
-| noise | uV | at most 12 | 6.332 | 5.987 | 7.257 | 6.745 | extracted leaves |
-| power | uW | at most 450 | 415.3 | - | - | - | extracted leaves |
-| sndr | dB | at least 76 | 81.89 | 80.47 | 81.34 | 82.5 | model, blocks on the extracted leaves |
-| sndr_stretch (stretch) | dB | at least 82 | 81.89 | 80.47 | 81.34 | 82.5 | model, blocks on the extracted leaves |
-| model_match | %FS | at most 0.3 | 0 | 0.09766 | 0.09766 | 0.09766 | model, blocks on the extracted leaves |
+| ota1_pm | deg | at least 55 | 75.32 | 79.81 | 75.77 | 65.28 | extracted leaves |
+| ota1_cmfb_pm | deg | at least 45 | 68.25 | 66.83 | 70.62 | 58.78 | extracted leaves |
+| ota2_pm | deg | at least 55 | 71.91 | 76.83 | 72.98 | 67.55 | extracted leaves |
+| ota2_cmfb_pm | deg | at least 45 | 55.01 | 53.04 | 56.19 | 50.45 | extracted leaves |
+| noise | uV | at most 12 | 6.237 | 5.883 | 7.128 | 6.662 | extracted leaves |
+| power | uW | at most 450 | 415.7 | - | - | - | extracted leaves |
+| sndr | dB | at least 76 | 82.4 | 81.05 | 80.89 | 82.3 | model, blocks on the extracted leaves |
+| sndr_stretch (stretch) | dB | at least 82 | 82.4 | 81.05 | 80.89 | 82.3 | model, blocks on the extracted leaves |
+| model_match | %FS | at most 0.3 | 0.1465 | 0.09766 | 0.09766 | 0.04883 | model, blocks on the extracted leaves |
 | fsm_bench |  | at most 0 | 0 | - | - | - | RTL in Icarus |
 | fsm_reset |  | at most 0 | 0 | - | - | - | RTL in Icarus |
 | flow_violations |  | at most 0 | 0 | - | - | - | routed netlist (OpenROAD), Icarus for the bench |
 | flow_slack_slow | ns | at least 0 | 0.7706 | - | - | - | routed netlist (OpenROAD), Icarus for the bench |
 | flow_slack_fast | ns | at least 0 | 0.2118 | - | - | - | routed netlist (OpenROAD), Icarus for the bench |
 | startup_dc | %FS | -1 to 1 | 0 | 0 | 0 | 0 | extracted leaves |
-| ota1_startup | us | at most 9 | 5.689 | 6.401 | 5.496 | 4.592 | extracted leaves |
-| ota2_startup | us | at most 9 | 1.854 | 2.168 | 1.739 | 1.715 | extracted leaves |
-| tau1_low_rc | % | -4 to 4 | - | - | - | -0.03679 | extracted leaves |
-| ota1_offset | mV | at most 0.7 | 0.4015 (sigma of 16 samples) | - | - | - | extracted leaves |
-| ota1_cmfb_offset | mV | at most 0.5 | 3.275 (sigma of 16 samples) | - | - | - | extracted leaves |
-| tau1_slow_clock | % | -4 to 4 | -0.9576 | - | - | - | extracted leaves |
+| ota1_startup | us | at most 9 | 5.689 | 6.401 | 5.496 | 4.591 | extracted leaves |
+| ota2_startup | us | at most 9 | 1.854 | 2.168 | 1.739 | 1.714 | extracted leaves |
+| tau1_low_rc | % | -4 to 4 | - | - | - | -0.9665 | extracted leaves |
+| ota1_offset | mV | at most 0.7 | 0.3946 (sigma of 16 samples) | - | - | - | extracted leaves |
+| ota1_cmfb_offset | mV | at most 0.5 | 3.274 (sigma of 16 samples) | - | - | - | extracted leaves |
+| tau1_slow_clock | % | -4 to 4 | -1.335 | - | - | - | extracted leaves |
 | fsm_cosim_code |  | 22 to 22 | 22 | - | - | - | schematic, FSM in d_cosim |
 | flow_gate_bench |  | at most 0 | 0 | - | - | - | routed netlist (OpenROAD), Icarus for the bench |
 | flow_gate_unknown |  | at most 0 | 0 | - | - | - | routed netlist (OpenROAD), Icarus for the bench |
 | sum_rc | % of T | at most 2 | 1.433 | 1.651 | 1.761 | 1.203 | sumnet extracted, mux and comparator from their schematics |
 | cmp_delay | ns | at most 3 | 0.9186 | 1.571 | 1.393 | 0.7005 | comparator and mux from their schematics, refdiv extracted |
-| cmp_trip | mV | -1 to 1 | 0.0998 | 0.2746 | 0.4656 | 0.3555 | comparator and mux from their schematics, refdiv extracted |
-| cmp_trip_mismatch | mV | -1 to 1 | -3.716 (16 samples) | - | - | - | comparator and mux from their schematics, refdiv extracted |
+| cmp_trip | mV | -1 to 1 | 0.0978 | 0.2795 | 0.4618 | 0.3537 | comparator and mux from their schematics, refdiv extracted |
+| cmp_trip_mismatch | mV | -1 to 1 | -3.711 (16 samples) | - | - | - | comparator and mux from their schematics, refdiv extracted |
 | cmp_errors_slow_clock |  | at most 0 | 0 | 0 | 0 | 0 | comparator and mux from their schematics, refdiv extracted |
 | cmp_errors |  | at most 0 | 0 | 0 | 0 | 0 | comparator and mux from their schematics, refdiv extracted |
-| dac_skew | ps | -50 to 50 | 0.08 | -0.21 | 0.08 | -0.04 | schematic |
-| dac_ron | Ohm | at most 80 | 41.66 | 58.09 | 62.95 | 41.01 | schematic |
+| dac_skew | ps | -50 to 50 | 0.06 | -0.12 | 0.07 | -0.04 | schematic |
+| dac_ron | Ohm | at most 80 | 41.67 | 58.11 | 62.95 | 41.01 | schematic |
 <!-- end of results -->
 
-The calibration ends at code 10 at tt, 1 at ss_cold, 0 at ss_hot (the bank's lower end, where
-the largest RC product leaves tau1 at +2.65%) and 23 or 24 at ff_hot, where the dc bench's
-runs ended at 23 (+FS/2) and 24 (-FS/2) and the three whole-circuit runs of the model bench at
-23, 24 and 23: the ramp sits within a fraction of
-an LSB of the threshold there, and the held input moves the last decision.
+The calibration ends at code 12 at tt, 3 at ss_cold, 0 at ss_hot and 26 at ff_hot, in the tau
+bench and in every dc and model run alike. At ss_hot code 0 is the search's own answer: code 1
+would read about +0.24%, just over the search's threshold (near +0.2% in these runs), and the RC
+product could rise a further 2.7% before the bank ran out. The codes over the 16 mismatch samples at tt are 12 and 13.
+
+signoff/largest_rc.toml holds rows tau1 and tau2 at the crossing with the largest RC product
+(fast devices, 1.98 V, 85 C, passives high), with the same circuit and tau bench. In the same CI
+run it read tau1 -0.67% and tau2 +1.16% at code 0 (limit 4%; SIGNOFF PASS). `make crossings`
+(doc/crossings.md, commit a8e3868, the same circuits) gives tau1 and tau2 at every crossing:
+
+| Crossing | Code | tau1 | tau2 |
+|---|---|---|---|
+| slow devices, 1.62 V, -20 C, passives high (ss_cold) | 3 | +0.26% | +1.45% |
+| fast devices, 1.62 V, 85 C, passives low | 26 | -0.20% | -1.16% |
+| fast devices, 1.62 V, -20 C, passives low: the smallest RC product | 29 | -0.97% | -2.12% |
+| slow devices, 1.62 V, -20 C, passives low | 31 | +0.19% | -1.68% |
+| fast devices, 1.98 V, 85 C, passives high: the largest RC product | 0 | -0.67% | +1.16% |
+
+Over the four corners and these crossings tau2/tau1 runs from 0.981 to 1.019. At the two ends
+the searches end at codes 0 and 31 with the residual inside the last code's step: the RC product
+could rise about 0.9% over the largest, or fall about 1.4% under the smallest, before the bank
+ran out.
 
 ## 6. Power and noise
 
@@ -205,9 +227,9 @@ conditions, so they add up to the total only roughly.
 
 | Part | Current | Power | Source |
 |---|---|---|---|
-| Whole circuit, converting +FS/2 | 216.0 uA from vdd, 28.7 uA from vrefp to vrefn | 414.7 uW (limit 450 uW) | bench dc, row power |
-| of which the vdd supply | 216.0 uA | 388.9 uW | bench dc |
-| of which the references (string and DAC) | 28.7 uA | 25.8 uW | bench dc |
+| Whole circuit, converting +FS/2 | 216.1 uA from vdd, 29.2 uA from vrefp to vrefn | 415.2 uW (limit 450 uW) | bench dc, row power |
+| of which the vdd supply | 216.1 uA | 388.9 uW | bench dc |
+| of which the references (string and DAC) | 29.2 uA | 26.3 uW | bench dc |
 | OTA1 | 150.3 uA | 270.5 uW | bench ota1 |
 | OTA2 | 28.1 uA | 50.6 uW | bench ota2 |
 | Comparator (preamplifier, StrongARM, latch) | 26.8 uA | 48.2 uW | bench cmp |
@@ -216,7 +238,7 @@ conditions, so they add up to the total only roughly.
 | DAC drivers | 0.49 uA | 0.9 uW | bench cmp |
 | cmux | 0.02 nA | 0 | bench cmp |
 
-The blocks' vdd currents add up to 216.3 uA against the 215.9 uA of the whole circuit. The
+The blocks' vdd currents add up to 216.3 uA against the 216.1 uA of the whole circuit. The
 calibration FSM is simulated in d_cosim, so its logic draws no current in these benches; its
 kit output buffers are in the whole circuit's figure.
 
@@ -227,26 +249,25 @@ over 20 Hz to 10 kHz at each corner and each group of devices' share of it. The 
 noise's figure; the shares are ngspice's own integration of each device's noise over the band,
 whose sum lies within 1% of the total.
 
-The figures are uV rms with each group's share of the noise power, from `signoff sim
-signoff/hutchloop.toml noise` on commit 8afacf3 (extracted leaves); the totals equal those of
-the sign-off run of section 5.
+The figures are uV rms with each group's share of the noise power, from the noise bench of the
+run of section 5 (extracted leaves), whose post script prints each group's part.
 
 | Corner | Total | integ1_rc resistors (Rin, Rdac, CMFB sense) | integ1_rc switches | OTA1 transistors, thermal | OTA1 transistors, flicker | OTA1 resistors (load degeneration) | Integrator 2, summing network, references, bench |
 |---|---|---|---|---|---|---|---|
-| tt | 6.33 | 5.15 (66%) | 0.21 (0%) | 2.23 (12%) | 2.84 (20%) | 1.03 (3%) | 0.14 (0%) |
-| ss_cold | 5.99 | 4.98 (69%) | 0.35 (0%) | 1.94 (11%) | 2.63 (19%) | 0.91 (2%) | 0.13 (0%) |
-| ss_hot | 7.26 | 6.08 (70%) | 0.39 (0%) | 2.57 (12%) | 2.88 (16%) | 1.15 (2%) | 0.15 (0%) |
-| ff_hot | 6.74 | 5.29 (62%) | 0.19 (0%) | 2.62 (15%) | 3.11 (21%) | 1.19 (3%) | 0.15 (0%) |
+| tt | 6.24 | 5.03 (65%) | 0.21 (0%) | 2.23 (13%) | 2.84 (21%) | 1.03 (3%) | 0.14 (0%) |
+| ss_cold | 5.88 | 4.85 (68%) | 0.34 (0%) | 1.94 (11%) | 2.62 (20%) | 0.91 (2%) | 0.13 (0%) |
+| ss_hot | 7.13 | 5.93 (69%) | 0.39 (0%) | 2.56 (13%) | 2.88 (16%) | 1.14 (3%) | 0.15 (0%) |
+| ff_hot | 6.66 | 5.19 (61%) | 0.20 (0%) | 2.63 (16%) | 3.11 (22%) | 1.19 (3%) | 0.15 (0%) |
 
 The input and DAC resistors of integrator 1 set most of the noise, as the architecture intends:
-their thermal noise is 5.0 to 6.1 uV, 62 to 70% of the noise power. Most of the rest is OTA1's
+their thermal noise is 4.9 to 5.9 uV, 61 to 69% of the noise power. Most of the rest is OTA1's
 transistors, a little over half of it flicker noise.
 
 ## 7. Maximum stable input
 
 Table 9 gives the model's SNDR against input amplitude at every corner, from `make sweeps`
-(doc/sweeps.md, doc/sweeps.csv) on the block tables of the sign-off run of section 5 (commit
-501af7a, the six drawn leaves extracted), for a 7.27 kHz tone, whose harmonics fall out of the
+(doc/sweeps.md, doc/sweeps.csv) on the block tables of the run of section 5 (commit 4e97894,
+the six drawn leaves extracted), for a 7.27 kHz tone, whose harmonics fall out of the
 band, and for row sndr's 3.20 kHz tone, whose second and third harmonics fall in it. The
 maximum stable input is the last amplitude before SNDR falls 10 dB under its best or the loop
 diverges. The sweep's -6 dBFS point is 0.501 FS and row sndr's is 0.500 FS, so the two differ by
@@ -255,21 +276,21 @@ runs one record where row sndr averages eight).
 
 | Corner | Tone | SNDR at -6 dBFS (dB) | Peak SNDR (dB) | Maximum stable input (dBFS) |
 |---|---|---|---|---|
-| tt | 7.27 kHz | 83.0 | 83.3 | -1 |
-| tt | 3.20 kHz, row sndr's tone | 82.6 | 82.6 | -2 |
-| ss_cold | 7.27 kHz | 81.6 | 81.8 | -0.5 |
-| ss_cold | 3.20 kHz, row sndr's tone | 81.1 | 81.1 | -1.5 |
-| ss_hot | 7.27 kHz | 81.9 | 83.1 | -1 |
-| ss_hot | 3.20 kHz, row sndr's tone | 79.9 | 81.2 | -2 |
-| ff_hot | 7.27 kHz | 81.9 | 84.1 | -0.5 |
-| ff_hot | 3.20 kHz, row sndr's tone | 83.8 | 83.8 | -2 |
+| tt | 7.27 kHz | 82.2 | 83.4 | -0.5 |
+| tt | 3.20 kHz, row sndr's tone | 83.8 | 83.8 | -2 |
+| ss_cold | 7.27 kHz | 81.4 | 84.8 | -1 |
+| ss_cold | 3.20 kHz, row sndr's tone | 81.0 | 81.8 | -2 |
+| ss_hot | 7.27 kHz | 81.5 | 81.9 | -0.5 |
+| ss_hot | 3.20 kHz, row sndr's tone | 81.4 | 81.4 | -1.5 |
+| ff_hot | 7.27 kHz | 82.7 | 83.8 | -0.5 |
+| ff_hot | 3.20 kHz, row sndr's tone | 82.0 | 82.2 | -1.5 |
 
 The maximum stable input is -1 to -0.5 dBFS for the 7.27 kHz tone and -2 to -1.5 dBFS for the
-3.20 kHz tone. At -0.5 dBFS SNDR falls to 71.7 to 74.6 dB for the 7.27 kHz tone and 60.1 to 61.0
+3.20 kHz tone. At -0.5 dBFS SNDR falls to 72.4 to 75.4 dB for the 7.27 kHz tone and 60.0 to 61.1
 dB for the 3.20 kHz tone, where the loop overloads. The datasheet's maximum stable input is
 therefore -2 dBFS (0.79 FS, 0.71 V differential peak). From -6 to -3 dBFS SNDR is at least
-78.6 dB for both tones at every corner; at -2 dBFS the 3.20 kHz tone's in-band harmonics take
-it to 73.3 to 76.7 dB (80.5 to 82.2 dB for the 7.27 kHz tone), so -3 dBFS is the largest input
+78.4 dB for both tones at every corner; at -2 dBFS the 3.20 kHz tone's in-band harmonics take
+it to 74.4 to 75.3 dB (81.0 to 83.4 dB for the 7.27 kHz tone), so -3 dBFS is the largest input
 for full-band SNDR.
 
 ## 8. Not met
@@ -284,10 +305,10 @@ records and reported both rows as unmet and recorded as out of reach (verdict OP
 | Row | Budget | Figure | Reason |
 |---|---|---|---|
 | ota1_cmfb_offset | sigma at most 0.5 mV | 3.27 mV sigma over 16 samples (extracted leaves) | The slow load-gate integrator sets OTA1's output common mode, and its mirror's mismatch, referred back through a pair degenerated by 100 kOhm, dominates. A longer mirror gave 1.29 mV on the schematic; a larger pair with less degeneration gave 0.75 and 0.64 mV but no longer recovered from a start with every node at vdd. 100 kOhm under each mirror device gave 1.02 mV on the schematic with the other OTA1 bench rows held (runs of doc/attempts/ota1_cmfb_offset_4.md); it is not drawn yet. |
-| cmp_trip_mismatch | -1 to 1 mV | -3.72 mV at sample 8 (16 samples from -3.72 to +2.85 mV, sigma 1.86 mV; comparator from its schematic, refdiv extracted; +5.26 mV at sample 3 with refdiv from its schematic) | The comparator's static offset, set mostly by its NMOS pair A, which also takes the summing node while converting and is held to 40 um2 a side by row sum_rc. Larger pairs B and StrongARM inputs left the spread as it was; pair A at 80 and 160 um2 narrowed it to -1.58 to +2.57 mV but missed sum_rc (2.44 and 3.62% of T). Every signal device at 2 to 40 times its area left 1.32 mV sigma; larger bias mirrors cut x1's common-mode term from 1.72 to 0.63 mV at most and left the static offset (schematic runs of doc/attempts/cmp_trip_mismatch_4.md). |
+| cmp_trip_mismatch | -1 to 1 mV | -3.71 mV at sample 8 (16 samples from -3.71 to +2.84 mV, sigma 1.86 mV; comparator from its schematic, refdiv extracted; +5.26 mV at sample 3 with refdiv from its schematic) | The comparator's static offset, set mostly by its NMOS pair A, which also takes the summing node while converting and is held to 40 um2 a side by row sum_rc. Larger pairs B and StrongARM inputs left the spread as it was; pair A at 80 and 160 um2 narrowed it to -1.58 to +2.57 mV but missed sum_rc (2.44 and 3.62% of T). Every signal device at 2 to 40 times its area left 1.32 mV sigma; larger bias mirrors cut x1's common-mode term from 1.72 to 0.63 mV at most and left the static offset (schematic runs of doc/attempts/cmp_trip_mismatch_4.md). |
 
 Both budgets were set to protect the time-constant rows, which hold with margin over the same
-mismatch samples: tau1 within -1.07 to -0.87% and tau2 within -1.66 to -1.51% of nominal (limit
+mismatch samples: tau1 within -1.50 to +0.60% and tau2 within -1.06 to +1.04% of nominal (limit
 4%), comparator and OTA1 included. Meeting cmp_trip_mismatch would take cancelling the
 comparator's offset in the calibration connection (doc/attempts/cmp_trip_mismatch_4.md).
 
@@ -298,36 +319,42 @@ at 40 MHz or more, and the rows that the budget protects (tau1, tau2, the dc row
 model fitted to the integrators' own response) hold at every corner with it. The switches were
 not resized.
 
+One row misses at a crossing of the operating ranges, outside the sign-off corners, and stands
+in signoff/pending (ota2_cmfb_pm_slow_low_rc): OTA2's CMFB phase margin reads 37.5 deg at slow
+devices, 1.62 V, -20 C with both passives low (`make crossings`, doc/crossings.md), against
+45 deg. The circuit before the resistors were centred read the same there; the miss came with
+the drawn integrator 2 and OTA2's Miller capacitors at 1.15 pF, which no crossing run had seen
+(doc/failures.md entry 37). Its cause is not traced yet.
+
 The FSM's bench on the routed netlist passes every case with a resolved comparator output. Two
 of its cases drive q to x or z in mid-search, which the RTL writes as a 0 (keep is q === 1); the
 gate netlist in Icarus carries the x into the code register instead, and those cases print
 133 mismatched and 2 unknown outputs (flow.gate_unresolved_q_failures and _unknown) as a listed miss, not a row.
 
-CI's time is that of the clean-clone run of commit 809228b (2026-12-24, an empty HOME, 8 cores,
-nothing else running): 1,745 s from the clone to CI's exit, under the 30-minute aim. Table 10
-gives each configuration's share. Its results table equals that of the run of commit 501af7a
-that table 6 comes from, value for value.
+CI's time is that of the clean-clone run of commit 4e97894 (2026-12-24, an empty HOME, 8 cores,
+nothing else running): 3,268 s from the clone to CI's exit, over the 30-minute aim, with
+21,613 s of user and 181 s of system time (/usr/bin/time), 6.05 CPU-hours against the 3 hours
+that CI may take on a 2-core machine. That stands in signoff/pending (ci_cpu_time), beside the
+15,567 s that a clean-clone run of commit d70100e took. Table 10 gives each configuration's
+share of the wall time.
 
 | Part of CI | Time | Share |
 |---|---|---|
-| installs, `make all` (layout and extraction), `make test` | 43 s | 2% |
-| `signoff run signoff/hutchloop.toml` | 1,638 s (spec check 1,162 s, faults check 475 s) | 94% |
-| `signoff run signoff/integ1.toml` | 22 s | 1% |
-| `signoff run signoff/integ2.toml` | 15 s | 1% |
-| `signoff run signoff/sumnet.toml` | 16 s | 1% |
-| `signoff run signoff/refdiv.toml` | 11 s | 1% |
+| installs, `make all` (layout and extraction), `make test` | 57 s | 2% |
+| `signoff run signoff/hutchloop.toml` | 3,013 s (spec check 2,563 s, faults check 449 s) | 92% |
+| `signoff run signoff/largest_rc.toml` | 87 s | 3% |
+| `signoff run signoff/integ1.toml` | 35 s | 1% |
+| `signoff run signoff/integ2.toml` | 27 s | 1% |
+| `signoff run signoff/sumnet.toml` | 29 s | 1% |
+| `signoff run signoff/refdiv.toml` | 20 s | 1% |
 
-The clean-clone run of commit 171dff4, with integrator 1 alone drawn, took 1,338 s (hutchloop
-1,284 s: spec 873 s, faults 410 s). The rest of the rise is the whole-circuit runs on more
-extracted leaves and the four runs of bench startup. One dc run at tt, run four side by side
-on the idle machine with the leaves extracted in turn, took 124 s with integrator 1 alone
-extracted, 134 s with integrator 2 too, 136 s with sumnet and 150 s with refdiv (the string's
-146 resistor units and its decoupling units); the extraction keeps each transistor's fingers
-joined and parallel MIM units as one instance (layout/fingers.py). The faults check now builds
-the layout and its extraction for each of sumnet's two faults. The 59 whole-circuit runs that
-the rows need (16 dc, 4 startup and 12 in the model bench, 27 tau and tau_startup) set the
-time, and most of each time step is device evaluation. doc/failures.md, entries 27 and 30,
-records how the sign-off came down from over an hour.
+The whole-circuit runs set the time: 16 dc, 4 startup, 23 tau and 4 tau_startup runs, and at
+each corner one tau run in bench model and three dc runs in bench model_match. The locked
+limits read row model_match from a bench of its own, so the model bench is split in two: model
+takes its code from one calibration-only tau run and gives the SNDR rows, which the planted
+fault on Rs2 reruns alone (faults check 449 s), and model_match runs the three dc runs. Each
+part runs the block simulations, about 500 s and 1,050 s of wall time a corner. With every
+core busy a dc run at tt took 346 s, against 150 s run four side by side on the idle machine.
 
 ## 9. Curves
 
@@ -340,8 +367,9 @@ Figure 2 is the model's SNDR against input amplitude at every corner, from `make
 
 ![SNDR against amplitude](sndr_amp.png)
 
-Figure 3 is the time-constant error at each corner, at the nominal code before calibration
-(row tau1_uncal) and after it (rows tau1 and tau2), on the extracted leaves.
+Figure 3 is the error of the integrators' RC products at each corner, at the nominal code
+before calibration (row tau1_uncal) and after it (rows tau1 and tau2, read as in table 6), on
+the extracted leaves.
 
 ![Time-constant error](tau_corner.png)
 
@@ -389,8 +417,9 @@ record, and the harmonics and the noise in octave bands above the band are compa
 transient is noiseless, so these figures are the loop's quantisation and distortion alone.
 
 Table 12 gives the in-band figures of the runs in doc/spectrum.md: `make spectrum` as one target
-on commit 501af7a (2026-12-24), the circuit of the sign-off run of section 5, its seven records
-run side by side in 87 minutes.
+on commit 501af7a (2026-12-24), its seven records run side by side in 87 minutes. That circuit
+had Rin and Rdac at 40 kOhm and R2 at 196 kOhm, before they were set at about 0.95 of nominal
+(section 1); `make spectrum` has not been run on the present circuit.
 
 | Corner | Tone | Input phase | SNDR, circuit | SNDR, model (16 phases) | H2, circuit | H2, model |
 |---|---|---|---|---|---|---|

@@ -8,11 +8,11 @@ falls 10 dB under its best or the loop diverges.
 
 | Corner | Tone | SNDR at -6 dBFS (dB) | Peak SNDR (dB) | Maximum stable input (dBFS) |
 |---|---|---|---|---|
-| tt | 7.27 kHz, 7.27 kHz, harmonics out of band | 83.0 | 83.3 | -1 |
-| tt | 3.20 kHz, row sndr's tone, under 5 kHz | 82.6 | 82.6 | -2 |
-| ss_cold | 7.27 kHz, 7.27 kHz, harmonics out of band | 81.6 | 81.8 | -0.5 |
-| ss_cold | 3.20 kHz, row sndr's tone, under 5 kHz | 81.1 | 81.1 | -1.5 |
-| ss_hot | 7.27 kHz, 7.27 kHz, harmonics out of band | 81.9 | 83.1 | -1 |
-| ss_hot | 3.20 kHz, row sndr's tone, under 5 kHz | 79.9 | 81.2 | -2 |
-| ff_hot | 7.27 kHz, 7.27 kHz, harmonics out of band | 81.9 | 84.1 | -0.5 |
-| ff_hot | 3.20 kHz, row sndr's tone, under 5 kHz | 83.8 | 83.8 | -2 |
+| tt | 7.27 kHz, 7.27 kHz, harmonics out of band | 82.2 | 83.4 | -0.5 |
+| tt | 3.20 kHz, row sndr's tone, under 5 kHz | 83.8 | 83.8 | -2 |
+| ss_cold | 7.27 kHz, 7.27 kHz, harmonics out of band | 81.4 | 84.8 | -1 |
+| ss_cold | 3.20 kHz, row sndr's tone, under 5 kHz | 81.0 | 81.8 | -2 |
+| ss_hot | 7.27 kHz, 7.27 kHz, harmonics out of band | 81.5 | 81.9 | -0.5 |
+| ss_hot | 3.20 kHz, row sndr's tone, under 5 kHz | 81.4 | 81.4 | -1.5 |
+| ff_hot | 7.27 kHz, 7.27 kHz, harmonics out of band | 82.7 | 83.8 | -0.5 |
+| ff_hot | 3.20 kHz, row sndr's tone, under 5 kHz | 82.0 | 82.2 | -1.5 |
